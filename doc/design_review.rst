@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan of the rail pair was reviewed before any design work began, and the plan was then fixed. The table below keeps the findings. Each one gives a failing case, its severity, the fix and the test or run that covers it.
+
+Findings DR-1 to DR-11 are taken from the document *Design review of the rail pair plan*, under the same numbers. Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, only the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20). Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A five-transistor OTA in the header loop cannot pull its output below its tail node (about 1 V on SKY130), while Q1 needs its gate at 0.66 V to carry 100 uA at ss and -40 C. The loop saturates and the drop grows to 248 to 465 mV at 100 uA. SG13G2 fails in the same way.
+     - high
+     - Both loops use a current-mirror OTA, whose output swings to within about 0.2 V of either rail. The hand model checks the gate headroom of Q1 and Q2 at 100 uA, at ss and -40 C and at ff and 85 C.
+     - Not written yet. The headroom test of the hand model and the standby and loop rows at 100 uA on the schematic come with piece 2 (hand model of the rail pair). The same rows after extraction come with piece 9.
+   * - DR-2
+     - With OTA tails of tens of nA the crossover gm/Cc sits near 8.6e5 rad/s, well above the second pole of 2e5 to 3e5 rad/s at the lightest load, and the phase margin is only 28 to 33 degrees. The plan had also assumed a gm/Id of 35 /V for Q1 at 0.1 uA, where the kit gives 22 /V.
+     - high
+     - The OTA is sized for its transconductance, about 80 to 100 nS with Cc = 1 pF (tails near 6 nA), or proportionally larger tails with a larger Cc. The gm of Q1 is taken from the kit. Each bias current must stay at least ten times above the off leakage on its node at ff and 85 C, so no lvt device is used in a mirror.
+     - Not written yet. The hand model's phase margin at 0.1 uA, tt and 27 C, compared with the loop bench at the same point, comes with piece 2.
+   * - DR-3
+     - Sign-off fails an analog configuration that has no specification row, so the SKY130 primitive configuration could not pass whatever was drawn.
+     - high
+     - Each primitive comes with a bench and at least one binding row. The array row ``array_ron`` (the 40-finger header array at most 30 Ohm after extraction with wiring resistance) is locked. The rows of the other primitives are locked as each primitive is built.
+     - ``signoff run signoff/prims_sky130.toml`` runs in CI with the array cells and the locked row ``array_ron``. The rows of the other primitives come with pieces 4 and 5.
+   * - DR-4
+     - At ff and 85 C a long ``sg13_lv_nmos`` (L of 0.5 or 1 um) leaks about 12 nA per um of width, against 1.8 nA at minimum length. Four long cut-off devices in the ladder, bias, tail and bleeder then leak 24 nA, which is above the 20 nA sleep limit.
+     - high
+     - On SG13G2 the cut-off switches and the mode logic of the controller use ``sg13_hv`` devices (about 11 pA per um). Devices that must be lv are kept at minimum length.
+     - Not written yet. The ``controller_sleep`` row at ff and 85 C on SG13G2 comes with piece 12 (SG13G2 rail pair).
+   * - DR-5
+     - Domain current read at VDDL alone misses the half of the domain that draws from main VDD into VSSL. With VSSL stuck at VSS at tt and 85 C, the true standby ratio is 3.8 while the VDDL reading gives 69 and passes. Read at the supply, the controller figure also picks up the domain's current from main VDD (13 nA on SG13G2 in sleep at ff and 85 C).
+     - medium
+     - Domain leakage is the sum of the currents into the domain from VDDL and from main VDD, each through a zero-volt source. Controller current is the current into the block's VDD pin less the current out of its VDDL pin.
+     - Not written yet. The leakage bench, compared at one point with the sum of device currents from a second simulation, comes with piece 3.
+   * - DR-6
+     - A ladder short between two adjacent top taps only moves the drop to 140.8 mV, which is inside the band, and a short across a segment that code 3 already bypasses moves nothing. The fault check then finds no row that goes from pass to fail.
+     - medium
+     - The ``ladder_short`` patch shorts the header tap to the VDD end of the ladder, which takes the drop close to 0 mV. The fault entry states the expected shift.
+     - Not planted yet. The ``ladder_short`` fault, judged on ``standby_vddl_nominal``, comes with piece 9.
+   * - DR-7
+     - ``signoff`` gives each planted fault max(1, cores // faults) cores. On two cores a fault that re-runs the 120-run mismatch row takes 14 minutes alone, and CI came to 45 to 50 minutes instead of the 33 in the budget.
+     - medium
+     - The locked specification holds plain standby rows without mismatch (``standby_vddl_nominal`` and ``standby_vssl_nominal``), and the ladder fault is judged on one of them in 3 runs. The CI budget was recomputed to about 30 minutes on two cores.
+     - The CI log of each landing, in which ``.ci/run`` prints its run time.
+   * - DR-8
+     - A failing test listed as a miss still made pytest exit 1, so ``make test`` stopped before any sign-off run. A FAIL on the primitives also stopped make before the rail pair was judged.
+     - medium
+     - Tests listed as ``miss:NAME`` in ``signoff/pending`` run as strict expected failures. ``make test`` runs every configuration, keeps each exit status, prints ``signoff/pending`` and fails at the end.
+     - ``tests/test_pending.py`` for the miss mechanism, and the ``test`` target of the Makefile.
+   * - DR-9
+     - The piece that laid out and signed off the whole rail pair with its three faults needed several full sign-off runs of about 26 minutes each on two cores, before any drawing time. It could not fit in three hours.
+     - medium
+     - Each piece of work ends in one named check. Between checks we use ``signoff sim`` and ``signoff run --only``.
+     - No test. The fix is carried by the order of work in *PHERAIL architecture*, section "Order of work".
+   * - DR-10
+     - Forty kit mismatch samples of a 4 um by 0.5 um input pair at 3 nA give an OTA offset sigma of 5.8 mV (17 mV at 3 sigma). On top of a systematic drop of 170 mV at 85 C, the upper end reaches 187 mV, beyond the 180 mV limit.
+     - medium
+     - Each input pair has at least 16 um2 of gate area. The hand model must hold the systematic error plus 3 sigma within 20 mV of 150 mV.
+     - Not written yet. The hand model's offset, compared with a 40-sample run at tt and 27 C, comes with piece 2, as do the mismatch rows (``standby_vddl_drop_*`` and ``standby_vssl_rise_*``) on the schematic.
+   * - DR-11
+     - With ``sg13_lv`` devices for Q1 and Q2 at ff and 85 C, the lines move only 92 and 85 mV in sleep, against 150 mV in standby. The sleep ratio is then 11, short of the stretch target of 100.
+     - low
+     - The SG13G2 hand model chooses ``sg13_hv`` or long-channel pass devices and checks recovery again with them.
+     - Not written yet. The ``sleep_leakage_ratio`` stretch row on SG13G2 comes with piece 12.
+   * - R2-1
+     - In standby at -40 C the domain draws picoamperes, so Q1 carries only the 0.1 uA of the bleeder. The loop bench adds ``iload`` to the bleeder, so its lightest point is 0.2 uA and the bleeder alone is not run. With half the current, gm of Q1 and the second pole fall by about half. A loop with 45 degrees at 0.2 uA (crossover at the second pole) drops to about 33 degrees by the second review's two-pole estimate.
+
+       Our run gives gm of Q1 as 2.22 uS at 0.1 uA and 4.19 uS at 0.2 uA (gm/Id of 22.2 and 20.9 /V). With C = 20 pF, gm/C puts the second pole at 1.11e5 and 2.09e5 rad/s (``run_q1_gm.sh``, tt, -40 C, Vsd = 150 mV, 2026-12-20). The same estimate worked by hand with these two poles gives about 34 degrees.
+     - high
+     - At the 100n point the loop bench must also run both loops without ``iload``, so that Q1 and Q2 carry the bleeder alone, and must report the lower of the two phase margins. The OTA and Cc must be sized for the bleeder current alone.
+     - Not built yet. The loop rows on the schematic come with piece 2, and after extraction with piece 9.
+   * - R2-2
+     - The Verilog model keeps VDDL good through standby and applies the recovery delay only on leaving sleep, while the signed-off delay is for standby to active. If STBY falls and an access starts 1 ns later, the model shows good power although VDDL can stay outside its 2% band for up to 10 ns. If SLEEP falls while STBY is 1, the model shows VDDL good after a few ns, but the OTA slews the gate of Q1 down from VDD at about 6 mV/us, which takes about 50 us for 0.3 V. No row measures an exit from sleep.
+     - medium
+     - The model must keep full-rail-ready apart from standby-regulated, and must delay full-rail-ready by the signed-off recovery after STBY falls. Transient benches must measure sleep to active and sleep to standby, and the model's delays on leaving sleep must come from those figures.
+     - Not built yet. The sleep-exit benches come with piece 3 (mode logic at schematic level), and the Verilog model with its Icarus testbench with piece 10.
+   * - R2-3
+     - No row or bench runs any trim code other than 3. With TRIM[0] and TRIM[1] swapped in the schematic, or with the TRIM[2] switches stuck in their code-3 state, code 3 still gives 150 mV and the block passes every row and LVS.
+     - high
+     - A binding row must run all eight codes without mismatch and check the VDDL drop and the VSSL rise at each code against its expected value, within less than half a step (5 mV). Each code is measured as its change from code 3, to keep the systematic offset of the loop out of that tolerance.
+     - Not built yet. The trim comes with piece 3, and the row is not in the locked specification yet.

@@ -1,0 +1,5 @@
+from .cell import Cell, ParamError, Pin
+from .kit import Kit, KitError, known_kits, load_kit
+from .primitives import array
+
+__all__ = ["Cell", "Kit", "KitError", "ParamError", "Pin", "array", "known_kits", "load_kit"]

@@ -1,0 +1,76 @@
+from dataclasses import dataclass, field
+import json
+import os
+from pathlib import Path
+import tempfile
+
+import klayout.db as db
+
+
+class ParamError(ValueError):
+    """A call parameter outside what the kit or the primitive allows."""
+
+
+@dataclass
+class Pin:
+    name: str
+    layer: str
+    gds: tuple
+    box: tuple          # um: left, bottom, right, top
+
+
+@dataclass
+class Cell:
+    name: str
+    layout: db.Layout
+    spice: str
+    pins: list
+    symbol: str
+    params: dict = field(default_factory=dict)
+
+    @property
+    def top(self):
+        return self.layout.cell(self.name)
+
+    @property
+    def ports(self):
+        return [pin.name for pin in self.pins]
+
+    def pins_json(self):
+        rows = [{"name": p.name, "layer": p.layer, "gds": list(p.gds), "box": list(p.box)} for p in self.pins]
+        return json.dumps({"cell": self.name, "pins": rows}, indent=2) + "\n"
+
+    def write(self, folder):
+        """Write NAME.gds, .spice, .pins.json and .sym, each replacing an old copy only once whole."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        staged = []
+        try:
+            gds = _stage(folder, self.name + ".gds")
+            self.layout.write(str(gds))
+            staged.append((gds, folder / (self.name + ".gds")))
+            for suffix, text in ((".spice", self.spice), (".pins.json", self.pins_json()), (".sym", self.symbol)):
+                path = _stage(folder, self.name + suffix)
+                path.write_text(text)
+                staged.append((path, folder / (self.name + suffix)))
+        except BaseException:
+            for path, _ in staged:
+                path.unlink(missing_ok=True)
+            raise
+        for path, final in staged:
+            os.replace(path, final)
+        return [final for _, final in staged]
+
+
+def _stage(folder, name):
+    suffix = "." + name.split(".", 1)[1]
+    handle, path = tempfile.mkstemp(prefix="." + name + ".", suffix=suffix, dir=folder)
+    os.close(handle)
+    os.chmod(path, 0o644)
+    return Path(path)
+
+
+def size_tag(value_um):
+    """5 -> '5', 0.15 -> '0p15', as in cell names."""
+    text = f"{value_um:.4f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")

@@ -1,0 +1,163 @@
+"""Array on-resistance on the kit's libs.tech/ngspice models, standing in where signoff's models can't serve."""
+
+import argparse
+from concurrent.futures import ThreadPoolExecutor
+import math
+import os
+from pathlib import Path
+import re
+import subprocess
+import sys
+import tomllib
+
+FIGURE = re.compile(r"^\s*ron_ohm\s*=\s*(\S+)\s*$")
+
+
+class CheckError(Exception):
+    """The check could not run or could not read its result."""
+
+
+def limits_row(config_path, row):
+    """The locked row, the bench deck and the corners that a configuration names."""
+    config = _toml(config_path)
+    root = Path(config_path).resolve().parent.parent
+    includes = config.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    tables = [_toml(root / path) for path in includes] + [config]
+
+    rows = [spec for table in tables for spec in table.get("spec", []) if spec.get("name") == row]
+    if len(rows) != 1:
+        raise CheckError(f"{config_path}: expected one [[spec]] row {row}, found {len(rows)}")
+    spec = rows[0]
+    if "max" not in spec or "cell" not in spec or "." not in spec.get("figure", ""):
+        raise CheckError(f"row {row} needs max, cell and a BENCH.NAME figure")
+
+    bench_name = spec["figure"].split(".")[0]
+    benches = [b for table in tables for b in table.get("bench", []) if b.get("name") == bench_name]
+    if len(benches) != 1:
+        raise CheckError(f"{config_path}: expected one [[bench]] {bench_name}, found {len(benches)}")
+    corners = [c for table in tables for c in table.get("corner", [])]
+    if not corners:
+        raise CheckError(f"{config_path}: no [[corner]]")
+    temps = spec.get("at", {}).get("temp")
+    temps = temps if isinstance(temps, list) else [temps] if temps is not None else None
+    cells = config.get("library", {}).get("cells", [])
+    return spec, root / benches[0]["deck"], corners, temps, cells
+
+
+def run_deck(deck, netlists, process, vdd, temp, folder, ngspice="ngspice", timeout=600):
+    """One ngspice run of the bench on the extracted cells; returns ron in Ohm."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CheckError("PDK_ROOT is not set")
+    library = Path(pdk_root, "sky130A/libs.tech/ngspice/sky130.lib.spice")
+    if not library.is_file():
+        raise CheckError(f"no model library at {library}")
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise CheckError(f"no extracted netlist at {netlist}")
+    body = Path(deck).read_text().splitlines()[1:]
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run = folder / "run.sp"
+    run.write_text("\n".join([
+        f"* {Path(deck).name} on libs.tech/ngspice, {process}, {temp} C",
+        f".lib {library} {process}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        *[f".include {Path(netlist).resolve()}" for netlist in netlists],
+        *body,
+        "",
+    ]))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", run.name], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=environment)
+    except FileNotFoundError:
+        raise CheckError(f"{ngspice} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"ngspice ran past {timeout} s in {folder}") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CheckError(f"ngspice exited with {result.returncode} in {folder}")
+    return parse_ron(result.stdout)
+
+
+def parse_ron(text):
+    values = [match.group(1) for line in text.splitlines() if (match := FIGURE.match(line))]
+    if len(values) != 1:
+        raise CheckError(f"expected one 'ron_ohm = VALUE' line, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise CheckError(f"ron_ohm is not a number: {values[0]!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise CheckError(f"ron_ohm is not a positive resistance: {values[0]}")
+    return value
+
+
+def worst(points):
+    """The point of highest resistance; points are (where, ohm)."""
+    if not points:
+        raise CheckError("no points to judge")
+    return max(points, key=lambda point: point[1])
+
+
+def judge(points, limit):
+    where, value = worst(points)
+    return value <= limit, where, value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pherail.checks.array_ron")
+    parser.add_argument("--config", default="signoff/prims_sky130.toml")
+    parser.add_argument("--row", default="array_ron")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--corners", default="ff", help="corner names, comma separated")
+    parser.add_argument("--temps", help="default: the row's temperatures")
+    parser.add_argument("--run", default="build/array_ron_ngspice")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    try:
+        spec, deck, corners, temps, cells = limits_row(args.config, args.row)
+        netlists = [Path(args.netlists, f"{cell}.spice") for cell in cells]
+        wanted = args.corners.split(",")
+        chosen = [c for c in corners if c["name"] in wanted]
+        if len(chosen) != len(wanted):
+            raise CheckError(f"corners {args.corners} are not all in {args.config}")
+        if args.temps:
+            temps = [float(t) for t in args.temps.split(",")]
+        temps = temps or [None]
+
+        jobs = []
+        for corner in chosen:
+            for temp in temps:
+                temp = corner["temp"] if temp is None else temp
+                folder = Path(args.run, f"{corner['name']}_temp_{temp:g}")
+                jobs.append((f"{corner['name']} temp={temp:g}", corner["process"], corner["vdd"], temp, folder))
+        with ThreadPoolExecutor(max(1, args.jobs)) as pool:
+            values = list(pool.map(lambda job: run_deck(deck, netlists, job[1], job[2], job[3], job[4]), jobs))
+    except (CheckError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"array_ron on libs.tech/ngspice: ERROR {error}")
+        return 2
+
+    points = [(job[0], value) for job, value in zip(jobs, values)]
+    for where, value in points:
+        print(f"{args.row} {where}: {value:.4g} Ohm (at most {spec['max']:g})")
+    ok, where, value = judge(points, spec["max"])
+    verdict = "PASS" if ok else "FAIL"
+    print(f"{args.row} on libs.tech/ngspice: {verdict} worst {value:.4g} Ohm at {where}")
+    return 0 if ok else 1
+
+
+def _toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CheckError(f"{path} is missing") from None
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+from .array import array
+
+__all__ = ["array"]

@@ -1,0 +1,228 @@
+import math
+
+import klayout.db as db
+
+from ..cell import Cell, ParamError, Pin, size_tag
+from ..kit import KitError, load_kit
+from ..views.symbol import subcircuit_symbol
+
+PORTS = ("D", "G", "S", "B")
+
+
+def array_name(dev, fingers, w, l):
+    return f"array_{dev}_f{fingers}_w{size_tag(w)}_l{size_tag(l)}"
+
+
+def check_params(kit, dev, fingers, w, l):
+    device = kit.device(dev)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ParamError(f"fingers {fingers} is out of range: a whole number of at least 1")
+    for key, value, (low, high) in (("w", w, device.w_range), ("l", l, device.l_range)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not low <= value <= high:
+            raise ParamError(f"{key} {value} um is out of range for {dev} on {kit.name}: {low:g} to {high:g} um")
+        if not kit.on_grid(value):
+            raise ParamError(f"{key} {value} um is off the {kit.grid:g} um grid of {kit.name}")
+    return device
+
+
+def array(kit, dev, fingers, w, l, name=None, columns=1):
+    """Multi-finger MOS array: shared diffusion, strapped source and drain, poly gate strap, body tap row."""
+    if isinstance(kit, str):
+        kit = load_kit(kit)
+    device = check_params(kit, dev, fingers, w, l)
+    if columns not in (1, 2):
+        raise ParamError(f"columns {columns} is out of range: 1 or 2 contact columns per stripe")
+    name = name or array_name(dev, fingers, w, l)
+
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    top = layout.create_cell(name)
+    draw = _Drawer(kit, layout, top)
+    pins = _draw_array(kit, draw, device, fingers, round(w / kit.dbu), round(l / kit.dbu), columns)
+
+    spice = "\n".join([
+        f"* {name}: written by pherail.array",
+        f".subckt {name} {' '.join(PORTS)}",
+        f"XM1 D G S B {device.model} w={w:g} l={l:g} m={fingers}",
+        ".ends",
+        "",
+    ])
+    symbol = subcircuit_symbol(name, list(PORTS), label=f"{dev} {fingers} x {w:g}/{l:g}")
+    params = {"kit": kit.name, "dev": dev, "fingers": fingers, "w": w, "l": l, "columns": columns}
+    return Cell(name, layout, spice, pins, symbol, params)
+
+
+class _Drawer:
+    def __init__(self, kit, layout, cell):
+        self.kit = kit
+        self.layout = layout
+        self.cell = cell
+        self.grid = round(kit.grid / kit.dbu)
+
+    def box(self, layer, left, bottom, right, top):
+        for value in (left, bottom, right, top):
+            if value % self.grid:
+                raise KitError(f"kit {self.kit.name}: {layer} edge at {value} nm is off the {self.grid} nm grid")
+        index = self.layout.layer(*self.kit.layer(layer))
+        self.cell.shapes(index).insert(db.Box(left, bottom, right, top))
+        return (left, bottom, right, top)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*self.kit.layer(layer))
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+    def up(self, value):
+        return -(-value // self.grid) * self.grid
+
+    def down(self, value):
+        return (value // self.grid) * self.grid
+
+
+def _row(start, stop, size, space, grid=5):
+    """Cuts of `size` at `space` centred in [start, stop], on the grid."""
+    count = (stop - start + space) // (size + space)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    offset = ((stop - start - span) // 2) // grid * grid
+    return [start + offset + i * (size + space) for i in range(count)]
+
+
+def _draw_array(kit, draw, device, fingers, w, l, columns):
+    n = kit.nm
+    cut, cut_space = n("licon_size"), n("licon_space")
+    end_enclosure = n("licon_diff_enclosure_end")
+    to_gate = n("licon_gate_space")
+    mcon, mcon_space = n("mcon_size"), n("mcon_space")
+    m1_side, m1_end = n("met1_mcon_enclosure"), n("met1_mcon_enclosure_end")
+    li_end = n("li_licon_enclosure_end")
+    grid = draw.grid
+
+    # SOURCE AND DRAIN REGIONS
+    contacts = columns * cut + (columns - 1) * cut_space
+    inner = 2 * to_gate + contacts
+    outer = max(end_enclosure + contacts + to_gate, n("diff_gate_extension"))
+    regions, gates = [], []
+    x = 0
+    for index in range(fingers + 1):
+        width = outer if index in (0, fingers) else inner
+        regions.append((x, x + width))
+        x += width
+        if index < fingers:
+            gates.append((x, x + l))
+            x += l
+    length = x
+    draw.box("diff", 0, 0, length, w)
+
+    rows = _row(draw.up(end_enclosure), w - end_enclosure, cut, cut_space)
+    if not rows:
+        raise KitError(f"kit {kit.name}: no contact fits across w = {w / 1000:g} um")
+    first_cut, last_cut = rows[0], rows[-1] + cut
+    li_bottom, li_top = first_cut - li_end, last_cut + li_end
+    shortfall = round(kit.um("li_area") * 1e6) // (contacts) + grid - (li_top - li_bottom)
+    if shortfall > 0:
+        li_bottom -= draw.up(shortfall // 2 + grid)
+        li_top += draw.up(shortfall // 2 + grid)
+    mcons = _row(li_bottom, li_top, mcon, mcon_space)
+    stripe_bottom, stripe_top = mcons[0] - m1_end, mcons[-1] + mcon + m1_end
+
+    # GATE STRAP
+    strap_gap = max(n("poly_diff_space"),
+                    n("poly_licon_pdiff_space" if device.polarity == "p" else "poly_licon_diff_space")
+                    - n("licon_poly_enclosure_end"))
+    strap_bottom = w + draw.up(strap_gap + grid)
+    poly_end = n("licon_poly_enclosure_end")
+    strap_top = strap_bottom + cut + 2 * poly_end
+    strap_cut = strap_bottom + poly_end
+
+    pad = max(mcon + 2 * m1_end, draw.up(math.ceil(math.sqrt(kit.um("met1_area")) * 1000)))
+    first_stripe_left = regions[0][0] + end_enclosure + (contacts - mcon) // 2 - m1_side
+    pad_right = draw.down(min(first_stripe_left, 0) - n("met1_space") - 2 * grid)
+    pad_left = pad_right - draw.up(pad)
+    strap_left = pad_left
+    strap_right = gates[-1][1]
+    draw.box("poly", strap_left, strap_bottom, strap_right, strap_top)
+    for left, right in gates:
+        draw.box("poly", left, -n("poly_endcap"), right, strap_bottom)
+
+    gate_cuts = _row(strap_left + poly_end, strap_right - poly_end, cut, cut_space)
+    for left in gate_cuts:
+        draw.box("licon", left, strap_cut, left + cut, strap_cut + cut)
+    npc = n("npc_licon_enclosure")
+    draw.box("npc", gate_cuts[0] - npc, strap_cut - npc, gate_cuts[-1] + cut + npc, strap_cut + cut + npc)
+    draw.box("li", gate_cuts[0] - li_end, strap_cut, gate_cuts[-1] + cut + li_end, strap_cut + cut)
+
+    pad_middle = (pad_left + pad_right) // 2
+    mcon_left = draw.down(pad_middle - mcon // 2)
+    gate_mcon_bottom = draw.down(strap_cut + cut // 2 - mcon // 2)
+    draw.box("mcon", mcon_left, gate_mcon_bottom, mcon_left + mcon, gate_mcon_bottom + mcon)
+    pad_bottom = draw.down(gate_mcon_bottom + mcon // 2 - (pad_right - pad_left) // 2)
+    gate_pad = draw.box("met1", pad_left, pad_bottom, pad_right, pad_bottom + (pad_right - pad_left))
+    if gate_cuts[0] - li_end > mcon_left:
+        draw.box("li", mcon_left, strap_cut, gate_cuts[0], strap_cut + cut)
+
+    # BUSES
+    bus_height = max(draw.up(length // 8), 500)
+    huge = n("met1_wide_space")
+    source_bottom = max(strap_top, gate_pad[3]) + draw.up(huge + grid)
+    source_top = source_bottom + bus_height
+    drain_top = -n("poly_endcap") - draw.up(huge + grid)
+    drain_bottom = drain_top - bus_height
+    bus_left = regions[0][0] + end_enclosure - m1_side
+    bus_right = regions[-1][1] - end_enclosure + m1_side
+    source_bus = draw.box("met1", bus_left, source_bottom, bus_right, source_top)
+    drain_bus = draw.box("met1", bus_left, drain_bottom, bus_right, drain_top)
+
+    # STRIPES
+    for index, (left, right) in enumerate(regions):
+        cut_left = left + (end_enclosure if index == 0 else to_gate)
+        for column in range(columns):
+            x0 = cut_left + column * (cut + cut_space)
+            for y in rows:
+                draw.box("licon", x0, y, x0 + cut, y + cut)
+        draw.box("li", cut_left, li_bottom, cut_left + contacts, li_top)
+        mcon_x = cut_left + (contacts - mcon) // 2
+        for y in mcons:
+            draw.box("mcon", mcon_x, y, mcon_x + mcon, y + mcon)
+        stripe_left = mcon_x - m1_side if columns == 1 else cut_left
+        stripe_right = mcon_x + mcon + m1_side if columns == 1 else cut_left + contacts
+        if index % 2 == 0:
+            draw.box("met1", stripe_left, stripe_bottom, stripe_right, source_bottom)
+        else:
+            draw.box("met1", stripe_left, drain_top, stripe_right, stripe_top)
+
+    # BODY TAP
+    tap_end = n("licon_tap_enclosure_end")
+    tap_top = drain_bottom - draw.up(huge + grid)
+    tap_bottom = tap_top - (cut + 2 * tap_end)
+    draw.box("tap", 0, tap_bottom, length, tap_top)
+    tap_cuts = _row(tap_end, length - tap_end, cut, cut_space)
+    for left in tap_cuts:
+        draw.box("licon", left, tap_bottom + tap_end, left + cut, tap_bottom + tap_end + cut)
+    draw.box("li", tap_cuts[0], tap_bottom + tap_end - li_end, tap_cuts[-1] + cut, tap_top - tap_end + li_end)
+    tap_mcon_bottom = tap_bottom + tap_end
+    for left in _row(tap_cuts[0], tap_cuts[-1] + cut, mcon, mcon_space):
+        draw.box("mcon", left, tap_mcon_bottom, left + mcon, tap_mcon_bottom + mcon)
+    body_bus = draw.box("met1", tap_cuts[0] - m1_end, tap_bottom, tap_cuts[-1] + cut + m1_end, tap_top)
+
+    # IMPLANTS, WELL AND MARKERS
+    implant = n("implant_diff_enclosure")
+    diff_implant, tap_implant = ("psdm", "nsdm") if device.polarity == "p" else ("nsdm", "psdm")
+    draw.box(diff_implant, -implant, -implant, length + implant, w + implant)
+    draw.box(tap_implant, -implant, tap_bottom - implant, length + implant, tap_top + implant)
+    if device.polarity == "p":
+        well = max(n("nwell_pdiff_enclosure"), n("nwell_ntap_enclosure"))
+        draw.box("nwell", -well, tap_bottom - well, length + well, w + well)
+    marker = n("marker_gate_enclosure")
+    for layer in device.markers:
+        draw.box(layer, gates[0][0] - marker, -marker, gates[-1][1] + marker, w + marker)
+
+    # PORTS
+    pins = []
+    for port, box in (("D", drain_bus), ("G", gate_pad), ("S", source_bus), ("B", body_bus)):
+        left, bottom, right, top = box
+        draw.box("met1_pin", *box)
+        draw.label("met1_label", port, draw.down((left + right) // 2), draw.down((bottom + top) // 2))
+        pins.append(Pin(port, "met1", kit.layer("met1"), tuple(v / 1000 for v in box)))
+    pins.sort(key=lambda pin: PORTS.index(pin.name))
+    return pins

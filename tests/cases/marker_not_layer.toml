@@ -1,0 +1,16 @@
+kit = "sky130"
+grid = 0.005
+
+[layers]
+diff = [65, 20]
+poly = [66, 20]
+
+[devices.pfet_01v8_hvt]
+model = "sky130_fd_pr__pfet_01v8_hvt"
+type = "p"
+markers = ["hvtp"]
+w = [0.42, 100.0]
+l = [0.15, 20.0]
+
+[rules]
+poly_width = { value = 0.15, rule = "poly.1a" }

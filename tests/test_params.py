@@ -1,0 +1,129 @@
+import re
+import subprocess
+
+import pytest
+
+import pherail
+from pherail.cell import ParamError
+from pherail.kit import KitError
+
+SUFFIXES = (".gds", ".spice", ".pins.json", ".sym")
+DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt")
+
+# JUST PAST A LIMIT
+# kit, dev, fingers, w, l, then the parameter, its value and the allowed range as the message should name them
+PAST_LIMIT = {
+    "w_under_min": ("sky130", "nfet_01v8", "1", "0.415", "0.15", "w", "0.415", ("0.42", "100")),
+    "l_under_min_lvt": ("sky130", "pfet_01v8_lvt", "1", "1", "0.345", "l", "0.345", ("0.35", "20")),
+    "l_under_min_hvt": ("sky130", "pfet_01v8_hvt", "1", "1", "0.145", "l", "0.145", ("0.15", "20")),
+    "fingers_zero": ("sky130", "nfet_01v8", "0", "1", "0.15", "fingers", "0", ("1",)),
+    "w_over_max": ("sky130", "nfet_01v8", "1", "100.005", "0.15", "w", "100.005", ("0.42", "100")),
+    "unknown_device": ("sky130", "nokit_fet", "1", "1", "0.15", "dev", "nokit_fet", DEVICES),
+    "unknown_kit": ("nokit", "nfet_01v8", "1", "1", "0.15", "kit", "nokit", ("sky130",)),
+}
+
+# EXACTLY AT A LIMIT
+AT_LIMIT = {
+    "w_min": ("nfet_01v8", "1", "0.42", "0.15"),
+    "w_max": ("nfet_01v8", "1", "100", "0.15"),
+    "l_min_lvt": ("pfet_01v8_lvt", "1", "1", "0.35"),
+    "l_min_hvt": ("pfet_01v8_hvt", "1", "1", "0.15"),
+    "fingers_one": ("pfet_01v8", "1", "1", "0.15"),
+}
+
+
+def run_array(folder, kit, dev, fingers, w, l, name=None):
+    command = ["pherail", "prim", "array", "--kit", kit, "--dev", dev,
+               "--fingers", fingers, "--w", w, "--l", l, "--out", str(folder)]
+    if name:
+        command += ["--name", name]
+    return subprocess.run(command, capture_output=True, text=True, timeout=60, cwd=folder.parent)
+
+
+def names(message, word):
+    return re.search(rf"(?<![\w.]){re.escape(word)}(?!\w|\.\d)", message) is not None
+
+
+def check_message(message, parameter, value, allowed):
+    assert names(message, parameter), f"parameter {parameter} not named: {message}"
+    assert names(message, value), f"value {value} not named: {message}"
+    for bound in allowed:
+        assert names(message, bound), f"allowed {bound} not named: {message}"
+
+
+def snapshot(folder):
+    return {path.name: path.read_bytes() for path in sorted(folder.iterdir())}
+
+
+# REFUSED CALLS
+
+@pytest.mark.parametrize("case", PAST_LIMIT.values(), ids=PAST_LIMIT.keys())
+def test_cli_refuses_past_limit(tmp_path, case):
+    kit, dev, fingers, w, l, parameter, value, allowed = case
+    out = tmp_path / "out"
+    out.mkdir()
+
+    result = run_array(out, kit, dev, fingers, w, l)
+
+    assert result.returncode == 2, result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    check_message(lines[0], parameter, value, allowed)
+    assert list(out.iterdir()) == []
+
+
+@pytest.mark.parametrize("case", PAST_LIMIT.values(), ids=PAST_LIMIT.keys())
+def test_library_refuses_past_limit(case):
+    kit, dev, fingers, w, l, parameter, value, allowed = case
+    with pytest.raises((ParamError, KitError)) as caught:
+        pherail.array(kit, dev, int(fingers), float(w), float(l))
+    message = str(caught.value)
+    assert "\n" not in message
+    check_message(message, parameter, value, allowed)
+
+
+@pytest.mark.parametrize("case", ["w_under_min", "unknown_kit"])
+def test_refused_call_keeps_earlier_files(tmp_path, case):
+    kit, dev, fingers, w, l = PAST_LIMIT[case][:5]
+    out = tmp_path / "out"
+    first = run_array(out, "sky130", "nfet_01v8", "2", "1", "0.15", name="keep")
+    assert first.returncode == 0, first.stderr
+    before = snapshot(out)
+    assert sorted(before) == sorted("keep" + suffix for suffix in SUFFIXES)
+
+    result = run_array(out, kit, dev, fingers, w, l, name="keep")
+
+    assert result.returncode == 2
+    assert snapshot(out) == before
+
+
+# ACCEPTED CALLS
+
+@pytest.mark.parametrize("case", AT_LIMIT.values(), ids=AT_LIMIT.keys())
+def test_cli_draws_at_limit(tmp_path, case):
+    out = tmp_path / "out"
+    result = run_array(out, "sky130", *case, name="edge")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert sorted(path.name for path in out.iterdir()) == sorted("edge" + suffix for suffix in SUFFIXES)
+    assert all((out / ("edge" + suffix)).stat().st_size > 0 for suffix in SUFFIXES)
+
+
+def test_default_name(tmp_path):
+    out = tmp_path / "out"
+    result = run_array(out, "sky130", "pfet_01v8_hvt", "40", "5", "0.15")
+
+    assert result.returncode == 0, result.stderr
+    stem = "array_pfet_01v8_hvt_f40_w5_l0p15"
+    assert sorted(path.name for path in out.iterdir()) == sorted(stem + suffix for suffix in SUFFIXES)
+    assert f".subckt {stem} " in (out / (stem + ".spice")).read_text()
+
+
+def test_name_overrides_default(tmp_path):
+    out = tmp_path / "out"
+    result = run_array(out, "sky130", "pfet_01v8_hvt", "40", "5", "0.15", name="mirror_load")
+
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in out.iterdir()) == sorted("mirror_load" + suffix for suffix in SUFFIXES)
+    assert ".subckt mirror_load " in (out / "mirror_load.spice").read_text()

@@ -1,0 +1,123 @@
+import json
+
+import klayout.db as db
+import pytest
+
+import pherail
+from pherail.views.symbol import symbol_pins
+
+ARRAYS = {
+    "nfet": ("nfet_01v8", 8, 2.0, 0.15),
+    "pfet_hvt": ("pfet_01v8_hvt", 40, 5.0, 0.15),
+    "pfet_lvt_odd": ("pfet_01v8_lvt", 3, 0.42, 0.35),
+}
+
+
+def subckt_ports(text):
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return words[2:]
+    raise AssertionError("no .subckt line")
+
+
+def order_faults(symbol_text, ports):
+    pins = symbol_pins(symbol_text)
+    faults = [f"symbol pin {i + 1} is {pin}, subcircuit port {i + 1} is {port}"
+              for i, (pin, port) in enumerate(zip(pins, ports)) if pin != port]
+    if len(pins) != len(ports):
+        faults.append(f"symbol has {len(pins)} pins, subcircuit has {len(ports)} ports")
+    return faults
+
+
+def swap_pins(symbol_text, first, second):
+    swapped = {first: second, second: first}
+    lines = []
+    for line in symbol_text.splitlines(keepends=True):
+        if line.startswith("B 5 "):
+            for name in swapped:
+                if f"{{name={name} " in line:
+                    line = line.replace(f"{{name={name} ", f"{{name={swapped[name]} ")
+                    break
+        lines.append(line)
+    return "".join(lines)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return pherail.load_kit("sky130")
+
+
+@pytest.fixture(scope="module", params=ARRAYS.values(), ids=ARRAYS.keys())
+def written(request, tmp_path_factory, kit):
+    folder = tmp_path_factory.mktemp("views")
+    cell = pherail.array(kit, *request.param)
+    cell.write(folder)
+    return folder, cell.name
+
+
+def read_top(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    assert len(layout.top_cells()) == 1
+    return layout, layout.top_cells()[0]
+
+
+def top_shapes(layout, top, pair):
+    index = layout.find_layer(*pair)
+    assert index is not None, f"layer {pair} not in layout"
+    return top.shapes(index)
+
+
+# LAYOUT LABELS AND PINS
+
+def test_every_port_labelled_on_met1(written, kit):
+    folder, name = written
+    ports = subckt_ports((folder / f"{name}.spice").read_text())
+    layout, top = read_top(folder / f"{name}.gds")
+    met1 = db.Region(top_shapes(layout, top, kit.layer("met1"))).merged()
+    labels = [shape.text for shape in top_shapes(layout, top, kit.layer("met1_label")).each() if shape.is_text()]
+
+    assert ports
+    for port in ports:
+        spots = [text.position() for text in labels if text.string == port]
+        assert spots, f"port {port} has no label"
+        assert any(polygon.inside(spot) for spot in spots for polygon in met1.each()), \
+            f"label {port} at {spots} is off met1"
+
+
+def test_pins_json_on_met1(written, kit):
+    folder, name = written
+    ports = subckt_ports((folder / f"{name}.spice").read_text())
+    pins = json.loads((folder / f"{name}.pins.json").read_text())["pins"]
+    layout, top = read_top(folder / f"{name}.gds")
+    met1 = db.Region(top_shapes(layout, top, kit.layer("met1")))
+
+    assert sorted(pin["name"] for pin in pins) == sorted(ports)
+    for pin in pins:
+        left, bottom, right, top_edge = (round(value / layout.dbu) for value in pin["box"])
+        assert left < right and bottom < top_edge, pin
+        assert (db.Region(db.Box(left, bottom, right, top_edge)) - met1).is_empty(), f"pin {pin['name']} is off met1"
+
+
+# SYMBOL
+
+def test_symbol_follows_port_order(written):
+    folder, name = written
+    ports = subckt_ports((folder / f"{name}.spice").read_text())
+    symbol = (folder / f"{name}.sym").read_text()
+
+    assert symbol_pins(symbol) == ports
+    assert order_faults(symbol, ports) == []
+
+
+@pytest.mark.parametrize("pair", [("D", "G"), ("G", "D"), ("D", "B"), ("S", "B")], ids="-".join)
+def test_swapped_symbol_pins_reported(pair):
+    cell = pherail.array("sky130", "nfet_01v8", 2, 1.0, 0.15)
+    ports = subckt_ports(cell.spice)
+    swapped = swap_pins(cell.symbol, *pair)
+
+    assert sorted(symbol_pins(swapped)) == sorted(ports)
+    faults = order_faults(swapped, ports)
+    assert len(faults) == 2, faults
+    assert all(pair[0] in fault and pair[1] in fault for fault in faults)
