@@ -14,6 +14,11 @@ class Device:
     name: str
     model: str
     polarity: str
+    diffusion: str
+    implant: str
+    well: str
+    tap: str
+    tap_implant: str
     markers: tuple
     w_range: tuple
     l_range: tuple
@@ -122,7 +127,7 @@ def _number(table, key, path):
 def _device(name, entry, path, layers):
     if not isinstance(entry, dict):
         raise KitError(f"rule table {path}: device {name} is not a table")
-    for key in ("model", "type", "markers", "w", "l"):
+    for key in ("model", "type", "diffusion", "implant", "well", "tap", "tap_implant", "markers", "w", "l"):
         if key not in entry:
             raise KitError(f"rule table {path}: device {name} has no {key}")
     if entry["type"] not in ("n", "p"):
@@ -135,5 +140,11 @@ def _device(name, entry, path, layers):
     for marker in entry["markers"]:
         if marker not in layers:
             raise KitError(f"rule table {path}: device {name} marker {marker} is not a layer")
-    return Device(name, entry["model"], entry["type"], tuple(entry["markers"]),
+    for key in ("diffusion", "implant", "well", "tap", "tap_implant"):
+        if entry[key] and entry[key] not in layers:
+            raise KitError(f"rule table {path}: device {name} {key} {entry[key]} is not a layer")
+    if not (entry["diffusion"] and entry["implant"] and entry["tap"] and entry["tap_implant"]):
+        raise KitError(f"rule table {path}: device {name} needs diffusion, implant, tap and tap_implant layers")
+    return Device(name, entry["model"], entry["type"], entry["diffusion"], entry["implant"], entry["well"],
+                  entry["tap"], entry["tap_implant"], tuple(entry["markers"]),
                   tuple(float(v) for v in entry["w"]), tuple(float(v) for v in entry["l"]))

@@ -78,3 +78,16 @@ def test_unknown_device():
     assert "nokit_fet" in message
     for name in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt"):
         assert name in message
+
+
+@pytest.mark.parametrize("line, replacement", [
+    ('implant = "psdm"\n', ""),
+    ('well = "nwell"\n', 'well = "nokit_well"\n'),
+])
+def test_device_layers_checked(tmp_path, line, replacement):
+    text = (CASES / "minimal.toml").read_text()
+    assert line in text
+    table = tmp_path / "kit.toml"
+    table.write_text(text.replace(line, replacement, 1))
+    message = kit_error(load_table, table)
+    assert "pfet_01v8_hvt" in message

@@ -23,9 +23,9 @@ PAST_LIMIT = {
 }
 
 # EXACTLY AT A LIMIT
+# The widest finger is set by the tap row's latch-up reach, well under the device's 100 um, and has a test of its own.
 AT_LIMIT = {
     "w_min": ("nfet_01v8", "1", "0.42", "0.15"),
-    "w_max": ("nfet_01v8", "1", "100", "0.15"),
     "l_min_lvt": ("pfet_01v8_lvt", "1", "1", "0.35"),
     "l_min_hvt": ("pfet_01v8_hvt", "1", "1", "0.15"),
     "fingers_one": ("pfet_01v8", "1", "1", "0.15"),
@@ -127,3 +127,24 @@ def test_name_overrides_default(tmp_path):
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in out.iterdir()) == sorted("mirror_load" + suffix for suffix in SUFFIXES)
     assert ".subckt mirror_load " in (out / "mirror_load.spice").read_text()
+
+
+# LATCH-UP REACH
+
+def _widest(message):
+    return float(re.search(r" to ([0-9.]+) um, so that its one tap row", message).group(1))
+
+
+def test_latchup_reach_bounds_width(tmp_path):
+    arguments = ["--kit", "sky130", "--dev", "pfet_01v8", "--fingers", "4", "--l", "0.15", "--out", str(tmp_path)]
+    refused = subprocess.run(["pherail", "prim", "array", *arguments, "--w", "50"], capture_output=True, text=True)
+    assert refused.returncode == 2 and len(refused.stderr.strip().splitlines()) == 1
+    assert "LU.2" in refused.stderr
+    widest = _widest(refused.stderr)
+
+    past = subprocess.run(["pherail", "prim", "array", *arguments, "--w", f"{widest + 0.005:g}"],
+                          capture_output=True, text=True)
+    assert past.returncode == 2 and not any(tmp_path.iterdir())
+
+    at = subprocess.run(["pherail", "prim", "array", *arguments, "--w", f"{widest:g}"], capture_output=True, text=True)
+    assert at.returncode == 0, at.stderr

@@ -20,16 +20,22 @@ xnlvt nd fg 0 0 array_nfet_01v8_lvt_f2_w1_l0p35
 vplvt_drain pd 0 {vdd - vsd}
 xplvt pd g s b array_pfet_01v8_lvt_f2_w2_l0p35
 
+* WIDEST FINGERS FOR ONE TAP ROW
+vwide_drain wd 0 {vdd - vsd}
+xwide wd g s b array_pfet_01v8_f4_w13p48_l0p15
+
 .control
 op
 let ron = (v(s) - v(d)) / i(vdrain)
 let footer = v(fd) / -i(vfooter_drain)
 let nlvt = v(nd) / -i(vnlvt_drain)
 let plvt = (v(s) - v(pd)) / i(vplvt_drain)
+let wide = (v(s) - v(wd)) / i(vwide_drain)
 echo "ron_ohm = $&ron"
 echo "footer_ron_ohm = $&footer"
 echo "nlvt_ron_ohm = $&nlvt"
 echo "plvt_ron_ohm = $&plvt"
+echo "wide_ron_ohm = $&wide"
 .endc
 
 .end

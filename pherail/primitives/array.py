@@ -78,7 +78,7 @@ class _Drawer:
         return (value // self.grid) * self.grid
 
 
-def _row(start, stop, size, space, grid=5):
+def _row(start, stop, size, space, grid):
     """Cuts of `size` at `space` centred in [start, stop], on the grid."""
     count = (stop - start + space) // (size + space)
     if count < 1:
@@ -112,18 +112,18 @@ def _draw_array(kit, draw, device, fingers, w, l, columns):
             gates.append((x, x + l))
             x += l
     length = x
-    draw.box("diff", 0, 0, length, w)
+    draw.box(device.diffusion, 0, 0, length, w)
 
-    rows = _row(draw.up(end_enclosure), w - end_enclosure, cut, cut_space)
+    rows = _row(draw.up(end_enclosure), w - end_enclosure, cut, cut_space, grid)
     if not rows:
         raise KitError(f"kit {kit.name}: no contact fits across w = {w / 1000:g} um")
     first_cut, last_cut = rows[0], rows[-1] + cut
     li_bottom, li_top = first_cut - li_end, last_cut + li_end
-    shortfall = round(kit.um("li_area") * 1e6) // (contacts) + grid - (li_top - li_bottom)
-    if shortfall > 0:
-        li_bottom -= draw.up(shortfall // 2 + grid)
-        li_top += draw.up(shortfall // 2 + grid)
-    mcons = _row(li_bottom, li_top, mcon, mcon_space)
+    li_length = round(kit.um("li_area") * 1e6) // contacts + grid
+    if li_top - li_bottom < li_length:
+        extra = draw.up((li_length - (li_top - li_bottom)) // 2 + grid)
+        li_bottom, li_top = li_bottom - extra, li_top + extra
+    mcons = _row(li_bottom, li_top, mcon, mcon_space, grid)
     stripe_bottom, stripe_top = mcons[0] - m1_end, mcons[-1] + mcon + m1_end
 
     # GATE STRAP
@@ -145,7 +145,7 @@ def _draw_array(kit, draw, device, fingers, w, l, columns):
     for left, right in gates:
         draw.box("poly", left, -n("poly_endcap"), right, strap_bottom)
 
-    gate_cuts = _row(strap_left + poly_end, strap_right - poly_end, cut, cut_space)
+    gate_cuts = _row(strap_left + poly_end, strap_right - poly_end, cut, cut_space, grid)
     for left in gate_cuts:
         draw.box("licon", left, strap_cut, left + cut, strap_cut + cut)
     npc = n("npc_licon_enclosure")
@@ -194,25 +194,32 @@ def _draw_array(kit, draw, device, fingers, w, l, columns):
     # BODY TAP
     tap_end = n("licon_tap_enclosure_end")
     tap_top = drain_bottom - draw.up(huge + grid)
+    # Magic grows the latch-up reach from the tap contacts in steps and falls about 0.1 um short
+    # of the rule, so 0.2 um is kept in hand.
+    reach = n("latchup_tap_distance") - 200
+    if w - (tap_top - tap_end) > reach:
+        widest = (reach + tap_top - tap_end) / 1000
+        raise ParamError(f"w {w / 1000:g} um is out of range for a {fingers}-finger array of {device.name}: "
+                         f"{device.w_range[0]:g} to {widest:g} um, so that its one tap row lies within "
+                         f"{kit.um('latchup_tap_distance'):g} um ({kit.rules['latchup_tap_distance'].rule}) of all diffusion")
     tap_bottom = tap_top - (cut + 2 * tap_end)
-    draw.box("tap", 0, tap_bottom, length, tap_top)
-    tap_cuts = _row(tap_end, length - tap_end, cut, cut_space)
+    draw.box(device.tap, 0, tap_bottom, length, tap_top)
+    tap_cuts = _row(tap_end, length - tap_end, cut, cut_space, grid)
     for left in tap_cuts:
         draw.box("licon", left, tap_bottom + tap_end, left + cut, tap_bottom + tap_end + cut)
     draw.box("li", tap_cuts[0], tap_bottom + tap_end - li_end, tap_cuts[-1] + cut, tap_top - tap_end + li_end)
     tap_mcon_bottom = tap_bottom + tap_end
-    for left in _row(tap_cuts[0], tap_cuts[-1] + cut, mcon, mcon_space):
+    for left in _row(tap_cuts[0], tap_cuts[-1] + cut, mcon, mcon_space, grid):
         draw.box("mcon", left, tap_mcon_bottom, left + mcon, tap_mcon_bottom + mcon)
     body_bus = draw.box("met1", tap_cuts[0] - m1_end, tap_bottom, tap_cuts[-1] + cut + m1_end, tap_top)
 
     # IMPLANTS, WELL AND MARKERS
     implant = n("implant_diff_enclosure")
-    diff_implant, tap_implant = ("psdm", "nsdm") if device.polarity == "p" else ("nsdm", "psdm")
-    draw.box(diff_implant, -implant, -implant, length + implant, w + implant)
-    draw.box(tap_implant, -implant, tap_bottom - implant, length + implant, tap_top + implant)
-    if device.polarity == "p":
+    draw.box(device.implant, -implant, -implant, length + implant, w + implant)
+    draw.box(device.tap_implant, -implant, tap_bottom - implant, length + implant, tap_top + implant)
+    if device.well:
         well = max(n("nwell_pdiff_enclosure"), n("nwell_ntap_enclosure"))
-        draw.box("nwell", -well, tap_bottom - well, length + well, w + well)
+        draw.box(device.well, -well, tap_bottom - well, length + well, w + well)
     marker = n("marker_gate_enclosure")
     for layer in device.markers:
         draw.box(layer, gates[0][0] - marker, -marker, gates[-1][1] + marker, w + marker)

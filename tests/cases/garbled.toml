@@ -4,11 +4,20 @@ grid = 0.005
 [layers]
 diff = [65, 20]
 poly = [66, 20]
+tap = [65, 44]
+nwell = [64, 20]
+nsdm = [93, 44]
+psdm = [94, 20]
 hvtp = [78, 44]
 
 [devices.pfet_01v8_hvt]
 model = "sky130_fd_pr__pfet_01v8_hvt"
 type = "p"
+diffusion = "diff"
+implant = "psdm"
+well = "nwell"
+tap = "tap"
+tap_implant = "nsdm"
 markers = ["hvtp"]
 w = [0.42, 100.0]
 l = [0.15, 20.0
