@@ -72,7 +72,7 @@ Findings DR-1 to DR-11 are taken from the document *Design review of the rail pa
    * - R2-1
      - In standby at -40 C the domain draws picoamperes, so Q1 carries only the 0.1 uA of the bleeder. The loop bench adds ``iload`` to the bleeder, so its lightest point is 0.2 uA and the bleeder alone is not run. With half the current, gm of Q1 and the second pole fall by about half. A loop with 45 degrees at 0.2 uA (crossover at the second pole) drops to about 33 degrees by the second review's two-pole estimate.
 
-       Our run gives gm of Q1 as 2.22 uS at 0.1 uA and 4.19 uS at 0.2 uA (gm/Id of 22.2 and 20.9 /V). With C = 20 pF, gm/C puts the second pole at 1.11e5 and 2.09e5 rad/s (``run_q1_gm.sh``, tt, -40 C, Vsd = 150 mV, 2026-12-20). The same estimate worked by hand with these two poles gives about 34 degrees.
+       Our run gives gm of Q1 as 2.22 uS at 0.1 uA and 4.19 uS at 0.2 uA (gm/Id of 22.2 and 20.9 /V). With C = 20 pF, gm/C puts the second pole at 1.11e5 and 2.09e5 rad/s (``run_q1_gm.sh``, tt, -40 C, Vsd = 150 mV, 2026-12-20). The same two-pole estimate, computed from these two poles, gives about 34 degrees.
      - high
      - At the 100n point the loop bench must also run both loops without ``iload``, so that Q1 and Q2 carry the bleeder alone, and must report the lower of the two phase margins. The OTA and Cc must be sized for the bleeder current alone.
      - Not built yet. The loop rows on the schematic come with piece 2, and after extraction with piece 9.

@@ -1,5 +1,3 @@
-"""Array on-resistance on the kit's libs.tech/ngspice models, standing in where signoff's models can't serve."""
-
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 import math
@@ -117,7 +115,7 @@ def main(argv=None):
     parser.add_argument("--corners", default="ff", help="corner names, comma separated")
     parser.add_argument("--temps", help="default: the row's temperatures")
     parser.add_argument("--run", default="build/array_ron_ngspice")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     try:

@@ -25,20 +25,18 @@ def check_params(kit, dev, fingers, w, l):
     return device
 
 
-def array(kit, dev, fingers, w, l, name=None, columns=1):
+def array(kit, dev, fingers, w, l, name=None):
     """Multi-finger MOS array: shared diffusion, strapped source and drain, poly gate strap, body tap row."""
     if isinstance(kit, str):
         kit = load_kit(kit)
     device = check_params(kit, dev, fingers, w, l)
-    if columns not in (1, 2):
-        raise ParamError(f"columns {columns} is out of range: 1 or 2 contact columns per stripe")
     name = name or array_name(dev, fingers, w, l)
 
     layout = db.Layout()
     layout.dbu = kit.dbu
     top = layout.create_cell(name)
     draw = _Drawer(kit, layout, top)
-    pins = _draw_array(kit, draw, device, fingers, round(w / kit.dbu), round(l / kit.dbu), columns)
+    pins = _draw_array(kit, draw, device, fingers, round(w / kit.dbu), round(l / kit.dbu))
 
     spice = "\n".join([
         f"* {name}: written by pherail.array",
@@ -48,7 +46,7 @@ def array(kit, dev, fingers, w, l, name=None, columns=1):
         "",
     ])
     symbol = subcircuit_symbol(name, list(PORTS), label=f"{dev} {fingers} x {w:g}/{l:g}")
-    params = {"kit": kit.name, "dev": dev, "fingers": fingers, "w": w, "l": l, "columns": columns}
+    params = {"kit": kit.name, "dev": dev, "fingers": fingers, "w": w, "l": l}
     return Cell(name, layout, spice, pins, symbol, params)
 
 
@@ -88,7 +86,7 @@ def _row(start, stop, size, space, grid):
     return [start + offset + i * (size + space) for i in range(count)]
 
 
-def _draw_array(kit, draw, device, fingers, w, l, columns):
+def _draw_array(kit, draw, device, fingers, w, l):
     n = kit.nm
     cut, cut_space = n("licon_size"), n("licon_space")
     end_enclosure = n("licon_diff_enclosure_end")
@@ -99,7 +97,8 @@ def _draw_array(kit, draw, device, fingers, w, l, columns):
     grid = draw.grid
 
     # SOURCE AND DRAIN REGIONS
-    contacts = columns * cut + (columns - 1) * cut_space
+    # One contact column per stripe; a second column took 1.6 Ohm off the client's header array at 2.3 times the area.
+    contacts = cut
     inner = 2 * to_gate + contacts
     outer = max(end_enclosure + contacts + to_gate, n("diff_gate_extension"))
     regions, gates = [], []
@@ -176,16 +175,13 @@ def _draw_array(kit, draw, device, fingers, w, l, columns):
     # STRIPES
     for index, (left, right) in enumerate(regions):
         cut_left = left + (end_enclosure if index == 0 else to_gate)
-        for column in range(columns):
-            x0 = cut_left + column * (cut + cut_space)
-            for y in rows:
-                draw.box("licon", x0, y, x0 + cut, y + cut)
+        for y in rows:
+            draw.box("licon", cut_left, y, cut_left + cut, y + cut)
         draw.box("li", cut_left, li_bottom, cut_left + contacts, li_top)
         mcon_x = cut_left + (contacts - mcon) // 2
         for y in mcons:
             draw.box("mcon", mcon_x, y, mcon_x + mcon, y + mcon)
-        stripe_left = mcon_x - m1_side if columns == 1 else cut_left
-        stripe_right = mcon_x + mcon + m1_side if columns == 1 else cut_left + contacts
+        stripe_left, stripe_right = mcon_x - m1_side, mcon_x + mcon + m1_side
         if index % 2 == 0:
             draw.box("met1", stripe_left, stripe_bottom, stripe_right, source_bottom)
         else:
