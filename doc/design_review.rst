@@ -28,7 +28,7 @@ Findings DR-1 to DR-11 are taken from the document *Design review of the rail pa
      - Sign-off fails an analog configuration that has no specification row, so the SKY130 primitive configuration could not pass whatever was drawn.
      - high
      - Each primitive comes with a bench and at least one binding row. The array row ``array_ron`` (the 40-finger header array at most 30 Ohm after extraction with wiring resistance) is locked. The rows of the other primitives are locked as each primitive is built.
-     - ``signoff run signoff/prims_sky130.toml`` runs in CI with the array cells and the locked row ``array_ron``. The rows of the other primitives come with pieces 4 and 5.
+     - ``signoff run signoff/prims_sky130.toml`` runs in CI with the array cells and the locked row ``array_ron``. It ends in SIGNOFF OPEN, not PASS, because ``array_ron`` is open at ff on a ``tool:`` row of ``signoff/pending`` (the kit's combined ff model of ``pfet_01v8_hvt`` near W 5 um). The rows of the other primitives come with pieces 4 and 5.
    * - DR-4
      - At ff and 85 C a long ``sg13_lv_nmos`` (L of 0.5 or 1 um) leaks about 12 nA per um of width, against 1.8 nA at minimum length. Four long cut-off devices in the ladder, bias, tail and bleeder then leak 24 nA, which is above the 20 nA sleep limit.
      - high
@@ -75,14 +75,14 @@ Findings DR-1 to DR-11 are taken from the document *Design review of the rail pa
        Our run gives gm of Q1 as 2.22 uS at 0.1 uA and 4.19 uS at 0.2 uA (gm/Id of 22.2 and 20.9 /V). With C = 20 pF, gm/C puts the second pole at 1.11e5 and 2.09e5 rad/s (``run_q1_gm.sh``, tt, -40 C, Vsd = 150 mV, 2026-12-20). The same two-pole estimate, computed from these two poles, gives about 34 degrees.
      - high
      - At the 100n point the loop bench must also run both loops without ``iload``, so that Q1 and Q2 carry the bleeder alone, and must report the lower of the two phase margins. The OTA and Cc must be sized for the bleeder current alone.
-     - Not built yet. The loop rows on the schematic come with piece 2, and after extraction with piece 9.
+     - Not built yet. The loop rows on the schematic come with piece 2, and after extraction with piece 9. Listed in ``signoff/pending`` as ``rail_sky130:spec:pm_header_bleeder`` and ``pm_footer_bleeder``, and the same on SG13G2.
    * - R2-2
-     - The Verilog model keeps VDDL good through standby and applies the recovery delay only on leaving sleep, while the signed-off delay is for standby to active. If STBY falls and an access starts 1 ns later, the model shows good power although VDDL can stay outside its 2% band for up to 10 ns. If SLEEP falls while STBY is 1, the model shows VDDL good after a few ns, but the OTA slews the gate of Q1 down from VDD at about 6 mV/us, which takes about 50 us for 0.3 V. No row measures an exit from sleep.
+     - The Verilog model keeps VDDL good through standby and applies the recovery delay only on leaving sleep, while the signed-off delay is for standby to active. If STBY falls and an access starts 1 ns later, the model shows good power although VDDL can stay outside its 2% band for up to 10 ns. If SLEEP falls while STBY is 1, the model shows VDDL good after a few ns, but the OTA slews the gate of Q1 down from VDD at about 6 mV/us, which takes about 50 us for 0.3 V. No row measures an exit from sleep. The run of ``run_q1_gm.sh`` (2026-12-20) puts the gate of Q1 at 1.07 V for 0.1 uA at tt and -40 C, so the slew from VDD covers 0.73 V and takes about 120 us at that rate.
      - medium
-     - The model must keep full-rail-ready apart from standby-regulated, and must delay full-rail-ready by the signed-off recovery after STBY falls. Transient benches must measure sleep to active and sleep to standby, and the model's delays on leaving sleep must come from those figures.
-     - Not built yet. The sleep-exit benches come with piece 3 (mode logic at schematic level), and the Verilog model with its Icarus testbench with piece 10.
+     - The model must keep full-rail-ready apart from standby-regulated, and must delay full-rail-ready by the signed-off recovery after STBY falls. Transient benches must measure sleep to active and sleep to standby, and the model's delays on leaving sleep must come from those figures. Sleep to active gets its own figure, because the lines can drift further than 150 mV in sleep.
+     - Not built yet. The sleep-exit benches come with piece 3 (mode logic at schematic level), and the Verilog model with its Icarus testbench with piece 10. Listed in ``signoff/pending`` as ``rail_sky130:spec:sleep_exit`` and ``rail_sg13g2:spec:sleep_exit``, and in the reason of ``view:verilog``.
    * - R2-3
      - No row or bench runs any trim code other than 3. With TRIM[0] and TRIM[1] swapped in the schematic, or with the TRIM[2] switches stuck in their code-3 state, code 3 still gives 150 mV and the block passes every row and LVS.
      - high
      - A binding row must run all eight codes without mismatch and check the VDDL drop and the VSSL rise at each code against its expected value, within less than half a step (5 mV). Each code is measured as its change from code 3, to keep the systematic offset of the loop out of that tolerance.
-     - Not built yet. The trim comes with piece 3, and the row is not in the locked specification yet.
+     - Not built yet. The trim comes with piece 3, and the row is not in the locked specification yet. Listed in ``signoff/pending`` as ``rail_sky130:spec:trim_codes`` and ``rail_sg13g2:spec:trim_codes``, to be a row of our own configuration.

@@ -1,9 +1,9 @@
-import re
 import subprocess
 
 import pytest
 
 from conftest import ROOT
+from test_ron import bench_ohm
 from pherail.checks import array_ron
 from pherail.checks.array_ron import CheckError
 
@@ -81,9 +81,5 @@ def test_ngspice_models_agree_with_signoff_at_tt(tmp_path):
     netlists = [ROOT / "build/extracted" / f"{cell}.spice" for cell in cells]
     ours = array_ron.run_deck(ROOT / "benches/sky130/array.sp", netlists, "tt", 1.8, 27, tmp_path / "run")
 
-    result = subprocess.run(["signoff", "sim", "signoff/prims_sky130.toml", "array", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=900)
-    match = re.search(r"array tt temp=27: .*?\bron_ohm=([-+0-9.eE]+)", result.stdout)
-    assert match, result.stdout + result.stderr
-    theirs = float(match.group(1))
+    theirs = bench_ohm()
     assert abs(ours - theirs) / theirs < 0.20, f"libs.tech/ngspice {ours:.3f} against combined {theirs:.3f} Ohm"
