@@ -1,4 +1,5 @@
 import json
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -121,3 +122,35 @@ def test_swapped_symbol_pins_reported(pair):
     faults = order_faults(swapped, ports)
     assert len(faults) == 2, faults
     assert all(pair[0] in fault and pair[1] in fault for fault in faults)
+
+
+# XSCHEM NETLIST
+
+def pin_centres(symbol_text):
+    centres = []
+    for line in symbol_text.splitlines():
+        if line.startswith("B 5 "):
+            x1, y1, x2, y2 = (float(v) for v in line.split()[2:6])
+            name = line.split("name=")[1].split()[0]
+            centres.append(((x1 + x2) / 2, (y1 + y2) / 2, name))
+    return centres
+
+
+def test_xschem_netlists_ports_in_order(tmp_path):
+    cell = pherail.array("sky130", "nfet_01v8", 2, 1, 0.15)
+    cell.write(tmp_path)
+    nets = {port: f"net_{port.lower()}" for port in cell.ports}
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"C {{{cell.name}.sym}} 0 0 0 0 {{name=x1}}"]
+    for index, (x, y, port) in enumerate(pin_centres(cell.symbol)):
+        lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 0 {{name=l{index} lab={nets[port]}}}")
+    (tmp_path / "top.sch").write_text("\n".join(lines) + "\n")
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--tcl", "set undo_type memory", "-o", str(tmp_path), "top.sch"],
+                   cwd=tmp_path, env={"HOME": str(home), "PATH": __import__("os").environ["PATH"]},
+                   capture_output=True, timeout=120)
+    netlist = (tmp_path / "top.spice").read_text()
+    instance = next(line.split() for line in netlist.splitlines() if line.lower().startswith("x1 "))
+    assert instance[1:-1] == list(nets.values()) and instance[-1] == cell.name
