@@ -97,10 +97,9 @@ def _draw_array(kit, draw, device, fingers, w, l):
     grid = draw.grid
 
     # SOURCE AND DRAIN REGIONS
-    # One contact column per stripe; a second column took 1.6 Ohm off the client's header array at 2.3 times the area.
-    contacts = cut
-    inner = 2 * to_gate + contacts
-    outer = max(end_enclosure + contacts + to_gate, n("diff_gate_extension"))
+    # One contact column per stripe, because a second column saved too little resistance for its area.
+    inner = 2 * to_gate + cut
+    outer = max(end_enclosure + cut + to_gate, n("diff_gate_extension"))
     regions, gates = [], []
     x = 0
     for index in range(fingers + 1):
@@ -118,7 +117,7 @@ def _draw_array(kit, draw, device, fingers, w, l):
         raise KitError(f"kit {kit.name}: no contact fits across w = {w / 1000:g} um")
     first_cut, last_cut = rows[0], rows[-1] + cut
     li_bottom, li_top = first_cut - li_end, last_cut + li_end
-    li_length = round(kit.um("li_area") * 1e6) // contacts + grid
+    li_length = round(kit.um("li_area") * 1e6) // cut + grid
     if li_top - li_bottom < li_length:
         extra = draw.up((li_length - (li_top - li_bottom)) // 2 + grid)
         li_bottom, li_top = li_bottom - extra, li_top + extra
@@ -135,7 +134,7 @@ def _draw_array(kit, draw, device, fingers, w, l):
     strap_cut = strap_bottom + poly_end
 
     pad = max(mcon + 2 * m1_end, draw.up(math.ceil(math.sqrt(kit.um("met1_area")) * 1000)))
-    first_stripe_left = regions[0][0] + end_enclosure + (contacts - mcon) // 2 - m1_side
+    first_stripe_left = regions[0][0] + end_enclosure + (cut - mcon) // 2 - m1_side
     pad_right = draw.down(min(first_stripe_left, 0) - n("met1_space") - 2 * grid)
     pad_left = pad_right - draw.up(pad)
     strap_left = pad_left
@@ -177,8 +176,8 @@ def _draw_array(kit, draw, device, fingers, w, l):
         cut_left = left + (end_enclosure if index == 0 else to_gate)
         for y in rows:
             draw.box("licon", cut_left, y, cut_left + cut, y + cut)
-        draw.box("li", cut_left, li_bottom, cut_left + contacts, li_top)
-        mcon_x = cut_left + (contacts - mcon) // 2
+        draw.box("li", cut_left, li_bottom, cut_left + cut, li_top)
+        mcon_x = cut_left + (cut - mcon) // 2
         for y in mcons:
             draw.box("mcon", mcon_x, y, mcon_x + mcon, y + mcon)
         stripe_left, stripe_right = mcon_x - m1_side, mcon_x + mcon + m1_side
@@ -190,9 +189,7 @@ def _draw_array(kit, draw, device, fingers, w, l):
     # BODY TAP
     tap_end = n("licon_tap_enclosure_end")
     tap_top = drain_bottom - draw.up(huge + grid)
-    # Magic grows the latch-up reach from the tap contacts in steps and falls about 0.1 um short
-    # of the rule, so 0.2 um is kept in hand.
-    reach = n("latchup_tap_distance") - 200
+    reach = n("latchup_tap_distance") - n("latchup_margin")
     if w - (tap_top - tap_end) > reach:
         widest = (reach + tap_top - tap_end) / 1000
         raise ParamError(f"w {w / 1000:g} um is out of range for a {fingers}-finger array of {device.name}: "
