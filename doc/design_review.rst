@@ -38,7 +38,7 @@ Findings DR-1 to DR-11 and IR-1 to IR-6 are taken from the document *Design revi
      - Domain current read at VDDL alone misses the half of the domain that draws from main VDD into VSSL. With VSSL stuck at VSS at tt and 85 C, the true standby ratio is 3.8 while the VDDL reading gives 69 and passes. Read at the supply, the controller figure also picks up the domain's current from main VDD (13 nA on SG13G2 in sleep at ff and 85 C).
      - medium
      - Domain leakage is the sum of the currents into the domain from VDDL and from main VDD, each through a zero-volt source. Controller current is the current into the block's VDD pin less the current out of its VDDL pin.
-     - Not written yet. The leakage bench, compared at one point with the sum of device currents from a second simulation, comes with piece 3.
+     - ``benches/sky130/leakage.sp`` reads the domain through zero-volt sources on VDDL and main VDD, and ``benches/sky130/controller.sp`` reads the block's VDD pin less its VDDL pin. At tt and 85 C the domain leakage in standby is compared in ``doc/rail_study_sky130.md`` with the sum of the domain's device currents from a second simulation (``python3 -m pherail.rail.leakage_sum``). ``standby_leakage_ratio``, ``controller_standby`` and ``controller_sleep`` pass on the schematic in ``signoff run signoff/rail_sky130.toml``.
    * - DR-6
      - A ladder short between two adjacent top taps only moves the drop to 140.8 mV, which is inside the band, and a short across a segment that code 3 already bypasses moves nothing. The fault check then finds no row that goes from pass to fail.
      - medium
@@ -80,12 +80,12 @@ Findings DR-1 to DR-11 and IR-1 to IR-6 are taken from the document *Design revi
      - The Verilog model keeps VDDL good through standby and applies the recovery delay only on leaving sleep, while the signed-off delay is for standby to active. If STBY falls and an access starts 1 ns later, the model shows good power although VDDL can stay outside its 2% band for up to 10 ns. If SLEEP falls while STBY is 1, the model shows VDDL good after a few ns, but the OTA slews the gate of Q1 down from VDD at about 6 mV/us, which takes about 50 us for 0.3 V. No row measures an exit from sleep. The run of ``run_q1_gm.sh`` (2026-12-20) puts the gate of Q1 at 1.07 V for 0.1 uA at tt and -40 C, so the slew from VDD covers 0.73 V and takes about 120 us at that rate.
      - medium
      - The model must keep full-rail-ready apart from standby-regulated, and must delay full-rail-ready by the signed-off recovery after STBY falls. Transient benches must measure sleep to active and sleep to standby, and the model's delays on leaving sleep must come from those figures. Sleep to active gets its own figure, because the lines can drift further than 150 mV in sleep.
-     - Not built yet. The sleep-exit benches come with piece 3 (mode logic at schematic level), and the Verilog model with its Icarus testbench with piece 10. Listed in ``signoff/pending`` as ``rail_sky130:spec:sleep_exit`` and ``rail_sg13g2:spec:sleep_exit``, and in the reason of ``view:verilog``.
+     - ``benches/sky130/sleep_exit.sp`` measures sleep to active and sleep to standby, and the own rows ``sleep_exit_active`` and ``sleep_exit_standby`` pass on the schematic in ``signoff run signoff/rail_sky130.toml``. The Verilog model with its Icarus testbench comes with piece 10, listed in the reason of ``view:verilog``. The rows stay in ``signoff/pending`` until the layout exists, and the SG13G2 rows come with piece 12.
    * - R2-3
      - No row or bench runs any trim code other than 3. With TRIM[0] and TRIM[1] swapped in the schematic, or with the TRIM[2] switches stuck in their code-3 state, code 3 still gives 150 mV and the block passes every row and LVS.
      - high
      - A binding row must run all eight codes without mismatch and check the VDDL drop and the VSSL rise at each code against its expected value, within less than half a step (5 mV). Each code is measured as its change from code 3, to keep the systematic offset of the loop out of that tolerance.
-     - Not built yet. The trim comes with piece 3, and the row is not in the locked specification yet. Listed in ``signoff/pending`` as ``rail_sky130:spec:trim_codes`` and ``rail_sg13g2:spec:trim_codes``, to be a row of our own configuration.
+     - The own row ``trim_codes`` (``benches/sky130/trim.sp``, all eight codes at tt, ss and ff) passes on the schematic. With the patches ``faults/trim_swap.patch`` and ``faults/trim_stuck.patch`` applied to a copy, ``signoff sim`` reports the row missed (``doc/rail_study_sky130.md``). The row stays in ``signoff/pending`` until the layout exists, and the SG13G2 row comes with piece 12.
    * - IR-1
      - A pending row under which nothing fails turns SIGNOFF OPEN into SIGNOFF FAIL. A draft listed ``ROW/schematic`` items for rows whose bench did not exist, where sign-off reports only the item ``ROW``, and listed stretch rows, which give only a note.
      - medium
@@ -95,17 +95,17 @@ Findings DR-1 to DR-11 and IR-1 to IR-6 are taken from the document *Design revi
      - The sleep-to-standby row had no bound, which sign-off refuses, and its bench stopped at the first entry into 150 +/- 30 mV. A line that crosses the band while the pass gate still slews would pass unseen.
      - medium
      - The bound is twice the hand model's worst gate slew from the sleep level, 180 us. The figure is the time after which a line stays in its band, over a transient at least twice that long.
-     - The own rows ``sleep_exit_active`` and ``sleep_exit_standby`` are written in ``signoff/rail_sky130.toml``. Their bench comes with piece 3, and ``tests/test_model.py`` holds the bound to the model.
+     - ``benches/sky130/sleep_exit.sp`` gives the time after which both lines stay in their band, and fails its run when the transient after that time is shorter than the time itself. The own rows ``sleep_exit_active`` and ``sleep_exit_standby`` pass on the schematic, and ``tests/test_model.py`` holds the bound to the model.
    * - IR-3
      - A row holds every printed value against one band. The drops of codes 0 to 7 span 120 to 190 mV, so a band that admits them all also passes swapped or stuck trim bits.
      - medium
      - The trim bench prints, for each code and line, the change from code 3 less 10 mV times (code - 3), and the own row ``trim_codes`` holds it within +/- 5 mV.
-     - The row is written in ``signoff/rail_sky130.toml``. Its bench and the trim switches come with piece 3.
+     - The own row ``trim_codes`` passes on the schematic with ``benches/sky130/trim.sp``, and the swapped-bit and stuck-bit patches make it miss (``doc/rail_study_sky130.md``).
    * - IR-4
      - The active and sleep pulls hang on the gates of Q1 and Q2 in standby, cut off but leaking into an amplifier output that carries a few nA. A pull wide enough for fast recovery can leak near a nA at ff and 85 C and move the line by several mV.
      - high
-     - The hand model holds the off current on each gate and bias node at ff and 85 C under a tenth of the current that drives it, with the pulls sized for recovery: an ``nfet_01v8`` of 8 um on Q1's gate and a ``pfet_01v8_hvt`` of 30 um on Q2's. The worst ratio is 0.041 (Q1's gate), and the bias nodes, which the next piece disables with minimum switches, are under 0.002.
-     - The hand model's table in ``doc/rail_model_sky130.md``, judged in ``tests/test_model.py``. The operating point at ff and 85 C with the pulls drawn comes with piece 3.
+     - The hand model holds the off current on each gate and bias node at ff and 85 C under a tenth of the current that drives it, with the pulls sized for recovery: an ``nfet_01v8`` of 8 um on Q1's gate and a ``pfet_01v8_hvt`` of 32 um on Q2's. The model's worst ratio is 0.041 (Q1's gate), and the bias nodes, disabled by 1 um switches, are under 0.002.
+     - The hand model's table in ``doc/rail_model_sky130.md``, judged in ``tests/test_model.py``, and the own row ``gate_off_current`` (``benches/sky130/gate_leakage.sp``, an operating point at ff and 85 C with every pull and disable in the netlist), which passes on the schematic with a worst ratio of 0.0061 (Q2's gate). The standby rows pass at ff and 85 C with the pulls in place.
    * - IR-5
      - Each mirror pair of a current-mirror OTA at nA runs in weak inversion too, so its threshold mismatch refers to the input about one to one. A model that counts only the input pair reads about half the sigma.
      - medium

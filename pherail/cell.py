@@ -44,6 +44,7 @@ class Cell:
     pins: list
     symbol: str
     params: dict = field(default_factory=dict)
+    extra: dict = field(default_factory=dict)   # more files as suffix: text, such as ".model.json"
 
     @property
     def top(self):
@@ -59,7 +60,7 @@ class Cell:
         return json.dumps({"cell": self.name, "pins": rows}, indent=2) + "\n"
 
     def write(self, folder):
-        """Write NAME.gds (where there is a layout), .spice, .pins.json and .sym, each replacing an old copy only once whole."""
+        """Write NAME.gds (where there is a layout), .spice, .pins.json, .sym and any extra files, each replacing an old copy only once whole."""
         folder = Path(folder)
         try:
             folder.mkdir(parents=True, exist_ok=True)
@@ -73,7 +74,8 @@ class Cell:
                 gds = _stage(folder, self.name + ".gds")
                 staged.append((gds, folder / (self.name + ".gds")))
                 self.layout.write(str(gds))
-            for suffix, text in ((".spice", self.spice), (".pins.json", self.pins_json()), (".sym", self.symbol)):
+            for suffix, text in ((".spice", self.spice), (".pins.json", self.pins_json()), (".sym", self.symbol),
+                                 *self.extra.items()):
                 path = _stage(folder, self.name + suffix)
                 staged.append((path, folder / (self.name + suffix)))
                 path.write_text(text)

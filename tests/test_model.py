@@ -6,7 +6,7 @@ import pytest
 
 from pherail.rail import kitdata
 from pherail.rail.kitdata import KitDataError
-from pherail.rail.model import KITS, Model, ModelError, _loop, _nearest_vds, aim, main, worst
+from pherail.rail.model import KITS, Condition, Model, ModelError, _loop, _nearest_vds, aim, main, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -18,6 +18,7 @@ AIMS = {
     "line_window": (135, 165, 150, [(134.9, False), (165.1, False), (135.1, True), (164.9, True)]),
     "off_over_drive": (None, 0.1, 0.05, [(0.101, False), (0.099, True)]),
     "controller_current": (None, 5, 2.5, [(5.01, False), (4.99, True)]),
+    "sleep_leakage": (None, 20, 10, [(20.01, False), (19.99, True)]),
     "pull_and_recovery": (None, 10, 5, [(10.01, False), (9.99, True)]),
     "saturation_headroom": (0, None, 100, [(-0.1, False), (0.1, True)]),
 }
@@ -25,7 +26,7 @@ AIM_CASES = [(name, least, most, safe, value, met)
              for name, (least, most, safe, values) in AIMS.items() for value, met in values]
 
 # Bound column of judge, in row order
-BOUNDS = ["at least 55", "135 to 165", "at least 0", "at most 0.1", "at most 5", "at most 10"]
+BOUNDS = ["at least 55", "135 to 165", "at least 0", "at most 0.1", "at most 5", "at most 20", "at most 10"]
 
 
 @pytest.fixture(scope="module")
@@ -125,6 +126,14 @@ def test_model_refuses_unknown_kit():
 
 
 # LADDER
+# Range of the ladder alone at 1.8 V and code 3
+LADDER_RANGE = (0.044, 0.894)
+
+
+def worst_step(table):
+    """Largest step error of either tap over the rows of trim_table, in V."""
+    return max(abs(error) for row in table for error in row[3:])
+
 
 def test_ladder_taps(model):
     ladder = model.ladder(1.8, 0.150, 3)
@@ -132,31 +141,58 @@ def test_ladder_taps(model):
     assert ladder["tap_bottom"] == pytest.approx(0.15, abs=1e-9)
 
 
-# The offset moves with the code so that the fixed segment stays the one of code 3.
+def test_trim_table_design_code(model, design):
+    code, top, bottom, top_error, bottom_error = model.trim_table(design)[design.trim]
+    assert code == design.trim == 3
+    assert top == pytest.approx(0.150, abs=1e-9)
+    assert bottom == pytest.approx(0.150, abs=1e-9)
+    assert top_error == pytest.approx(0, abs=1e-12)
+    assert bottom_error == pytest.approx(0, abs=1e-12)
+
+
+# Shorting trim segments also shortens the ladder, so a code is only near 10 mV from the next.
 @pytest.mark.parametrize("code", range(8))
-def test_ladder_code_step(model, code):
-    fixed = model.ladder(1.8, 0.150, 3)["fixed"]
+def test_ladder_code_step(model, design, code):
+    table = model.trim_table(design)
+    assert [row[0] for row in table] == list(range(8))
 
-    ladder = model.ladder(1.8, 0.150 + 0.010 * (code - 3), code)
+    _, top, bottom, top_error, bottom_error = table[code]
 
-    assert ladder["fixed"] == pytest.approx(fixed, abs=1e-9)
-    assert 1.8 - ladder["tap_top"] == pytest.approx(0.120 + 0.010 * code, abs=1e-9)
-    assert ladder["tap_bottom"] == pytest.approx(0.120 + 0.010 * code, abs=1e-9)
+    assert abs(top_error) <= 0.005
+    assert abs(bottom_error) <= 0.005
+    if code:
+        _, lower_top, lower_bottom, _, _ = table[code - 1]
+        assert top > lower_top
+        assert bottom > lower_bottom
 
 
-@pytest.mark.parametrize("offset", [0.039, 0.856])
+def test_ladder_worst_step_matches_search(model, design):
+    assert worst_step(model.trim_table(design)) == pytest.approx(design.ladder["worst_step_error"], abs=1e-9)
+
+
+STEP_ROWS = [(0, 0.12, 0.12, -0.004, 0.001), (1, 0.13, 0.13, 0.002, 0.003)]
+
+
+def test_worst_step_either_order():
+    swapped = [(code, bottom, top, bottom_error, top_error) for code, top, bottom, top_error, bottom_error in STEP_ROWS]
+    for rows in (STEP_ROWS, STEP_ROWS[::-1], swapped, swapped[::-1]):
+        assert worst_step(rows) == 0.004
+
+
+@pytest.mark.parametrize("offset", [0.043, 0.896])
 def test_ladder_refuses_past_range(model, offset):
     with pytest.raises(ModelError) as caught:
         model.ladder(1.8, offset, 3)
     message = str(caught.value)
     assert f"offset {offset:g}" in message
-    assert "0.040 to 0.855" in message
+    assert "{:.3f} to {:.3f}".format(*LADDER_RANGE) in message
 
 
-@pytest.mark.parametrize("offset", [0.040, 0.855])
+@pytest.mark.parametrize("offset", LADDER_RANGE)
 def test_ladder_takes_range_ends(model, offset):
     ladder = model.ladder(1.8, offset, 3)
     assert 1.8 - ladder["tap_top"] == pytest.approx(offset, abs=1e-9)
+    assert ladder["tap_bottom"] == pytest.approx(offset, abs=1e-9)
 
 
 # LOOP GAIN BY HAND
@@ -233,3 +269,51 @@ def test_leakage_budget_covers_gate_and_bias_nodes(model, design):
     nodes = [row[0] for row in model.leakage_budget(design)]
     assert nodes == ["header gate", "footer gate", "reference diode", "PMOS bias diode", "cascode gate",
                      "bleeder gate, above VSSL"]
+
+
+# SLEEP LEAKAGE
+
+def test_sleep_leakage_under_aim(model, design):
+    hot = model.sleep_leakage(design)
+    room = model.sleep_leakage(design, Condition("tt", 27))
+    assert hot and all(amps > 0 for _, amps in hot)
+
+    assert sum(amps for _, amps in hot) < 20e-9
+    assert sum(amps for _, amps in hot) > sum(amps for _, amps in room)
+
+
+# RECOVERY BY HAND
+# The pull couples Cc / (CL + Cc) of the gate swing onto VDDL, and the line then charges CL and Cc
+# through the header.
+
+def test_recovery_by_hand(model, design):
+    condition = Condition("tt", 27)
+    header = design.sizes["header"]
+    width = header["w"] * header["m"]
+    ohms = model.data.ron_w(header["device"], "tt", 27, header["w"]) / width
+    current = 0.150 / (model.data.ron_w(header["device"], "tt", 27, header["w"], vds=0.15) / width)
+    swing = model.nodes(design, condition)[0]["header_gate"]
+    line, miller = model.choices["line_cap"], model.choices["miller"]["c"]
+    start = design.offset + swing * miller / (line + miller)
+    band = 0.02 * design.vdd
+
+    rc, cdv = model.recovery(design, condition)["vddl"]
+
+    assert rc == pytest.approx(ohms * (line + miller) * math.log(start / band), rel=0.01)
+    assert cdv == pytest.approx((line + miller) * (start - band) / current, rel=0.01)
+
+
+# PULL DRIVE
+# Above 10 um the kit table's on-resistance per um is flat, so the footer pull scales with width exactly.
+
+def test_pull_drive_by_hand(model, design, monkeypatch):
+    device, length, chosen = model.choices["pulls"]["footer_active"]
+    time = model.pull_time(design)["vssl"]
+    aim_time = model.choices["pull_aim"]
+
+    needed, width = model.pull_drive(design)["vssl"]
+
+    assert width == chosen
+    assert needed == pytest.approx(chosen * time / aim_time, rel=1e-9)
+    monkeypatch.setitem(model.choices["pulls"], "footer_active", (device, length, needed))
+    assert model.pull_time(design)["vssl"] == pytest.approx(aim_time, rel=1e-6)

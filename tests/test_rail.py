@@ -8,12 +8,13 @@ import subprocess
 import pytest
 
 import pherail
+from pherail.rail.model import Model
 from pherail.rail.schematic import rail
 from pherail.views.symbol import symbol_pins
 from test_params import check_message
 
 PORTS = ["VDD", "VSS", "VDDL", "VSSL", "SNSP", "SNSN", "STBY", "SLEEP", "TRIM[2]", "TRIM[1]", "TRIM[0]"]
-VIEWS = ["rail_pair.pins.json", "rail_pair.spice", "rail_pair.sym"]
+VIEWS = ["rail_pair.model.json", "rail_pair.pins.json", "rail_pair.spice", "rail_pair.sym"]
 PREFIX = "sky130_fd_pr__"
 DEFAULTS = ["--kit", "sky130", "--vdd", "1.8", "--offset", "0.150", "--trim", "3"]
 
@@ -24,8 +25,8 @@ REFUSED = {
     "kit_without_rail": (["--kit", "sg13g2"], "kit", "sg13g2", ("sky130",)),
     "vdd_under_min": (["--kit", "sky130", "--vdd", "1.61"], "vdd", "1.61", ("1.62", "1.98")),
     "vdd_over_max": (["--kit", "sky130", "--vdd", "1.99"], "vdd", "1.99", ("1.62", "1.98")),
-    "offset_under_ladder": (["--kit", "sky130", "--offset", "0.039"], "offset", "0.039", ("0.040", "0.855")),
-    "offset_over_ladder": (["--kit", "sky130", "--offset", "0.856"], "offset", "0.856", ("0.040", "0.855")),
+    "offset_under_ladder": (["--kit", "sky130", "--offset", "0.043"], "offset", "0.043", ("0.044", "0.894")),
+    "offset_over_ladder": (["--kit", "sky130", "--offset", "0.896"], "offset", "0.896", ("0.044", "0.894")),
     "trim_negative": (["--kit", "sky130", "--trim", "-1"], "trim", "-1", ("0", "7")),
     "trim_over_max": (["--kit", "sky130", "--trim", "8"], "trim", "8", ("0", "7")),
     "trim_fraction": (["--kit", "sky130", "--trim", "2.5"], "trim", "2.5", ()),
@@ -90,6 +91,11 @@ def written(tmp_path_factory):
 @pytest.fixture(scope="module")
 def cell():
     return pherail.rail("sky130")
+
+
+@pytest.fixture(scope="module")
+def trimmed():
+    return pherail.rail("sky130", offset=0.170, trim=5)
 
 
 # REFUSED CALLS
@@ -208,6 +214,22 @@ def subcircuit_heads(text):
     return heads
 
 
+# PORTS IN USE
+
+def test_netlist_uses_every_port(written):
+    _, out = written
+    body = subcircuit_body((out / "rail_pair.spice").read_text())
+    used = {word for line in body for word in terminals(line)}
+    assert [port for port in PORTS if port not in used] == []
+
+
+def test_netlist_names_no_unused_port(written):
+    _, out = written
+    text = (out / "rail_pair.spice").read_text().lower()
+    assert "not used" not in text
+    assert "unused" not in text
+
+
 # PYTHON CALL
 
 def test_python_name_is_schematic_rail():
@@ -222,3 +244,16 @@ def test_python_call_has_no_layout(cell):
 def test_python_call_matches_command(cell, written):
     _, out = written
     assert cell.spice == (out / "rail_pair.spice").read_text()
+
+
+# OTHER TRIM CODE
+# The model sets the ladder's total at the design code, so a design for 170 mV at code 5 is the default
+# ladder scaled by about 146 / 150, not the same segments. Its taps agree with the default's at every code.
+
+def test_rail_at_code_5_keeps_default_taps(cell, trimmed):
+    model = Model("sky130")
+    default, other = cell.params["design"], trimmed.params["design"]
+
+    assert model.ladder_taps(other, 5) == pytest.approx((1.8 - 0.170, 0.170), abs=1e-9)
+    for code in range(8):
+        assert model.ladder_taps(other, code) == pytest.approx(model.ladder_taps(default, code), abs=0.5e-3)

@@ -1,5 +1,7 @@
 * Domain load of the rail pair: 30-stage inverter chain at fan-out 5, lvt at L 0.35 um, 20 pF on each local line
 
+.param line_cap = 20p
+
 * INVERTERS
 * An inverter whose input is low has its off NMOS on VSSL; one whose input is high has its off PMOS on VDDL.
 .subckt domain_inv_low in out vdd vddl vss vssl
@@ -167,6 +169,6 @@ xd30_2 n30 dummy30_2 vdd vddl vss vssl domain_inv_low
 xd30_3 n30 dummy30_3 vdd vddl vss vssl domain_inv_low
 xd30_4 n30 dummy30_4 vdd vddl vss vssl domain_inv_low
 xd30_5 n30 dummy30_5 vdd vddl vss vssl domain_inv_low
-cvddl vddl vss 20p
-cvssl vssl vss 20p
+cvddl vddl vss {line_cap}
+cvssl vssl vss {line_cap}
 .ends domain

@@ -30,6 +30,10 @@ iprobe_footer 0 vssl dc 0 ac 0
 dclamp vssl vddl dclamp
 .model dclamp d
 
+* A direct Newton start can swing the ladder nodes far enough to overflow the power in the kit's
+* res_xhigh_po body expression, which voids the run, so every operating point starts from gmin stepping.
+.option noopiter
+
 .control
 op
 let drop = (v(vdd) - v(vddl)) * 1000

@@ -14,6 +14,10 @@ vtrim0 trim0 0 {vdd}
 xdut vdd 0 vddl vssl vddl vssl stby sleep trim2 trim1 trim0 rail_pair
 xload vdd vddl 0 vssl domain
 
+* A direct Newton start can swing the ladder nodes far enough to overflow the power in the kit's
+* res_xhigh_po body expression, which voids the run, so every operating point starts from gmin stepping.
+.option noopiter
+
 .control
 * One run per sample keeps the mismatch draw across the three temperatures.
 foreach celsius -40 27 85

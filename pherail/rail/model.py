@@ -38,10 +38,10 @@ SKY130 = {
     # Bias mirrors are built of unit devices, each carrying the input-device current.
     "units": {
         "bias_n": ("nfet_01v8", 4, 4, 10),          # reference diode
-        "bias_sink": ("nfet_01v8", 4, 4, 2),
+        "bias_sink": ("nfet_01v8", 4, 4, 6),
         "header_tail": ("nfet_01v8", 4, 4, 2),
         "cascode_sink": ("nfet_01v8", 4, 4, 2),
-        "bias_p": ("pfet_01v8", 4, 8, 2),           # PMOS diode
+        "bias_p": ("pfet_01v8", 4, 8, 6),           # PMOS diode
         "header_source": ("pfet_01v8", 4, 8, 2),
         "footer_tail": ("pfet_01v8", 4, 8, 2),
         "bleeder_source": ("pfet_01v8", 4, 8, None),  # as many as the bleeder diode needs
@@ -62,13 +62,32 @@ SKY130 = {
     "pulls": {
         "header_active": ("nfet_01v8", 0.15, 8.0),
         "header_sleep": ("pfet_01v8_hvt", 0.15, 1.0),
-        "footer_active": ("pfet_01v8_hvt", 0.15, 30.0),
+        "footer_active": ("pfet_01v8_hvt", 0.15, 32.0),
         "footer_sleep": ("nfet_01v8", 0.15, 1.0),
         "reference_off": ("nfet_01v8", 0.15, 1.0),
         "bias_p_off": ("pfet_01v8_hvt", 0.15, 1.0),
         "cascode_off": ("pfet_01v8_hvt", 0.15, 1.0),
         "bleeder_off": ("nfet_01v8", 0.15, 1.0),
     },
+    # Ladder and bias switches, trim switches and the transmission gates that join each amplifier
+    # to its pass gate in standby. role: device, l, w
+    "switches": {
+        "ladder_switch": ("nfet_01v8", 0.15, 4.0),
+        "ladder_tie": ("pfet_01v8_hvt", 0.15, 1.0),      # ties the open ladder to VDD outside standby
+        "reference_switch": ("pfet_01v8_hvt", 0.15, 2.0),
+        "trim_top": ("pfet_01v8_hvt", 0.15, 4.0),        # shorts a segment at the VDD end while its bit is 0
+        "trim_bottom": ("nfet_01v8", 0.15, 4.0),
+        "gate_pass_n": ("nfet_01v8", 0.15, 1.0),
+        "gate_pass_p": ("pfet_01v8_hvt", 0.15, 2.0),
+    },
+    # Mode logic; the drivers turn the active pulls on and off. role: device, l, w
+    "logic": {
+        "logic_n": ("nfet_01v8", 0.15, 1.0),
+        "logic_p": ("pfet_01v8_hvt", 0.15, 2.0),
+        "driver_n": ("nfet_01v8", 0.15, 2.0),
+        "driver_p": ("pfet_01v8_hvt", 0.15, 4.0),
+    },
+    "trim_bits": 3,
     "pull_aim": 1.0e-9,
     "junction_ff_per_um": 0.55,  # drain junction and overlap, from the model cards' cjs and cgdo
     "diffusion": 0.29,          # um of source or drain beyond a gate, for the netlist's junctions
@@ -96,10 +115,11 @@ _solved = sp.solve([gate_node, line_node], [v_g, v_o], dict=True)[0]
 LOOP_GAIN = sp.simplify(-_solved[v_o] / v_in)
 _loop = sp.lambdify((s, gm_ota, h_ota, r1, c1, cc, gm2, r2, cl), LOOP_GAIN, "numpy")
 
-# Ladder: N units from VDD to VSS, the top and bottom segments F + code units each.
-vdd_s, step_s, units_s, fixed_s, code_s = sp.symbols("V_DD s_trim N F c", positive=True)
-TAP_TOP = vdd_s * (1 - (fixed_s + code_s) / units_s)
-TAP_BOTTOM = vdd_s * (fixed_s + code_s) / units_s
+# Ladder: a fixed segment F and the trim segments' weight W(c) at each end, the middle M between the taps.
+# A trim segment is shorted by its switch while its bit is 0, so W(c) holds the switch resistances too.
+vdd_s, fixed_s, weight_s, middle_s, other_s = sp.symbols("V_DD F W M F_o", positive=True)
+TAP_DISTANCE = vdd_s * (fixed_s + weight_s) / (fixed_s + weight_s + middle_s + other_s)
+_tap_distance = sp.lambdify((vdd_s, fixed_s, weight_s, middle_s, other_s), TAP_DISTANCE, "numpy")
 
 # Offset of a line from its matched pairs, each referred to the input by its gm ratio.
 avt_s, area_s, ratio_s = sp.symbols("A_VT WL g_ratio", positive=True)
@@ -107,8 +127,12 @@ PAIR_SIGMA = avt_s / sp.sqrt(area_s) * ratio_s
 
 # Recovery of a line into the domain, to 2 % of VDD.
 ron_s, dv_s, band_s, ion_s = sp.symbols("R_on dV V_band I_on", positive=True)
-RECOVERY_RC = ron_s * cl * sp.log(dv_s / band_s)
-RECOVERY_CDV = cl * (dv_s - band_s) / ion_s
+# The pull takes the gate across its swing and couples the Miller capacitor's share of it onto the line,
+# which then charges through the pass device into the line and the Miller capacitor together.
+swing_s = sp.Symbol("V_swing", positive=True)
+KICK = cc / (cl + cc) * swing_s
+RECOVERY_RC = ron_s * (cl + cc) * sp.log(dv_s / band_s)
+RECOVERY_CDV = (cl + cc) * (dv_s - band_s) / ion_s
 
 
 @dataclasses.dataclass
@@ -151,9 +175,11 @@ class Model:
 
         # Ladder segments at tt; the ladder is ratiometric, so only their ratio matters
         resistor = self.data.resistor("tt", 27)
-        for part in ("top", "middle"):
-            ohms = design.ladder[part] * design.ladder["unit_ohm"]
-            design.ladder[part + "_length"] = round(ohms / resistor.r_sq * choices["ladder"]["w"] / 0.005) * 0.005
+        ladder = design.ladder
+        segments = {"top": ladder["fixed_top"], "bottom": ladder["fixed_bottom"], "middle": ladder["middle"]}
+        segments.update({f"trim{bit}": ladder["trim_unit"] * 2 ** bit for bit in range(choices["trim_bits"])})
+        for part, count in segments.items():
+            ladder[part + "_length"] = round(count * ladder["unit_ohm"] / resistor.r_sq * choices["ladder"]["w"] / 0.005) * 0.005
 
         # Matched devices are single wide devices: the kit's mismatch model draws a device with m > 1
         # once, so m fingers would simulate no better than one.
@@ -161,6 +187,9 @@ class Model:
             sizes[role] = {"device": device, "w": w * fingers, "l": l, "m": 1}
         diode = sizes["bleeder_diode"]
         sizes["bleeder"] = dict(diode, w=diode["w"] * choices["bleeder"]["ratio"])
+        for group in ("pulls", "switches", "logic"):
+            for role, (device, l, w) in choices[group].items():
+                sizes[role] = {"device": device, "w": w, "l": l, "m": 1}
 
         # Pass devices from the recovery aim at ss and the slowest temperature
         for role in ("header", "footer"):
@@ -184,13 +213,14 @@ class Model:
         least = self.headroom(design)
         if least[0] < 0:
             low, high = self.offset_range(design)
-            raise ModelError(f"offset {offset:g} V is out of range at vdd {vdd:g} V and trim {trim}: {low:.3f} to "
-                             f"{high:.3f} V, since the {least[1]} leaves saturation at {least[2]} {least[3]} C, code {least[4]}")
+            raise ModelError(f"offset {offset:g} V is out of range at vdd {vdd:g} V and trim {trim}: {_range_text(low, high)} "
+                             f"V, since the {least[1]} leaves saturation at {least[2]} {least[3]} C, code {least[4]}")
         return design
 
     def at_code(self, design, code):
-        offset = design.offset + self.choices["step"] * (code - design.trim)
-        return dataclasses.replace(design, offset=offset, trim=code, ladder=self.ladder(design.vdd, offset, code))
+        """The design with its trim pins set to another code."""
+        ladder = self._at_ladder_code(design.ladder, design.vdd, code)
+        return dataclasses.replace(design, offset=design.vdd - ladder["tap_top"], trim=code, ladder=ladder)
 
     def headroom(self, design):
         """(margin, device, corner, temp, code) of the least saturation margin over corners, temperatures and codes 0 and 7."""
@@ -209,11 +239,13 @@ class Model:
     def offset_range(self, design):
         """Offsets at the design's trim code that both the ladder and the amplifiers can give, to 1 mV."""
         step, trim, vdd = self.choices["step"], design.trim, design.vdd
-        units = vdd / step
-        ladder_low, ladder_high = step * (trim + 1), step * ((units - 1) / 2 - 7 + trim)
+        ladder_low, ladder_high = step, vdd / 2
 
         def works(offset):
-            trial = dataclasses.replace(design, offset=offset, ladder=self.ladder(vdd, offset, trim))
+            try:
+                trial = dataclasses.replace(design, offset=offset, ladder=self.ladder(vdd, offset, trim))
+            except ModelError:
+                return False
             return self.headroom(trial)[0] >= 0
 
         anchor = min(max(design.offset, ladder_low), ladder_high)
@@ -232,22 +264,113 @@ class Model:
             ends.append(inside)
         return tuple(ends)
 
-    def ladder(self, vdd, offset, trim):
+    def ladder(self, vdd, offset, trim, _checking=False):
+        """Segments of the ladder in units of VDD / step, sized so that code `trim` gives `offset` at both taps.
+
+        The trim unit is chosen to hold the step error of every code least, since shorting segments
+        also shortens the ladder.
+        """
         choices = self.choices
-        step = choices["step"]
+        step, bits = choices["step"], choices["trim_bits"]
         units = vdd / step
-        fixed = offset / step - trim
-        top = fixed + trim
-        middle = units - 2 * top
-        if fixed < 1 - 1e-9 or units - 2 * (fixed + 7) < 1 - 1e-9:
-            low = step * (trim + 1)
-            high = step * ((units - 1) / 2 - 7 + trim)
-            raise ModelError(f"offset {offset:g} V is out of range for the ladder at vdd {vdd:g} V and trim {trim}: "
-                             f"{low:.3f} to {high:.3f} V")
         unit = choices["ladder"]["total"] / units
-        return {"units": units, "fixed": fixed, "unit_ohm": unit, "top": top, "middle": middle,
-                "tap_top": float(TAP_TOP.subs({vdd_s: vdd, fixed_s: fixed, code_s: trim, units_s: units})),
-                "tap_bottom": float(TAP_BOTTOM.subs({vdd_s: vdd, fixed_s: fixed, code_s: trim, units_s: units}))}
+        switch = self._switch_units(unit)
+        distance = units * offset / vdd
+        middle = units - 2 * distance
+
+        codes = np.arange(2 ** bits)
+        trial = np.linspace(0.5, 2.5, 2001)[:, None]
+        top, bottom = (self._weights(trial, codes, switch, side) for side in ("top", "bottom"))
+        worst_error = np.zeros(trial.shape[0])
+        for near, far in ((top, bottom), (bottom, top)):
+            length = distance + near - near[:, trim:trim + 1]
+            other = distance + far - far[:, trim:trim + 1]
+            error = vdd * length / (length + other + middle) - offset - step * (codes - trim)
+            worst_error = np.maximum(worst_error, np.abs(error).max(axis=1))
+        trim_unit = float(trial[int(np.argmin(worst_error)), 0])
+
+        weights = {side: self._weights(trim_unit, codes, switch, side) for side in ("top", "bottom")}
+        fixed = {side: distance - weights[side][trim] for side in weights}
+        if min(fixed.values()) < 1 - 1e-9 or middle < 1 - 1e-9:
+            if not _checking:
+                low, high = self.ladder_range(vdd, trim)
+                raise ModelError(f"offset {offset:g} V is out of range for the ladder at vdd {vdd:g} V and trim {trim}: "
+                                 f"{_range_text(low, high)} V")
+            raise ModelError("out of range")
+        ladder = {"units": units, "unit_ohm": unit, "trim_unit": trim_unit, "switch": switch,
+                  "fixed_top": fixed["top"], "fixed_bottom": fixed["bottom"], "middle": middle,
+                  "weights_top": [float(v) for v in weights["top"]], "weights_bottom": [float(v) for v in weights["bottom"]],
+                  "worst_step_error": float(worst_error.min())}
+        return self._at_ladder_code(ladder, vdd, trim)
+
+    def ladder_range(self, vdd, trim):
+        """Least and greatest offset, to 1 mV, that leave every ladder segment at least one unit long."""
+        def fits(offset):
+            try:
+                self.ladder(vdd, offset, trim, _checking=True)
+            except ModelError:
+                return False
+            return True
+
+        step = self.choices["step"]
+        inside = next((offset for offset in np.arange(step, vdd / 2, step) if fits(offset)), None)
+        if inside is None:
+            raise ModelError(f"no offset fits the ladder at vdd {vdd:g} V and trim {trim}")
+        low, high = 0.0, inside
+        while high - low > 0.0005:
+            middle = (low + high) / 2
+            low, high = (low, middle) if fits(middle) else (middle, high)
+        least = high
+        low, high = inside, vdd / 2
+        while high - low > 0.0005:
+            middle = (low + high) / 2
+            low, high = (middle, high) if fits(middle) else (low, middle)
+        return float(least), float(low)
+
+    def _at_ladder_code(self, ladder, vdd, code):
+        top = ladder["fixed_top"] + ladder["weights_top"][code]
+        bottom = ladder["fixed_bottom"] + ladder["weights_bottom"][code]
+        total = top + bottom + ladder["middle"]
+        return dict(ladder, code=code, top=top, bottom=bottom, total=total,
+                    tap_top=vdd - float(_tap_distance(vdd, ladder["fixed_top"], ladder["weights_top"][code],
+                                                      ladder["middle"], bottom)),
+                    tap_bottom=float(_tap_distance(vdd, ladder["fixed_bottom"], ladder["weights_bottom"][code],
+                                                   ladder["middle"], top)))
+
+    def ladder_taps(self, design, code):
+        """(tap_top, tap_bottom) of the design's ladder at a trim code, at tt and 27 C."""
+        ladder = self._at_ladder_code(design.ladder, design.vdd, code)
+        return ladder["tap_top"], ladder["tap_bottom"]
+
+    def _weights(self, trim_unit, codes, switch, side):
+        """Units between a fixed segment and its rail for each code: trim segments whose bit is 1, switches whose bit is 0."""
+        weight = 0 * codes + 0 * np.asarray(trim_unit, dtype=float)
+        for bit in range(self.choices["trim_bits"]):
+            on = (codes >> bit) & 1
+            weight = weight + np.where(on, trim_unit * 2 ** bit, switch[side])
+        if side == "bottom":
+            weight = weight + switch["ladder"]
+        return weight
+
+    def _switch_units(self, unit_ohm, corner="tt", temp=27):
+        """On-resistance of the trim switches and the ladder switch, in ladder units."""
+        switches = self.choices["switches"]
+        result = {}
+        for key, role in (("top", "trim_top"), ("bottom", "trim_bottom"), ("ladder", "ladder_switch")):
+            device, _, w = switches[role]
+            result[key] = self.data.ron_w(device, corner, temp, min(w, 10)) / w / unit_ohm
+        return result
+
+    def trim_table(self, design):
+        """(code, VDD minus top tap, bottom tap, and the step error of each) for every code, at tt and 27 C."""
+        step, vdd = self.choices["step"], design.vdd
+        base_top, base_bottom = self.ladder_taps(design, design.trim)
+        rows = []
+        for code in range(2 ** self.choices["trim_bits"]):
+            top, bottom = self.ladder_taps(design, code)
+            nominal = step * (code - design.trim)
+            rows.append((code, vdd - top, bottom, (base_top - top) - nominal, (bottom - base_bottom) - nominal))
+        return rows
 
     def resistor_length(self, device_w, ohms, corner="tt", temp=27):
         resistor = self.data.resistor(corner, temp)
@@ -325,7 +448,7 @@ class Model:
         amps["footer_input"] = amps["footer_tail"] / 2
         amps["bleeder"] = amps["bleeder_diode"] * sizes["bleeder"]["w"] / sizes["bleeder_diode"]["w"]
         resistor_ladder = self.data.resistor(corner, temp)
-        ladder_ohms = design.ladder["units"] * design.ladder["unit_ohm"] * resistor_ladder.r_sq / self.data.resistor("tt", 27).r_sq
+        ladder_ohms = design.ladder["total"] * design.ladder["unit_ohm"] * resistor_ladder.r_sq / self.data.resistor("tt", 27).r_sq
         amps["ladder"] = design.vdd / ladder_ohms
         return amps
 
@@ -514,8 +637,8 @@ class Model:
         width = self.choices["ladder"]["w"]
         resistor = self.data.resistor("tt", 27)
         top_area = ladder["top"] * ladder["unit_ohm"] / resistor.r_sq * width * width
-        rest_area = (ladder["units"] - ladder["top"]) * ladder["unit_ohm"] / resistor.r_sq * width * width
-        fraction = ladder["top"] / ladder["units"]
+        rest_area = (ladder["total"] - ladder["top"]) * ladder["unit_ohm"] / resistor.r_sq * width * width
+        fraction = ladder["top"] / ladder["total"]
         drop = design.vdd * fraction
         return drop * (1 - fraction) * math.hypot(per_area / math.sqrt(top_area), per_area / math.sqrt(rest_area))
 
@@ -577,19 +700,51 @@ class Model:
     # RECOVERY AND SLEW
 
     def recovery(self, design, condition=Condition("ss", -40)):
-        """Recovery of each line as R C and as C dV / I, and the gate pull time before it."""
+        """Recovery of each line as R C and as C dV / I after its gate is pulled, the Miller kick included."""
         choices, sizes = self.choices, design.sizes
         vdd = design.vdd
         band = 0.02 * vdd
+        nodes, _ = self.nodes(design, condition)
+        swings = {"vddl": nodes["header_gate"], "vssl": vdd - nodes["footer_gate"]}
         result = {}
         for line, role in (("vddl", "header"), ("vssl", "footer")):
             size = sizes[role]
-            ohms = self.data.ron_w(size["device"], condition.corner, condition.temp, size["w"]) / (size["w"] * size["m"])
-            on_150 = design.offset / (self.data.ron_w(size["device"], condition.corner, condition.temp, size["w"], vds=0.15)
-                                      / (size["w"] * size["m"]))
-            values = {ron_s: ohms, cl: choices["line_cap"], dv_s: design.offset, band_s: band, ion_s: on_150}
+            width = size["w"] * size["m"]
+            ohms = self.data.ron_w(size["device"], condition.corner, condition.temp, size["w"]) / width
+            on_150 = 0.150 / (self.data.ron_w(size["device"], condition.corner, condition.temp, size["w"], vds=0.15) / width)
+            values = {cl: choices["line_cap"], cc: choices["miller"]["c"], swing_s: swings[line]}
+            values[dv_s] = design.offset + float(KICK.subs(values))
+            values.update({ron_s: ohms, band_s: band, ion_s: on_150})
             result[line] = (float(RECOVERY_RC.subs(values)), float(RECOVERY_CDV.subs(values)))
         return result
+
+    def sleep_leakage(self, design, condition=Condition("ff", 85)):
+        """Off current of every part of the controller that sees the supply in sleep, as (part, A).
+
+        Q1's leakage leaves through the VDDL pin, so it is not the controller's. Each gate of the mode
+        logic leaks through its off side, a stack counted as one device, and each trim inverter through
+        both sides, since its state follows the code.
+        """
+        sizes = design.sizes
+
+        def off(role, count=1):
+            size = sizes[role]
+            w = size["w"] * size["m"]
+            return count * w * self.data.off_per_um(size["device"], size["l"], condition.corner, condition.temp,
+                                                    vds=1.8, w=1 if w < 4 else 4)
+
+        return [
+            ("ladder switch", off("ladder_switch")),
+            ("reference switch", off("reference_switch")),
+            ("Q1 active pull", off("header_active")),
+            ("Q2 active pull", off("footer_active")),
+            ("NMOS bias sink and cascode sink", off("bias_sink") + off("cascode_sink")),
+            ("header current sources", off("header_source", 2)),
+            ("footer tail", off("footer_tail")),
+            ("bleeder source", off("bleeder_source")),
+            ("mode logic, PMOS side off", off("logic_p", 6) + off("driver_p")),
+            ("mode logic, NMOS side off", off("logic_n", 4) + off("driver_n")),
+        ]
 
     def gate_slew(self, design, condition):
         """Time for each amplifier to slew its pass gate from the sleep level into regulation.
@@ -618,6 +773,15 @@ class Model:
             result[line] = ohms * (miller + gate) * math.log(swing / 0.05)
         return result
 
+    def pull_drive(self, design, condition=Condition("ss", -40)):
+        """Width each active pull needs to take its gate across in the pull aim, against the width chosen."""
+        pulls = self.choices["pulls"]
+        times = self.pull_time(design, condition)
+        result = {}
+        for line, role in (("vddl", "header_active"), ("vssl", "footer_active")):
+            _, _, w = pulls[role]
+            result[line] = (w * times[line] / self.choices["pull_aim"], w)
+        return result
 
     # JUDGEMENT
 
@@ -650,6 +814,10 @@ class Model:
         currents = [(self.controller_current(design, condition)[0] * 1e6, str(condition)) for condition in conditions]
         rows.append(("controller current in standby (uA)", *aim(currents, most=5), "at most 5"))
 
+        sleep = [(sum(amps for _, amps in self.sleep_leakage(design, condition)) * 1e9, str(condition))
+                 for condition in conditions]
+        rows.append(("controller leakage in sleep (nA)", *aim(sleep, most=20), "at most 20"))
+
         times = []
         for condition in conditions:
             recovery, pulls = self.recovery(design, condition), self.pull_time(design, condition)
@@ -667,11 +835,22 @@ class Model:
             out.append(f"| {role} | {size['device']} | {size['w']:g} | {size['l']:g} | {size['m']} |")
         ladder = design.ladder
         out += ["", f"Input-device current {design.input_current * 1e9:.2f} nA at tt and 27 C. Reference resistor "
-                f"{design.reference_length:g} um of {self.choices['reference']['device']}. Ladder of "
-                f"{ladder['units']:g} units of {ladder['unit_ohm'] / 1e3:.2f} kOhm in {self.choices['ladder']['device']}: "
-                f"top and bottom segments {ladder['top']:g} units ({ladder['top_length']:g} um), middle "
-                f"{ladder['middle']:g} units ({ladder['middle_length']:g} um). Taps at {ladder['tap_top']:.4f} and "
-                f"{ladder['tap_bottom']:.4f} V, {self.choices['step'] * 1e3:g} mV a code.", ""]
+                f"{design.reference_length:g} um of {self.choices['reference']['device']}.", ""]
+
+        out += ["## Ladder and trim", "",
+                f"Units of {ladder['unit_ohm'] / 1e3:.2f} kOhm in {self.choices['ladder']['device']}, "
+                f"{ladder['units']:g} of them at code {design.trim}. Trim segments of {ladder['trim_unit']:.3f}, "
+                f"{2 * ladder['trim_unit']:.3f} and {4 * ladder['trim_unit']:.3f} units at each end, shorted while their bit is 0.", "",
+                "| Segment | Units | Length (um) |", "|---|---|---|"]
+        for part, count in (("top", ladder["fixed_top"]), ("middle", ladder["middle"]), ("bottom", ladder["fixed_bottom"])):
+            out.append(f"| {part} | {count:.3f} | {ladder[part + '_length']:g} |")
+        for bit in range(self.choices["trim_bits"]):
+            out.append(f"| trim bit {bit}, each end | {ladder['trim_unit'] * 2 ** bit:.3f} | {ladder[f'trim{bit}_length']:g} |")
+        out += ["", "| Code | VDD minus top tap (mV) | Bottom tap (mV) | Step error, top (mV) | Step error, bottom (mV) |",
+                "|---|---|---|---|---|"]
+        for code, top, bottom, top_error, bottom_error in self.trim_table(design):
+            out.append(f"| {code} | {top * 1e3:.2f} | {bottom * 1e3:.2f} | {top_error * 1e3:+.2f} | {bottom_error * 1e3:+.2f} |")
+        out.append("")
 
         out += ["## Aims", "", "| Aim | Worst | Where | Bound | Met |", "|---|---|---|---|---|"]
         for aim, value, where, bound, met in self.judge(design):
@@ -736,7 +915,15 @@ class Model:
             total, parts = self.controller_current(design, condition)
             out.append(f"| {condition} | {total * 1e6:.3f} | " + " | ".join(f"{value * 1e6:.3f}" for value in parts.values()) + " |")
 
+        out += ["", "## Controller leakage in sleep, ff and 85 C", "", "| Part | Off current (nA) |", "|---|---|"]
+        parts = self.sleep_leakage(design)
+        for part, amps in parts:
+            out.append(f"| {part} | {amps * 1e9:.3f} |")
+        out.append(f"| all | {sum(amps for _, amps in parts) * 1e9:.3f} |")
+
         out += ["", "## Recovery into the domain and gate slew", "",
+                "R C and C dV / I run from the end of the gate pull, over the line and the Miller capacitor, "
+                "from the standby offset plus the Miller capacitor's share of the gate swing.", "",
                 "| Corner | VDDL R C (ns) | VDDL C dV / I (ns) | VSSL R C (ns) | VSSL C dV / I (ns) | "
                 "Q1 pull (ns) | Q2 pull (ns) | Q1 gate slew (us) | Q2 gate slew (us) |",
                 "|---|---|---|---|---|---|---|---|---|"]
@@ -745,9 +932,29 @@ class Model:
             out.append(f"| {condition} | {recovery['vddl'][0] * 1e9:.2f} | {recovery['vddl'][1] * 1e9:.2f} | "
                        f"{recovery['vssl'][0] * 1e9:.2f} | {recovery['vssl'][1] * 1e9:.2f} | {pulls['vddl'] * 1e9:.2f} | "
                        f"{pulls['vssl'] * 1e9:.2f} | {slew['vddl'] * 1e6:.1f} | {slew['vssl'] * 1e6:.1f} |")
+        out += ["", f"Active pulls against a {self.choices['pull_aim'] * 1e9:g} ns aim at each corner's slowest case:", "",
+                "| Pull | Device | Width needed (um) | Width chosen (um) | Where |", "|---|---|---|---|---|"]
+        for line, role in (("vddl", "header_active"), ("vssl", "footer_active")):
+            needed = [(self.pull_drive(design, condition)[line][0], str(condition)) for condition in conditions]
+            width, where = max(needed)
+            out.append(f"| {role} | {self.choices['pulls'][role][0]} | {width:.2f} | {self.choices['pulls'][role][2]:g} | {where} |")
         bound = self.sleep_exit_bound(design)
         out += ["", f"Bound of the sleep-to-standby row: twice the worst gate slew, rounded up to 10 us: {bound * 1e6:g} us.", ""]
         return "\n".join(out)
+
+    def figures(self, design):
+        """The model's figures that benches print beside their own, by corner and temperature."""
+        result = {}
+        for corner in CORNERS:
+            for temp in TEMPS:
+                condition = Condition(corner, temp)
+                recovery, pulls = self.recovery(design, condition), self.pull_time(design, condition)
+                row = {f"model_{line}_{kind}_ns": (recovery[line][index] + pulls[line]) * 1e9
+                       for line in ("vddl", "vssl") for index, kind in enumerate(("rc", "cdv"))}
+                row["model_standby_ua"] = self.controller_current(design, condition)[0] * 1e6
+                row["model_sleep_na"] = sum(amps for _, amps in self.sleep_leakage(design, condition)) * 1e9
+                result.setdefault(corner, {})[str(temp)] = {key: round(float(value), 6) for key, value in row.items()}
+        return result
 
     def sleep_exit_bound(self, design):
         slews = [value for corner in CORNERS for temp in TEMPS for value in self.gate_slew(design, Condition(corner, temp)).values()]
@@ -785,6 +992,11 @@ def meets(value, least=None, most=None):
     if least is None and most is None:
         raise ModelError("an aim needs a least or a most value")
     return (least is None or value >= least) and (most is None or value <= most)
+
+
+def _range_text(low, high):
+    """A range in V to the mV, rounded inwards so that both ends it names are taken."""
+    return f"{math.ceil(low * 1000 - 1e-9) / 1000:.3f} to {math.floor(high * 1000 + 1e-9) / 1000:.3f}"
 
 
 def _square_side(capacitance, per_area, per_perimeter):

@@ -1,3 +1,4 @@
+import json
 import math
 
 from ..cell import Cell, ParamError, Pin
@@ -32,23 +33,80 @@ MOS = (
     ("XHS1", "header_source", "FA", "PB", "VDD", "VDD"),
     ("XHS2", "header_source", "FB", "PB", "VDD", "VDD"),
     ("XHC1", "header_cascode", "DA", "CP", "FA", "VDD"),
-    ("XHC2", "header_cascode", "G1", "CP", "FB", "VDD"),
+    ("XHC2", "header_cascode", "OA1", "CP", "FB", "VDD"),
     ("XHM1", "header_mirror", "DA", "DA", "VSS", "VSS"),
-    ("XHM2", "header_mirror", "G1", "DA", "VSS", "VSS"),
+    ("XHM2", "header_mirror", "OA1", "DA", "VSS", "VSS"),
     # footer amplifier
     ("XFT", "footer_tail", "FT", "PB", "VDD", "VDD"),
     ("XF1", "footer_input", "NA", "SNSN", "FT", "VDD"),
     ("XF2", "footer_input", "NR", "REFN", "FT", "VDD"),
     ("XF3", "footer_mirror_n", "NA", "NA", "VSS", "VSS"),
-    ("XF4", "footer_mirror_n", "G2", "NA", "VSS", "VSS"),
+    ("XF4", "footer_mirror_n", "OA2", "NA", "VSS", "VSS"),
     ("XF5", "footer_mirror_n", "NR", "NR", "VSS", "VSS"),
     ("XF6", "footer_mirror_n", "PM", "NR", "VSS", "VSS"),
     ("XF7", "footer_mirror_p", "PM", "PM", "VDD", "VDD"),
-    ("XF8", "footer_mirror_p", "G2", "PM", "VDD", "VDD"),
+    ("XF8", "footer_mirror_p", "OA2", "PM", "VDD", "VDD"),
     # bleeder, whose diode sits on VSSL so that its mirror holds across the footer's rise
     ("XBP", "bleeder_source", "BG", "PB", "VDD", "VDD"),
     ("XBD", "bleeder_diode", "BG", "BG", "VSSL", "VSS"),
     ("XBL", "bleeder", "VDDL", "BG", "VSSL", "VSS"),
+    # transmission gates from each amplifier output to its pass gate, closed in standby
+    ("XGN1", "gate_pass_n", "G1", "SB", "OA1", "VSS"),
+    ("XGP1", "gate_pass_p", "G1", "SBN", "OA1", "VDD"),
+    ("XGN2", "gate_pass_n", "G2", "SB", "OA2", "VSS"),
+    ("XGP2", "gate_pass_p", "G2", "SBN", "OA2", "VDD"),
+    # pass-gate pulls for active and sleep
+    ("XPA1", "header_active", "G1", "ACT", "VSS", "VSS"),
+    ("XPS1", "header_sleep", "G1", "SLEEPN", "VDD", "VDD"),
+    ("XPA2", "footer_active", "G2", "ACTN", "VDD", "VDD"),
+    ("XPS2", "footer_sleep", "G2", "SLEEP", "VSS", "VSS"),
+    # enables, open outside standby
+    ("XRS", "reference_switch", "RR", "SBN", "VDD", "VDD"),
+    ("XRO", "reference_off", "NB", "SBN", "VSS", "VSS"),
+    ("XPO", "bias_p_off", "PB", "SB", "VDD", "VDD"),
+    ("XCO", "cascode_off", "CP", "SB", "VDD", "VDD"),
+    ("XBO", "bleeder_off", "BG", "SBN", "VSSL", "VSS"),
+    ("XLS", "ladder_switch", "LB", "SB", "VSS", "VSS"),
+    # The tie holds the open ladder at VDD. With the off switch alone ngspice put its taps at kV in sleep.
+    ("XLT", "ladder_tie", "LB", "SB", "VDD", "VDD"),
+    # trim switches, each shorting its segment while its bit is 0
+    ("XST2", "trim_top", "T2", "TRIM[2]", "VDD", "VDD"),
+    ("XST1", "trim_top", "T1", "TRIM[1]", "T2", "VDD"),
+    ("XST0", "trim_top", "T0", "TRIM[0]", "T1", "VDD"),
+    ("XSB0", "trim_bottom", "B0", "TRIMN0", "B1", "VSS"),
+    ("XSB1", "trim_bottom", "B1", "TRIMN1", "B2", "VSS"),
+    ("XSB2", "trim_bottom", "B2", "TRIMN2", "LB", "VSS"),
+    # mode logic, SB high in standby and ACT high in active
+    ("XL1N", "logic_n", "SLEEPN", "SLEEP", "VSS", "VSS"),
+    ("XL1P", "logic_p", "SLEEPN", "SLEEP", "VDD", "VDD"),
+    ("XL2N1", "logic_n", "SBN", "STBY", "SBS", "VSS"),
+    ("XL2N2", "logic_n", "SBS", "SLEEPN", "VSS", "VSS"),
+    ("XL2P1", "logic_p", "SBN", "STBY", "VDD", "VDD"),
+    ("XL2P2", "logic_p", "SBN", "SLEEPN", "VDD", "VDD"),
+    ("XL3N", "logic_n", "SB", "SBN", "VSS", "VSS"),
+    ("XL3P", "logic_p", "SB", "SBN", "VDD", "VDD"),
+    ("XL4N1", "logic_n", "ACTX", "STBY", "VSS", "VSS"),
+    ("XL4N2", "logic_n", "ACTX", "SLEEP", "VSS", "VSS"),
+    ("XL4P1", "logic_p", "ACS", "STBY", "VDD", "VDD"),
+    ("XL4P2", "logic_p", "ACTX", "SLEEP", "ACS", "VDD"),
+    ("XL5N", "driver_n", "ACTN", "ACTX", "VSS", "VSS"),
+    ("XL5P", "driver_p", "ACTN", "ACTX", "VDD", "VDD"),
+    ("XL6N", "driver_n", "ACT", "ACTN", "VSS", "VSS"),
+    ("XL6P", "driver_p", "ACT", "ACTN", "VDD", "VDD"),
+    ("XL7N0", "logic_n", "TRIMN0", "TRIM[0]", "VSS", "VSS"),
+    ("XL7P0", "logic_p", "TRIMN0", "TRIM[0]", "VDD", "VDD"),
+    ("XL7N1", "logic_n", "TRIMN1", "TRIM[1]", "VSS", "VSS"),
+    ("XL7P1", "logic_p", "TRIMN1", "TRIM[1]", "VDD", "VDD"),
+    ("XL7N2", "logic_n", "TRIMN2", "TRIM[2]", "VSS", "VSS"),
+    ("XL7P2", "logic_p", "TRIMN2", "TRIM[2]", "VDD", "VDD"),
+)
+
+# LADDER
+# VDD, top trim segments, fixed top, REFP, middle, REFN, fixed bottom, bottom trim segments, switch to VSS
+LADDER = (
+    ("XRT2", "VDD", "T2", "trim2"), ("XRT1", "T2", "T1", "trim1"), ("XRT0", "T1", "T0", "trim0"),
+    ("XRT", "T0", "REFP", "top"), ("XRM", "REFP", "REFN", "middle"), ("XRB", "REFN", "B0", "bottom"),
+    ("XRB0", "B0", "B1", "trim0"), ("XRB1", "B1", "B2", "trim1"), ("XRB2", "B2", "LB", "trim2"),
 )
 
 
@@ -75,9 +133,14 @@ def rail(kit="sky130", vdd=1.8, offset=0.150, trim=3, model=None):
         raise ParamError(str(error)) from None
     except KitDataError as error:
         raise KitError(str(error)) from None
+    try:
+        figures = json.dumps(model.figures(design), indent=1, sort_keys=True) + "\n"
+    except (ModelError, KitDataError) as error:
+        raise KitError(str(error)) from None
     return Cell(NAME, None, netlist(design), [Pin(port, "", (), (), direction) for port, direction in PORTS],
                 subcircuit_symbol(NAME, [port for port, _ in PORTS], label=f"{kit} {vdd:g} V, {offset * 1000:g} mV at code {trim}"),
-                {"kit": kit, "vdd": vdd, "offset": offset, "trim": trim, "design": design})
+                {"kit": kit, "vdd": vdd, "offset": offset, "trim": trim, "design": design},
+                {".model.json": figures})
 
 
 def netlist(design):
@@ -105,11 +168,10 @@ def netlist(design):
 
     # LADDER AND REFERENCE RESISTOR
     ladder_device = prefix + choices["ladder"]["device"]
-    for name, upper, lower, part in (("XRT", "VDD", "REFP", "top"), ("XRM", "REFP", "REFN", "middle"),
-                                     ("XRB", "REFN", "VSS", "top")):
+    for name, upper, lower, part in LADDER:
         lines.append(f"{name} {upper} {lower} VSS {ladder_device} l={_um(ladder[part + '_length'])}")
-    lines.append(f"XRREF VDD NB VSS {prefix}{choices['reference']['device']} l={_um(design.reference_length)}")
-    lines += ["* STBY, SLEEP and TRIM[2:0] are not used by the core yet.", f".ends {NAME}", ""]
+    lines.append(f"XRREF RR NB VSS {prefix}{choices['reference']['device']} l={_um(design.reference_length)}")
+    lines += [f".ends {NAME}", ""]
     return "\n".join(lines)
 
 

@@ -1,0 +1,89 @@
+* Rail pair in standby: off current of the cut-off devices on each gate and bias node over the current that drives the node
+
+.include domain.sp
+
+* SUPPLY AND MODE
+vdd vdd 0 {vdd}
+vstby stby 0 {vdd}
+vsleep sleep 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 {vdd}
+
+xdut vdd 0 vddl vssl vddl vssl stby sleep trim2 trim1 trim0 rail_pair
+xload vdd vddl 0 vssl domain
+
+* A direct Newton start can swing the ladder nodes far enough to overflow the power in the kit's
+* res_xhigh_po body expression, which voids the run, so every operating point starts from gmin stepping.
+.option noopiter
+
+.control
+op
+let drop = (v(vdd) - v(vddl)) * 1000
+let rise = v(vssl) * 1000
+echo "gate_leakage_vddl_drop_mv = $&drop"
+echo "gate_leakage_vssl_rise_mv = $&rise"
+
+* NODES
+* Q1 gate: header output branch against the active and sleep pulls
+let drive = abs(@m.xdut.xhc2.msky130_fd_pr__pfet_01v8[id])
+let off = abs(@m.xdut.xpa1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xps1.msky130_fd_pr__pfet_01v8_hvt[id])
+let ratio = off / drive
+let drive_na = drive * 1e9
+let off_na = off * 1e9
+echo "header_gate_drive_na = $&drive_na"
+echo "header_gate_off_na = $&off_na"
+echo "off_ratio = $&ratio"
+
+* Q2 gate: footer output mirror against the active and sleep pulls
+let drive = abs(@m.xdut.xf8.msky130_fd_pr__pfet_01v8[id])
+let off = abs(@m.xdut.xpa2.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xdut.xps2.msky130_fd_pr__nfet_01v8[id])
+let ratio = off / drive
+let drive_na = drive * 1e9
+let off_na = off * 1e9
+echo "footer_gate_drive_na = $&drive_na"
+echo "footer_gate_off_na = $&off_na"
+echo "off_ratio = $&ratio"
+
+* Reference diode
+let drive = abs(@m.xdut.xnb.msky130_fd_pr__nfet_01v8[id])
+let off = abs(@m.xdut.xro.msky130_fd_pr__nfet_01v8[id])
+let ratio = off / drive
+let drive_na = drive * 1e9
+let off_na = off * 1e9
+echo "reference_drive_na = $&drive_na"
+echo "reference_off_na = $&off_na"
+echo "off_ratio = $&ratio"
+
+* PMOS bias diode
+let drive = abs(@m.xdut.xpb.msky130_fd_pr__pfet_01v8[id])
+let off = abs(@m.xdut.xpo.msky130_fd_pr__pfet_01v8_hvt[id])
+let ratio = off / drive
+let drive_na = drive * 1e9
+let off_na = off * 1e9
+echo "bias_p_drive_na = $&drive_na"
+echo "bias_p_off_na = $&off_na"
+echo "off_ratio = $&ratio"
+
+* Cascode bias diode
+let drive = abs(@m.xdut.xcb.msky130_fd_pr__pfet_01v8[id])
+let off = abs(@m.xdut.xco.msky130_fd_pr__pfet_01v8_hvt[id])
+let ratio = off / drive
+let drive_na = drive * 1e9
+let off_na = off * 1e9
+echo "cascode_drive_na = $&drive_na"
+echo "cascode_off_na = $&off_na"
+echo "off_ratio = $&ratio"
+
+* Bleeder diode on VSSL
+let drive = abs(@m.xdut.xbd.msky130_fd_pr__nfet_01v8[id])
+let off = abs(@m.xdut.xbo.msky130_fd_pr__nfet_01v8[id])
+let ratio = off / drive
+let drive_na = drive * 1e9
+let off_na = off * 1e9
+echo "bleeder_drive_na = $&drive_na"
+echo "bleeder_off_na = $&off_na"
+echo "off_ratio = $&ratio"
+.endc
+
+.end

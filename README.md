@@ -2,7 +2,7 @@
 
 PHERAIL is a Python library that draws analog layout primitives in klayout.db from a per-kit rule table, and the local power-rail pair built from them. The rail pair is a header PMOS and a footer NMOS that hold an SRAM periphery's local VDD and VSS 150 mV inside the supplies in standby, after the level-controllable local power line of *Low Voltage Circuit Design Techniques for Battery-Operated and/or Giga-Scale DRAM's* (Section III). One source serves SKY130 and IHP SG13G2.
 
-Today the SKY130 rule table and the multi-finger MOS array are built and signed off, and the rail pair's core on SKY130 is designed at schematic level, sized by a hand model and measured by `signoff` on its schematic. The other primitives, the rail pair's modes, trim and layout, and SG13G2 are listed in `signoff/pending`.
+Today the SKY130 rule table and the multi-finger MOS array are built and signed off, and the rail pair on SKY130 is designed at schematic level with its three modes and its trim, sized by a hand model and measured by `signoff` on its schematic. The other primitives, the rail pair's layout and SG13G2 are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ Two commands, from the project's root:
 
 ```
 make prims KIT=sky130     # draws the SKY130 primitives into build/sky130/
-make rail KIT=sky130      # writes the rail pair's netlist, pins and symbol into build/sky130/
+make rail KIT=sky130      # writes the rail pair's netlist, pins, symbol and model figures into build/sky130/
 make test                 # installs, draws, runs pytest and signoff on every configuration
 ```
 
@@ -45,7 +45,7 @@ pherail rail --kit sky130 --vdd 1.8 --offset 0.150 --trim 3 [--out DIR]
 
 ```python
 cell = pherail.rail("sky130", vdd=1.8, offset=0.150, trim=3)
-cell.write("build/sky130")    # rail_pair.spice, rail_pair.pins.json, rail_pair.sym (no layout yet)
+cell.write("build/sky130")    # rail_pair.spice, .pins.json, .sym and .model.json (no layout yet)
 ```
 
 The array's cell name is built from the parameters (`array_pfet_01v8_hvt_f40_w5_l0p15` above). A parameter outside the device's range in the rule table gets one line naming the parameter, the value and the range, exit status 2, and no file is written.
@@ -66,11 +66,19 @@ At ff the kit's `libs.tech/combined` models, which `signoff` simulates, give `pf
 
 ## The rail pair
 
-The core holds VDDL 150 mV below VDD and VSSL 150 mV above VSS in standby. Its ports are VDD, VSS, VDDL, VSSL, SNSP, SNSN, STBY, SLEEP and TRIM[2:0], in that order in the subcircuit. STBY, SLEEP and TRIM are not used by the core yet. The design, the hand model against simulation and the worst figure of each row are in `doc/rail_study_sky130.md`, and the hand model's own tables in `doc/rail_model_sky130.md`, which `make model-doc` rewrites.
+The rail pair holds VDDL 150 mV below VDD and VSSL 150 mV above VSS in standby, ties the lines to the rails in active and lets them drift in sleep. Its ports are VDD, VSS, VDDL, VSSL, SNSP, SNSN, STBY, SLEEP and TRIM[2:0], in that order in the subcircuit.
 
-`signoff/rail_sky130.toml` holds `rail_pair` with no layout, so `signoff` judges each row on the schematic as the item `ROW/schematic`. The standby and loop rows pass there and gate CI. The rows themselves stay open in `signoff/pending` until the layout exists.
+| SLEEP | STBY | Mode |
+|---|---|---|
+| 0 | 0 | active |
+| 0 | 1 | standby |
+| 1 | x | sleep |
 
-While designing, `signoff sim signoff/rail_sky130.toml standby --schematic` (or `loop`, with `--at iload=0`) runs one bench. The device table behind the hand model is rewritten by `python3 -m pherail.rail.kitdata sky130`, in about 5 minutes.
+TRIM[2:0] moves both offsets by 10 mV a code, and code 3 gives the offset asked for. The design, the hand model against simulation and the worst figure of each row are in `doc/rail_study_sky130.md`, and the hand model's own tables in `doc/rail_model_sky130.md`, which `make model-doc` rewrites.
+
+`signoff/rail_sky130.toml` holds `rail_pair` with no layout, so `signoff` judges each row on the schematic as the item `ROW/schematic`. Every binding and own row passes there and gates CI. The rows themselves stay open in `signoff/pending` until the layout exists. `pherail rail` also writes the hand model's recovery and controller figures for each corner (`rail_pair.model.json`), which the recovery and controller benches print beside their own.
+
+While designing, `signoff sim signoff/rail_sky130.toml standby --schematic` (or `loop` with `--at iload=0`, `recovery`, `sleep_exit`, `controller`, `leakage`, `psrr`, `trim`, `gate_leakage`) runs one bench. `python3 -m pherail.rail.leakage_sum RUN_DIR` sums the domain's device currents at the standby line voltages of a leakage run, as a second simulation of the domain leakage. The device table behind the hand model is rewritten by `python3 -m pherail.rail.kitdata sky130`, in about 5 minutes.
 
 ## Layout of the repository
 
