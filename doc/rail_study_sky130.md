@@ -1,8 +1,14 @@
-# Rail pair on SKY130: core at schematic level
+# Rail pair on SKY130 at schematic level
 
-The rail pair holds the local lines of an SRAM periphery 150 mV inside the supplies in standby. A header `pfet_01v8_hvt` (Q1) feeds VDDL from VDD and a footer `nfet_01v8` (Q2) ties VSSL to VSS. Each is driven by its own error amplifier against a tap of one resistor ladder, with a MIM Miller capacitor from the line to the pass gate. This note covers the core: both loops, the ladder, the bias and the bleeder. The mode logic, trim switches and gate pulls come with the next piece, so STBY, SLEEP and TRIM[2:0] are unused ports for now.
+The rail pair holds the local lines of an SRAM periphery 150 mV inside the supplies in standby, ties them to the supplies in active and lets them drift in sleep. A header `pfet_01v8_hvt` (Q1) feeds VDDL from VDD and a footer `nfet_01v8` (Q2) ties VSSL to VSS. In standby each is driven by its own error amplifier against a tap of one resistor ladder, with a MIM Miller capacitor from the line to the pass gate. Outside standby strong pulls hold the pass gates, and the ladder, bias, amplifiers and bleeder are cut off.
 
-Every size comes from the hand model in `pherail/rail/model.py`, and every MOS device carries source and drain junctions of 0.29 um beyond its gate, which reads the device table `pherail/rail/data/sky130.toml`. Its full tables are in `doc/rail_model_sky130.md` (`make model-doc`), and `make rail KIT=sky130` writes the netlist from the same sizes.
+| SLEEP | STBY | Mode | Q1 gate | Q2 gate | Ladder, bias, amplifiers, bleeder |
+|---|---|---|---|---|---|
+| 0 | 0 | active | pulled to VSS | pulled to VDD | off |
+| 0 | 1 | standby | header amplifier | footer amplifier | on |
+| 1 | x | sleep | pulled to VDD | pulled to VSS | off |
+
+Every size comes from the hand model in `pherail/rail/model.py`, which reads the device table `pherail/rail/data/sky130.toml`, and every MOS device carries source and drain junctions of 0.29 um beyond its gate. The model's tables are in `doc/rail_model_sky130.md` (`make model-doc`), and `make rail KIT=sky130` writes the netlist from the same sizes.
 
 ## Circuit
 
@@ -13,22 +19,38 @@ Every size comes from the hand model in `pherail/rail/model.py`, and every MOS d
 | Miller capacitors | `cap_mim_m3_1`, 31.5 um square (2 pF), top plate on the gate | splits the poles, with the gate node dominant |
 | Header amplifier | NMOS pair (8/4) folded through PMOS cascodes (16/1) into an NMOS mirror (4/8) | the pair's inputs sit at VDD - 0.15 V (IR-6) |
 | Footer amplifier | PMOS pair (16/4) on NMOS diodes, current-mirror output (4/8) | the pair's inputs sit at 0.15 V |
-| Ladder | 180 units of `res_xhigh_po_1p41`, 2.4 MOhm, 10 mV a unit at 1.8 V | tap mismatch |
+| Ladder | `res_xhigh_po_1p41`, 2.4 MOhm at code 3, 10 mV a code at 1.8 V | tap mismatch |
 | Bias | `res_xhigh_po_0p35` of 1589 um into an `nfet_01v8` diode, mirrored in unit devices | no start-up loop |
 | Bleeder | `nfet_01v8` 16/4 from VDDL to VSSL, on a diode whose source is on VSSL | a load for both loops at cold corners |
 
 Widths and lengths are in um. The input devices run at 11.8 nA each at tt and 27 C, the reference at ten times that, and the bleeder at 0.4 uA.
 
-We made four choices that the plan did not foresee:
+The modes and the trim add these parts, all at L 0.15 um:
+
+| Part | Devices (W in um) | Function |
+|---|---|---|
+| Mode logic | inverters, a NAND and a NOR of `pfet_01v8_hvt` 2 and `nfet_01v8` 1, drivers of 4 and 2 | SB and SBN (standby), ACT and ACTN (active) from STBY and SLEEP |
+| Transmission gates | `nfet_01v8` 1 and `pfet_01v8_hvt` 2 | join each amplifier output to its pass gate in standby |
+| Active pulls | `nfet_01v8` 8 on Q1's gate, `pfet_01v8_hvt` 32 on Q2's | recovery |
+| Sleep pulls | `pfet_01v8_hvt` 1 on Q1's gate, `nfet_01v8` 1 on Q2's | sleep |
+| Ladder switch and tie | `nfet_01v8` 4 from the ladder's foot to VSS, `pfet_01v8_hvt` 1 from it to VDD | ladder on in standby, held at VDD outside it |
+| Bias disables | `pfet_01v8_hvt` 2 in series with the reference resistor, 1 um pulls on the reference diode, the PMOS bias, the cascode bias and the bleeder diode | no bias current outside standby |
+| Trim | segments of 1.228, 2.456 and 4.912 units at each end, shorted by `pfet_01v8_hvt` 4 at the VDD end and `nfet_01v8` 4 at the VSS end while their bit is 0 | 10 mV a code, code 3 at the offset asked for |
+
+We made these choices that the plan did not foresee:
 
 - The header's cascodes take their gate from a PMOS diode run at 64 times their current density. In the model this leaves the folded current sources at least 80 mV above their saturation voltage (ss, 85 C) and the cascodes 76 mV on the output side (ff, 85 C). A first try with a 0.42 um diode left the sources at 3 Ut, because narrow PMOS devices have a lower threshold than the table's 4 um ones, and their current fell 27%.
 - Every matched device is one wide device with m = 1. The kit's mismatch model draws a device with m > 1 once, so a `pfet_01v8` of 4 fingers of 4/4 simulated a pair sigma of 2.4 mV against 1.0 mV for one 16/4 device (40 pairs, tt_mm).
 - The ladder is 1.41 um wide. At 0.35 um its top segment alone gave a tap sigma of 2.3 mV (12 samples), about as much as both amplifiers; at 1.41 um it gives 0.57 mV (24 samples).
 - The bleeder's diode has its source on VSSL, so that the mirror holds as VSSL rises. Its own 0.1 uA flows from VDD into VSSL and loads the footer as well.
+- A trim unit is 1.228 ladder units, not 1. Shorting a segment shortens the whole ladder, so unit segments give steps that shrink with the code. The model chooses the unit, with the switches' on-resistance, for the least worst step error, 1.8 mV at tt and 27 C.
+- The open ladder is tied to VDD at its foot. With only the off switch below it, ngspice solved the sleep operating point with the ladder taps at kV (3178 V on REFN at tt and -40 C), and the amplifiers then started from that state.
+- The PMOS bias diode has 6 unit devices, not 2. Its node carries about 540 um2 of PMOS gate, and out of sleep a 2-unit sink took about 60 us to bring it down, so `sleep_exit_standby` read 182.6 us at ss and -40 C against 180 us. With 6 units it reads 115.9 us, for 47 nA more in standby.
+- The footer's active pull is 32 um, as the model's pull-drive table asks for 30.1 um at ss and 85 C to meet its 1 ns aim.
 
-The trials behind the first three figures (the narrow cascode diode at tt and -40 C, the m = 4 pair, the ladder widths) were ngspice runs on 2026-12-20 in a scratch folder outside the repository, on the combined models' tt and tt_mm sections. Their decks were not kept, so those figures can't be rerun from the project as it stands.
+The trials behind the cascode diode, the m = 4 pair and the ladder widths were ngspice runs on 2026-12-20 in a scratch folder outside the repository, on the combined models' tt and tt_mm sections. Their decks were not kept, so those figures can't be rerun from the project as it stands. The 182.6 us figure comes from `signoff sim signoff/rail_sky130.toml sleep_exit --schematic --samples 0` on the working tree before the bias change, which was not kept either.
 
-The ladder is ratiometric. Its top and bottom segments are 15 units at code 3, and the model gives the range of offsets that the ladder and the amplifiers' headroom allow: `pherail rail` refuses others.
+Every bench starts its operating points from gmin stepping (`.option noopiter`). A direct Newton start can swing the ladder nodes far enough to overflow the power in the body expression of the kit's `res_xhigh_po` model, and ngspice then reports an error that voids the run. It did so in one of 120 mismatch runs of the standby bench (ff, sample 28), which gave the same figures to 0.01 mV once started from gmin stepping.
 
 ## Device data
 
@@ -54,54 +76,101 @@ Two model facts shaped the design and its checks:
 
 | Figure | Point | Hand model | Simulation | Difference | Agreement asked |
 |---|---|---|---|---|---|
-| phase margin, header loop | iload 0.1 uA, tt, 27 C | 70.2 deg | 68.1 deg | 2.1 deg | within 10 deg |
-| phase margin, footer loop | iload 0.1 uA, tt, 27 C | 74.5 deg | 73.6 deg | 0.9 deg | within 10 deg |
-| offset sigma of VDDL, all pairs and the ladder | 40 samples, tt, 27 C | 1.96 mV | 1.70 mV | +15% | within 30% |
-| offset sigma of VSSL, all pairs and the ladder | 40 samples, tt, 27 C | 2.45 mV | 2.42 mV | +1% | within 30% |
+| phase margin, header loop | iload 0.1 uA, tt, 27 C | 70.2 deg | 69.8 deg | 0.4 deg | within 10 deg |
+| phase margin, footer loop | iload 0.1 uA, tt, 27 C | 74.5 deg | 73.4 deg | 1.1 deg | within 10 deg |
+| offset sigma of VDDL, all pairs and the ladder | 40 samples, tt, 27 C | 1.96 mV | 1.80 mV | +8% | within 30% |
+| offset sigma of VSSL, all pairs and the ladder | 40 samples, tt, 27 C | 2.45 mV | 2.45 mV | 0% | within 30% |
 | Q1's gate voltage at 100 uA | ss, -40 C | 0.654 V | 0.654 V | 0.1 mV | within 50 mV |
-| standby drop of VDDL, no mismatch | tt, 27 C | 146.9 mV | 147.7 mV | 0.8 mV | within 5 mV |
-| standby rise of VSSL, no mismatch | tt, 27 C | 147.8 mV | 148.2 mV | 0.3 mV | within 5 mV |
+| standby drop of VDDL, no mismatch | tt, 27 C | 146.9 mV | 147.5 mV | 0.6 mV | within 5 mV |
+| standby rise of VSSL, no mismatch | tt, 27 C | 147.8 mV | 148.3 mV | 0.5 mV | within 5 mV |
+| recovery of VDDL, pull and R C | tt, 27 C | 3.52 ns | 3.78 ns | -7% | within 30% |
+| recovery of VDDL, pull and C dV / I | tt, 27 C | 2.97 ns | 3.78 ns | -21% | within 30% |
+| recovery of VSSL, pull and R C | tt, 27 C | 3.09 ns | 3.18 ns | -3% | within 30% |
+| recovery of VSSL, pull and C dV / I | tt, 27 C | 2.71 ns | 3.18 ns | -15% | within 30% |
+| controller current in standby | tt, 27 C | 1.57 uA | 1.89 uA | -17% | within 30% |
 
-The simulated figures come from `signoff run signoff/rail_sky130.toml` on 2026-12-20, on the schematic of the code committed as b44bd0d: the loop bench at tt, iload 100n and 27 C, and at ss, iload 100u and -40 C (`header_gate_v`), and the standby bench at tt, plain and with 40 samples. The sigma is the spread of the row's mean +/- 3 sigma over six. The model's figures are from `doc/rail_model_sky130.md`.
+The simulated figures come from `signoff run signoff/rail_sky130.toml` on 2026-12-21 on the code of e829a83, on the schematic: the loop bench at tt, iload 100n and 27 C, and at ss, iload 100u and -40 C (`header_gate_v`), the standby bench at tt, plain and with 40 samples, the recovery bench and the controller bench at tt and 27 C. The sigma is the spread of the row's mean +/- 3 sigma over six. The model's figures are from `doc/rail_model_sky130.md` and from `build/sky130/rail_pair.model.json`, which `make rail` writes and which the recovery and controller benches print beside their own (`model_vddl_rc_ns` and so on).
 
-Away from this point the model neglects the domain's own current. That keeps it cautious at 85 C, where the domain draws tenths of a uA to a few uA and the simulated margin is higher (86 against 70 deg at ff and 85 C). At ff and -40 C it reads 5.9 deg high at the bleeder alone (64.7 against 58.8 deg), which is why it sizes the input current for 62 deg rather than for the 55 deg aim.
+The model's recovery is the active pull's time plus the line's time from the end of the pull. Its line charges the domain's 20 pF and the Miller capacitor together, from the standby offset plus the Miller capacitor's share of the gate swing, which the pull couples onto the line. At tt and 27 C that kick takes VDDL about 40 mV further down before Q1 conducts (1.614 V when Q1's gate reaches 50 mV, in a transient of the recovery deck outside signoff). The model still reads low because it neglects the mode logic's delay (about 0.2 ns to ACT), the domain's own gate capacitance on the line and Q1's rising on-resistance above 50 mV. C dV / I takes the current at 150 mV across Q1, which the line holds only at the start, so it reads lower still. The model's controller current leaves out the mode logic and the devices' own leakage and takes the bias at its tt value, and reads 17% low.
 
-## Worst figure of each row on the schematic
+Domain leakage at tt and 85 C in standby is 260.793 nA in the leakage bench and 260.795 nA as the sum of the domain's device currents (`python3 -m pherail.rail.leakage_sum` on the same run's folder, which forces VDDL and VSSL to the bench's standby voltages in a second ngspice run and adds the source and bulk currents of the 302 devices on main VDD and VDDL), a ratio of 1.0000 against the 10% asked. The agreement is expected by construction, because the second run holds the same voltages, so it checks the bench's bookkeeping of the two pins (DR-5) and not the device models. Of the 260.8 nA, 0.30 nA comes from main VDD.
 
-From the same run. All corners are tt, ss and ff with the resistor and capacitor corners of the limits file.
+Away from these points the model neglects the domain's own current in its loop. That keeps it cautious at 85 C, where the domain draws tenths of a uA to a few uA and the simulated margin is higher (86 against 70 deg at ff and 85 C). At ff and -40 C it reads 3.0 deg high at the bleeder alone (64.7 against 61.7 deg), which is why it sizes the input current for 62 deg rather than for the 55 deg aim.
+
+## Worst figure of every row on the schematic
+
+From the same run. All corners are tt, ss and ff with the resistor and capacitor corners of the limits file, at -40, 27 and 85 C where the row asks for them.
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
-| standby_vddl_nominal | 147.0 mV | tt, 85 C | 120 to 180 mV | 27.0 mV |
-| standby_vssl_nominal | 147.4 mV | ff, 85 C | 120 to 180 mV | 27.4 mV |
-| standby_vddl_drop_cold | 143.1 mV | ff, mean - 3 sigma | 120 to 180 mV | 23.1 mV |
-| standby_vddl_drop_room | 142.1 mV | ff, mean - 3 sigma | 120 to 180 mV | 22.1 mV |
-| standby_vddl_drop_hot | 141.3 mV | tt, mean - 3 sigma | 120 to 180 mV | 21.3 mV |
+| standby_vddl_nominal | 146.7 mV | tt, 85 C | 120 to 180 mV | 26.7 mV |
+| standby_vssl_nominal | 147.3 mV | ff, 85 C | 120 to 180 mV | 27.3 mV |
+| standby_vddl_drop_cold | 142.5 mV | tt, mean - 3 sigma | 120 to 180 mV | 22.5 mV |
+| standby_vddl_drop_room | 141.4 mV | tt, mean - 3 sigma | 120 to 180 mV | 21.4 mV |
+| standby_vddl_drop_hot | 140.4 mV | tt, mean - 3 sigma | 120 to 180 mV | 20.4 mV |
 | standby_vssl_rise_cold | 141.2 mV | ff, mean - 3 sigma | 120 to 180 mV | 21.2 mV |
-| standby_vssl_rise_room | 140.5 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.5 mV |
-| standby_vssl_rise_hot | 140.5 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.5 mV |
-| pm_header | 61.6 deg | ff, 0.1 uA, -40 C | at least 45 deg | 16.6 deg |
-| pm_footer | 69.2 deg | ff, 0.1 uA, 85 C | at least 45 deg | 24.2 deg |
-| pm_header_bleeder | 58.8 deg | ff, no iload, -40 C | at least 45 deg | 13.8 deg |
-| pm_footer_bleeder | 68.0 deg | ff, no iload, 85 C | at least 45 deg | 23.0 deg |
+| standby_vssl_rise_room | 140.6 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.6 mV |
+| standby_vssl_rise_hot | 140.3 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.3 mV |
+| pm_header | 64.2 deg | ff, 0.1 uA, -40 C | at least 45 deg | 19.2 deg |
+| pm_footer | 69.1 deg | ff, 0.1 uA, 85 C | at least 45 deg | 24.1 deg |
+| recovery_vddl | 4.46 ns | ss, 85 C | at most 10 ns | 5.54 ns |
+| recovery_vssl | 4.23 ns | ss, 85 C | at most 10 ns | 5.77 ns |
+| standby_leakage_ratio | 19.1 | ff, 85 C | at least 5 | 14.1 |
+| controller_standby | 2.27 uA | ff, 85 C | at most 5 uA | 2.73 uA |
+| controller_sleep | 1.04 nA | ff, 85 C | at most 20 nA | 18.96 nA |
+| pm_header_bleeder (own) | 61.7 deg | ff, no iload, -40 C | at least 45 deg | 16.7 deg |
+| pm_footer_bleeder (own) | 67.9 deg | ff, no iload, 85 C | at least 45 deg | 22.9 deg |
+| trim_codes (own) | -2.59 mV | ff, -40 C | -5 to 5 mV | 2.41 mV |
+| sleep_exit_active (own) | 6.37 ns | ss, 85 C | at most 10 ns | 3.63 ns |
+| sleep_exit_standby (own) | 115.9 us | ss, -40 C | at most 180 us | 64.1 us |
+| gate_off_current (own) | 0.0061 | ff, 85 C | at most 0.1 | 0.094 |
+| psrr_1mhz (stretch) | 3.75 dB | ff, 85 C | at least 20 dB | missed by 16.25 dB |
+| sleep_leakage_ratio (stretch) | 3363 | ss, 85 C | at least 100 | 3263 |
+| area (stretch) | not measured | | at most 15000 um2 | no layout |
 
-Over all samples and corners the lines stay within 141.3 to 153.3 mV (VDDL) and 140.5 to 156.9 mV (VSSL) at mean +/- 3 sigma, inside the design window of 135 to 165 mV. Every phase margin is at least 55 deg, the design aim.
+Over all samples and corners the lines stay within 140.4 to 153.6 mV (VDDL) and 140.3 to 157.1 mV (VSSL) at mean +/- 3 sigma, inside the design window of 135 to 165 mV. Every phase margin is at least 55 deg, the design aim. The hand model's worst figures for the same rows are 4.02 ns of recovery (VDDL, ss, 85 C), 1.90 uA in standby and 2.31 nA in sleep (ff, 85 C).
 
-The recovery, leakage, controller, trim and sleep-exit rows have no bench yet and stay open in `signoff/pending`, as do the stretch rows. The hand model's figures for them, which the next piece will compare with its benches:
+The PSRR row is a stretch row and is missed at three points: 15.4 dB at tt and 85 C, 17.3 dB at ff and 27 C and 3.75 dB at ff and 85 C. At 1 MHz the loop has long run out of gain, and the Miller capacitor holds Q1's gate to VDDL, so VDD ripple appears across Q1's gate and source, and Q1's gm into the 20 pF line sets the ripple on VDDL. At ff and 85 C the domain draws 2.5 uA in standby, which raises Q1's gm tenfold over the bleeder alone. No attempt to meet it has been made.
 
-| Figure | Hand model, worst | Where |
+In sleep the lines settle at 1.28 to 1.42 V (VDDL) and 0.11 to 0.12 V (VSSL) at 85 C, where the domain's leakage meets that of Q1 and Q2.
+
+## Trim faults
+
+The trim bench steps all eight codes. Two planted faults, each a patch to `pherail/rail/schematic.py` that says in its first lines that it is a deliberate test bug, were applied to copies of the project, the netlist was rebuilt there, and `signoff sim signoff/rail_sky130.toml trim --schematic --corner tt --samples 0 --at temp=27` was run in each copy on 2026-12-21, once before the bias change above and once on the code of e829a83, with the same rows to 0.01 mV:
+
+| Copy | Row `trim_codes` | Worst step error |
 |---|---|---|
-| controller current in standby | 1.84 uA | ff, 85 C |
-| off current over drive on a gate or bias node | 0.041 | Q1's gate, ff, 85 C |
-| recovery of VDDL as R C, to 2% | 2.04 ns | ss, 85 C |
-| recovery of VDDL as C dV / I | 1.16 ns | ss |
-| gate pull of Q1 and Q2 | 0.88 and 1.00 ns | ss, 85 C |
-| gate slew from the sleep level | 89 us | Q1, ss, -40 C |
+| unchanged | met | -1.97 mV |
+| `faults/trim_swap.patch` (TRIM[0] and TRIM[1] swapped at both ends) | missed, 8 of 16 values outside | -10.95 mV (codes 1, 2, 5 and 6 off by about 10 mV) |
+| `faults/trim_stuck.patch` (bit 1 held shorted at both ends) | missed, 8 of 16 values outside | +21.09 mV (codes 0, 1, 4 and 5 off by 19 to 21 mV) |
 
-The bound of the own row `sleep_exit_standby` is twice that slew, 180 us.
+Signoff counts 15 and 14 values in these runs, not 16, because it counts equal values once (both lines give exactly 0 at code 3). The patches are not in the configuration's fault list, so CI does not run them.
+
+## Gate and bias nodes in standby at ff and 85 C (IR-4)
+
+The own row `gate_off_current` runs `benches/sky130/gate_leakage.sp`, an operating point in standby with every pull and disable in the netlist, and reads each device's drain current by its instance name:
+
+| Node | Drive (nA) | Off current (nA) | Ratio |
+|---|---|---|---|
+| Q1's gate | 16.6 | 0.018 | 0.0011 |
+| Q2's gate | 17.0 | 0.104 | 0.0061 |
+| reference diode | 145.7 | 0.0071 | 0.00005 |
+| PMOS bias diode | 92.9 | 0.012 | 0.00012 |
+| cascode bias diode | 30.7 | 0.012 | 0.00039 |
+| bleeder diode | 140.7 | 0.0002 | 0.000001 |
+
+These come from the same run at ff and 85 C.
+The hand model budgets 0.596 nA on Q1's gate (ratio 0.041), because it takes each off current at the next drain voltage up in its table and at W 4 um. The standby rows pass at ff and 85 C with these devices in place.
 
 ## Benches
 
-- `benches/sky130/domain.sp`: 30 stages at fan-out 5 of `nfet_01v8_lvt` (1/0.35) and `pfet_01v8_lvt` (2/0.35), off devices on the local lines, and 20 pF on each local line.
+- `benches/sky130/domain.sp`: 30 stages at fan-out 5 of `nfet_01v8_lvt` (1/0.35) and `pfet_01v8_lvt` (2/0.35), off devices on the local lines, and 20 pF (`line_cap`) on each local line.
 - `benches/sky130/standby.sp`: three operating points at -40, 27 and 85 C in one run, so each mismatch sample keeps its draw. One run takes about 3 s under `signoff`.
 - `benches/sky130/loop.sp`: a Tian probe in each sense path, T = (Tv Ti - 1) / (Tv + Ti + 2) from a voltage run and a current run, four AC runs in all. At 100 uA the DC solver could reach states with VSSL at tens of volts, carried by the input devices' gate current, so the bench holds the lines apart with a diode from VSSL to VDDL (1e-14 A at 1.5 V of reverse bias) and sets VDDL and VSSL as nodesets.
+- `benches/sky130/recovery.sp`: a 50 ns transient from the standby operating point through a 100 ps STBY fall at 20 ns. Each line's figure runs from the edge's 50% point to the last crossing into its band of 2% of VDD, interpolated between samples, and the run fails if a line is outside its band at the end.
+- `benches/sky130/sleep_exit.sp`: the same measure from the SLEEP fall, into active (200 ns) and into standby (420 us), over both lines. A run whose transient after the figure is shorter than the figure fails.
+- `benches/sky130/controller.sp`: the current into the block's VDD pin less the current out of its VDDL pin, each through a zero-volt source, in standby and in sleep.
+- `benches/sky130/leakage.sp`: the currents into the domain from VDDL and from main VDD, each through a zero-volt source, in active, standby and sleep, and their ratios.
+- `benches/sky130/psrr.sp`: an AC source on VDD at 1 MHz in standby, with the logic inputs that are high tied to VDD.
+- `benches/sky130/trim.sp`: all eight codes without mismatch, printing each code's drop and rise and the step error of each line.
+- `benches/sky130/gate_leakage.sp`: see above. It reads devices by their schematic names, so it needs a new reading once the layout is extracted.
