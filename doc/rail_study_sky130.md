@@ -89,7 +89,7 @@ Two model facts shaped the design and its checks:
 | recovery of VSSL, pull and C dV / I | tt, 27 C | 2.71 ns | 3.18 ns | -15% | within 30% |
 | controller current in standby | tt, 27 C | 1.57 uA | 1.89 uA | -17% | within 30% |
 
-The simulated figures come from `signoff run signoff/rail_sky130.toml` on 2026-12-21 on the code of e829a83, on the schematic: the loop bench at tt, iload 100n and 27 C, and at ss, iload 100u and -40 C (`header_gate_v`), the standby bench at tt, plain and with 40 samples, the recovery bench and the controller bench at tt and 27 C. The sigma is the spread of the row's mean +/- 3 sigma over six. The model's figures are from `doc/rail_model_sky130.md` and from `build/sky130/rail_pair.model.json`, which `make rail` writes and which the recovery and controller benches print beside their own (`model_vddl_rc_ns` and so on).
+The simulated figures come from `signoff run signoff/rail_sky130.toml` on 2026-12-20, on the schematic of the working tree that was committed as e829a83 (its netlist differed from the committed one in comment lines only): the loop bench at tt, iload 100n and 27 C, and at ss, iload 100u and -40 C (`header_gate_v`), the standby bench at tt, plain and with 40 samples, the recovery bench and the controller bench at tt and 27 C. `.ci/run` on a clean clone of c027aa3 gave the same values, its `spec/values.csv` equal line for line. The sigma is the spread of the row's mean +/- 3 sigma over six. The model's figures are from `doc/rail_model_sky130.md` and from `build/sky130/rail_pair.model.json`, which `make rail` writes and which the recovery and controller benches print beside their own (`model_vddl_rc_ns` and so on).
 
 The model's recovery is the active pull's time plus the line's time from the end of the pull. Its line charges the domain's 20 pF and the Miller capacitor together, from the standby offset plus the Miller capacitor's share of the gate swing, which the pull couples onto the line. At tt and 27 C that kick takes VDDL about 40 mV further down before Q1 conducts (1.614 V when Q1's gate reaches 50 mV, in a transient of the recovery deck outside signoff). The model still reads low because it neglects the mode logic's delay (about 0.2 ns to ACT), the domain's own gate capacitance on the line and Q1's rising on-resistance above 50 mV. C dV / I takes the current at 150 mV across Q1, which the line holds only at the start, so it reads lower still. The model's controller current leaves out the mode logic and the devices' own leakage and takes the bias at its tt value, and reads 17% low.
 
@@ -136,7 +136,7 @@ In sleep the lines settle at 1.28 to 1.42 V (VDDL) and 0.11 to 0.12 V (VSSL) at 
 
 ## Trim faults
 
-The trim bench steps all eight codes. Two planted faults, each a patch to `pherail/rail/schematic.py` that says in its first lines that it is a deliberate test bug, were applied to copies of the project, the netlist was rebuilt there, and `signoff sim signoff/rail_sky130.toml trim --schematic --corner tt --samples 0 --at temp=27` was run in each copy on 2026-12-21, once before the bias change above and once on the code of e829a83, with the same rows to 0.01 mV:
+The trim bench steps all eight codes. Two planted faults, each a patch to `pherail/rail/schematic.py` that says in its first lines that it is a deliberate test bug, were applied to copies of the project, the netlist was rebuilt there, and `signoff sim signoff/rail_sky130.toml trim --schematic --corner tt --samples 0 --at temp=27` was run in each copy, once on 2026-12-20 before the bias change above and once on 2026-12-21 on the code of e829a83, with the same rows to 0.01 mV:
 
 | Copy | Row `trim_codes` | Worst step error |
 |---|---|---|
