@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
+from pherail import spice
 from pherail.rail import leakage_sum
 from pherail.rail.leakage_sum import LeakageError
 
@@ -131,7 +132,7 @@ def test_ngspice_absent(run, tmp_path):
 
 def test_ngspice_failing(run, tmp_path, monkeypatch):
     failed = subprocess.CompletedProcess([], 1, stdout="", stderr="Error: no such device\n")
-    monkeypatch.setattr(leakage_sum.subprocess, "run", lambda *args, **kwargs: failed)
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: failed)
     assert leakage_sum.main([str(run), "--work", str(tmp_path / "work")]) == 2
     assert "no such device" in (tmp_path / "work" / "listing.log").read_text()
 
@@ -164,8 +165,7 @@ def test_zero_bench_cannot_be_judged():
 
 # SECOND SIMULATION
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("signoff") is None,
-                    reason="needs ngspice and signoff on PATH")
+# CI installs ngspice and signoff, so this run fails rather than passes where either is missing.
 def test_device_sum_matches_the_bench_at_tt_85(tmp_path, capsys):
     # The exit status of signoff judges the bench's own rows, which are not under test here, so it is not checked.
     subprocess.run(["signoff", "sim", "signoff/rail_sky130.toml", "leakage", "--schematic", "--corner", "tt",

@@ -4,9 +4,10 @@ import math
 import os
 from pathlib import Path
 import re
-import subprocess
 import sys
 import tomllib
+
+from ..spice import SpiceError, run_batch
 
 FIGURE = re.compile(r"^\s*ron_ohm\s*=\s*(\S+)\s*$")
 
@@ -68,18 +69,10 @@ def run_deck(deck, netlists, process, vdd, temp, folder, ngspice="ngspice", time
         *body,
         "",
     ]))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([ngspice, "-b", run.name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=environment)
-    except FileNotFoundError:
-        raise CheckError(f"{ngspice} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice ran past {timeout} s in {folder}") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CheckError(f"ngspice exited with {result.returncode} in {folder}")
-    return parse_ron(result.stdout)
+        return parse_ron(run_batch(run, ngspice, timeout))
+    except SpiceError as error:
+        raise CheckError(str(error)) from None
 
 
 def parse_ron(text):

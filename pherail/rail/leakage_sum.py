@@ -3,9 +3,10 @@ import math
 import os
 from pathlib import Path
 import re
-import subprocess
 import sys
 import tempfile
+
+from ..spice import SpiceError, run_batch
 
 DOMAIN = Path(__file__).resolve().parents[2] / "benches" / "sky130" / "domain.sp"
 FIGURES = ("domain_standby_na", "leakage_vddl_drop_mv", "leakage_vssl_rise_mv")
@@ -49,22 +50,13 @@ def read_setup(deck):
 # SIMULATION
 
 def run_ngspice(deck, ngspice="ngspice", timeout=600):
-    """One batch run in the deck's folder, whose output is kept beside the deck as .log."""
     folder = deck.parent
     # The sky130 models need the hsa compatibility mode, which only a start-up file sets early enough.
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=environment)
-    except FileNotFoundError:
-        raise LeakageError(f"{ngspice} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise LeakageError(f"ngspice ran past {timeout} s on {deck}") from None
-    deck.with_suffix(".log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise LeakageError(f"ngspice exited with {result.returncode} on {deck}")
-    return result.stdout
+        return run_batch(deck, ngspice, timeout, dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    except SpiceError as error:
+        raise LeakageError(str(error)) from None
 
 
 def parse_listing(text):
