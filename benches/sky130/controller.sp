@@ -3,6 +3,7 @@
 .include domain.sp
 
 * SUPPLY AND MODE
+.csparam supply = {vdd}
 vdd vdd 0 {vdd}
 vstby stby 0 {vdd}
 vsleep sleep 0 0
@@ -25,7 +26,7 @@ op
 let standby = (i(vpin_vdd) - i(vpin_vddl)) * 1e6
 echo "standby_ua = $&standby"
 
-alter vsleep dc = 1.8
+alter vsleep dc = supply
 op
 let sleep = (i(vpin_vdd) - i(vpin_vddl)) * 1e9
 echo "sleep_na = $&sleep"

@@ -3,6 +3,7 @@
 .include domain.sp
 
 * SUPPLY AND MODE
+.csparam supply = {vdd}
 vdd vdd 0 {vdd}
 vstby stby 0 0
 vsleep sleep 0 0
@@ -26,7 +27,7 @@ xload load_vdd load_vddl 0 vssl domain
 op
 let active = i(vdomain_vdd) + i(vdomain_vddl)
 set active = "$&active"
-alter vstby dc = 1.8
+alter vstby dc = supply
 op
 let standby = i(vdomain_vdd) + i(vdomain_vddl)
 let standby_drop = (v(vdd) - v(vddl)) * 1000
@@ -34,7 +35,7 @@ let standby_rise = v(vssl) * 1000
 echo "leakage_vddl_drop_mv = $&standby_drop"
 echo "leakage_vssl_rise_mv = $&standby_rise"
 set standby = "$&standby"
-alter vsleep dc = 1.8
+alter vsleep dc = supply
 op
 let sleep = i(vdomain_vdd) + i(vdomain_vddl)
 let sleep_vddl = v(vddl)

@@ -43,11 +43,18 @@ foreach line from_rail_h from_rail_f
     echo "recovery: $line is outside its band at the end of the transient"
     quit 1
   end
-  let level = high
-  if distance[last] lt low
-    let level = low
+  * A line that is never outside its band after the edge settles at the edge.
+  let crossing = edge
+  if outside[last] = 1
+    let level = high
+    if distance[last] lt low
+      let level = low
+    end
+    let crossing = time[last] + (level - distance[last]) / (distance[last + 1] - distance[last]) * (time[last + 1] - time[last])
   end
-  let crossing = time[last] + (level - distance[last]) / (distance[last + 1] - distance[last]) * (time[last + 1] - time[last])
+  if crossing lt edge
+    let crossing = edge
+  end
   let value = (crossing - edge) * 1e9
   echo "$figures[$&index] = $&value"
   let index = index + 1

@@ -5,6 +5,7 @@
 .csparam edge = {edge}
 
 * SUPPLY AND MODE
+.csparam supply = {vdd}
 vdd vdd 0 {vdd}
 vstby stby 0 0
 vsleep sleep 0 pwl(0 {vdd} {edge - 50p} {vdd} {edge + 50p} 0)
@@ -30,7 +31,7 @@ let mode = 0
 foreach figure $figures
   let index = mode + 1
   if mode = 1
-    alter vstby dc = 1.8
+    alter vstby dc = supply
   end
   tran $steps[$&index] $stops[$&index]
   let from_rail_h = v(vdd) - v(vddl)
@@ -52,11 +53,18 @@ foreach figure $figures
       echo "sleep_exit: $line is outside its band at the end of the $figure transient"
       quit 1
     end
-    let level = high
-    if distance[last] lt low
-      let level = low
+    * A line that is never outside its band after the edge settles at the edge.
+    let crossing = edge
+    if outside[last] = 1
+      let level = high
+      if distance[last] lt low
+        let level = low
+      end
+      let crossing = time[last] + (level - distance[last]) / (distance[last + 1] - distance[last]) * (time[last + 1] - time[last])
     end
-    let crossing = time[last] + (level - distance[last]) / (distance[last + 1] - distance[last]) * (time[last + 1] - time[last])
+    if crossing lt edge
+      let crossing = edge
+    end
     if crossing gt settled
       let settled = crossing
     end

@@ -3,6 +3,7 @@
 .include domain.sp
 
 * SUPPLY AND MODE
+.csparam supply = {vdd}
 vdd vdd 0 {vdd}
 vstby stby 0 {vdd}
 vsleep sleep 0 0
@@ -25,9 +26,9 @@ while code < 8
   let bit2 = floor(code / 4)
   let bit1 = floor(code / 2) - 2 * bit2
   let bit0 = code - 2 * floor(code / 2)
-  alter vtrim2 dc = bit2 * 1.8
-  alter vtrim1 dc = bit1 * 1.8
-  alter vtrim0 dc = bit0 * 1.8
+  alter vtrim2 dc = bit2 * supply
+  alter vtrim1 dc = bit1 * supply
+  alter vtrim0 dc = bit0 * supply
   op
   let drop[code] = (v(vdd) - v(vddl)) * 1000
   let rise[code] = v(vssl) * 1000
