@@ -130,7 +130,7 @@ From the same run. All corners are tt, ss and ff with the resistor and capacitor
 
 Over all samples and corners the lines stay within 140.4 to 153.6 mV (VDDL) and 140.3 to 157.1 mV (VSSL) at mean +/- 3 sigma, inside the design window of 135 to 165 mV. Every phase margin is at least 55 deg, the design aim. The hand model's worst figures for the same rows are 4.02 ns of recovery (VDDL, ss, 85 C), 1.90 uA in standby and 2.31 nA in sleep (ff, 85 C).
 
-The PSRR row is a stretch row and is missed at three points: 15.4 dB at tt and 85 C, 17.3 dB at ff and 27 C and 3.75 dB at ff and 85 C. Our reading, from the circuit and not from a separate run, is that at 1 MHz the loop has long run out of gain and the Miller capacitor holds Q1's gate to VDDL. VDD ripple then appears across Q1's gate and source, and Q1's gm into the 20 pF line sets the ripple on VDDL. At ff and 85 C the domain draws 2.5 uA in standby, which raises Q1's current, and with it its gm, about fivefold over the bleeder's 0.65 uA. No attempt to meet the row has been made.
+The PSRR row is a stretch row and is missed at three points: 15.4 dB at tt and 85 C, 17.3 dB at ff and 27 C and 3.75 dB at ff and 85 C. Our reading, from the circuit and not from a separate run, is that at 1 MHz the loop has long run out of gain and the Miller capacitor holds Q1's gate to VDDL. VDD ripple then appears across Q1's gate and source, and Q1's gm into the 20 pF line sets the ripple on VDDL. At ff and 85 C the domain draws 2.5 uA in standby, which raises Q1's current, and with it its gm, about sixfold over the bleeder's 0.52 uA (hand model). No attempt to meet the row has been made.
 
 In sleep the lines settle at 1.28 to 1.42 V (VDDL) and 0.11 to 0.12 V (VSSL) at 85 C, where the domain's leakage meets that of Q1 and Q2.
 
