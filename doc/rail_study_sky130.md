@@ -91,7 +91,7 @@ Two model facts shaped the design and its checks:
 
 The simulated figures come from `signoff run signoff/rail_sky130.toml` on 2026-12-20, on the schematic of the working tree that was committed as e829a83 (its netlist differed from the committed one in comment lines only): the loop bench at tt, iload 100n and 27 C, and at ss, iload 100u and -40 C (`header_gate_v`), the standby bench at tt, plain and with 40 samples, the recovery bench and the controller bench at tt and 27 C. `.ci/run` on a clean clone of c027aa3 gave the same values, its `spec/values.csv` equal line for line. The sigma is the spread of the row's mean +/- 3 sigma over six. The model's figures are from `doc/rail_model_sky130.md` and from `build/sky130/rail_pair.model.json`, which `make rail` writes and which the recovery and controller benches print beside their own (`model_vddl_rc_ns` and so on).
 
-The model's recovery is the active pull's time plus the line's time from the end of the pull. Its line charges the domain's 20 pF and the Miller capacitor together, from the standby offset plus the Miller capacitor's share of the gate swing, which the pull couples onto the line. At tt and 27 C that kick takes VDDL about 40 mV further down before Q1 conducts (1.614 V when Q1's gate reaches 50 mV, in a transient of the recovery deck outside signoff). The model still reads low because it neglects the mode logic's delay (about 0.2 ns to ACT), the domain's own gate capacitance on the line and Q1's rising on-resistance above 50 mV. C dV / I takes the current at 150 mV across Q1, which the line holds only at the start, so it reads lower still. The model's controller current reads 17% low for two reasons, which an operating point of the controller deck at tt and 27 C outside signoff showed device by device. The ladder carries 0.93 uA against the model's 0.75 uA, because the model takes the sheet resistance of the 0.35 um `res_xhigh_po` for the 1.41 um ladder, so the ladder is near 1.9 MOhm and not 2.4. The bleeder carries 0.53 uA against 0.42 uA, because its drain sits at VDDL, far above its diode's, and the mirror gives 4.8 times the diode current rather than 4. The reference and the bias branches are each within 11% of the model and add up to 0.29 uA.
+The model's recovery is the active pull's time plus the line's time from the end of the pull. Its line charges the domain's 20 pF and the Miller capacitor together, from the standby offset plus the Miller capacitor's share of the gate swing, which the pull couples onto the line. At tt and 27 C that kick takes VDDL about 40 mV further down before Q1 conducts (1.614 V when Q1's gate reaches 50 mV, in a transient of the recovery deck outside signoff). The model still reads low because it neglects the mode logic's delay (about 0.2 ns to ACT), the domain's own gate capacitance on the line and Q1's rising on-resistance above 50 mV. C dV / I takes the current at 150 mV across Q1, which the line holds only at the start, so it reads lower still. The model's controller current reads 17% low for two reasons, which an operating point of the controller deck at tt and 27 C showed device by device (run outside signoff on 2026-12-21 from a scratch deck that was not kept). The ladder carries 0.93 uA against the model's 0.75 uA, because the model takes the sheet resistance of the 0.35 um `res_xhigh_po` for the 1.41 um ladder, so the ladder is near 1.9 MOhm and not 2.4. The bleeder carries 0.53 uA against 0.42 uA, because its drain sits at VDDL, far above its diode's, and the mirror gives 4.8 times the diode current rather than 4. The reference and the bias branches are each within 11% of the model and add up to 0.29 uA.
 
 Domain leakage at tt and 85 C in standby is 260.793 nA in the leakage bench and 260.795 nA as the sum of the domain's device currents (`python3 -m pherail.rail.leakage_sum` on the same run's folder, which forces VDDL and VSSL to the bench's standby voltages in a second ngspice run and adds the source and bulk currents of the 302 devices on main VDD and VDDL), a ratio of 1.0000 against the 10% asked. The agreement is expected by construction, because the second run holds the same voltages, so it checks the bench's bookkeeping of the two pins (DR-5) and not the device models. Of the 260.8 nA, 0.30 nA comes from main VDD.
 
