@@ -30,7 +30,16 @@ def test_table_points(small):
     assert small.avt("nfet_01v8") == pytest.approx(5.2)
     assert small.sigma_vgs("nfet_01v8", 8, 8, 3e-8) == pytest.approx(0.67)
     assert small.resistor("tt", 27) == pytest.approx((2580.0, -210.0))
+    assert small.ladder_resistor("tt", 27) == pytest.approx((2070.0, -60.0))
     assert small.mim("tt") == pytest.approx((2.0, 0.15))
+
+
+def test_missing_ladder_resistor_fails(tmp_path):
+    text = (CASES / "kitdata_small.toml").read_text().replace("[ladder_resistor", "[other_resistor")
+    path = tmp_path / "table.toml"
+    path.write_text(text)
+    with pytest.raises(KitDataError, match="ladder_resistor"):
+        load("sky130", path).ladder_resistor("tt", 27)
 
 
 def test_weak_body_bias_at_table_points(small):

@@ -156,6 +156,12 @@ class KitData:
         entry = self._curve("resistor", [], corner, temp)
         return Resistor(*(self._number(entry, key, "resistor") for key in Resistor._fields))
 
+    def ladder_resistor(self, corner, temp):
+        if not isinstance(self.table.get("ladder_resistor"), dict):
+            raise KitDataError(f"device table {self.path}: no [ladder_resistor] section")
+        entry = self._curve("ladder_resistor", [], corner, temp)
+        return Resistor(*(self._number(entry, key, "ladder_resistor") for key in Resistor._fields))
+
     def mim(self, corner):
         entry = self._curve("mim", [], corner)
         return Mim(*(self._number(entry, key, "mim") for key in Mim._fields))
@@ -281,6 +287,8 @@ MISMATCH_SEED = 1
 RES_DEVICE = "res_xhigh_po_0p35"
 RES_W = 0.35
 RES_SQUARES = (10, 100, 1000)
+LADDER_DEVICE = "res_xhigh_po_1p41"   # the rail pair's ladder, whose heads differ from the narrow device's
+LADDER_W = 1.41
 RES_PAIR_SQUARES = (100, 1000)
 MIM_SIZES = ((10, 10), (30, 30))
 
@@ -581,11 +589,12 @@ class Passive(Bench):
 
     def devices(self):
         lines = []
-        for squares in RES_SQUARES:
-            tag = f"res_{squares}"
-            lines += [f"vm_{tag} res r_{tag} 0",
-                      f"x{tag} r_{tag} 0 0 sky130_fd_pr__{RES_DEVICE} l={squares * RES_W:g}",
-                      f".save vm_{tag}#branch"]
+        for device, width, prefix in ((RES_DEVICE, RES_W, "res"), (LADDER_DEVICE, LADDER_W, "ladder")):
+            for squares in RES_SQUARES:
+                tag = f"{prefix}_{squares}"
+                lines += [f"vm_{tag} res r_{tag} 0",
+                          f"x{tag} r_{tag} 0 0 sky130_fd_pr__{device} l={squares * width:g}",
+                          f".save vm_{tag}#branch"]
         for w, l in MIM_SIZES:
             tag = f"mim_{_tag('w', w)}_{_tag('l', l)}"
             lines += [f"vm_{tag} cap c_{tag} 0",
@@ -595,9 +604,12 @@ class Passive(Bench):
 
     def measure(self, raws):
         vres, freq = self.params["vres"], self.params["freq"]
-        resistance = [vres / _current(raws["passive_op.raw"], f"res_{squares}", self.name)[0]
-                      for squares in RES_SQUARES]
-        r_sq, r_end = _line_fit(RES_SQUARES, resistance)
+        fits = {}
+        for prefix in ("res", "ladder"):
+            resistance = [vres / _current(raws["passive_op.raw"], f"{prefix}_{squares}", self.name)[0]
+                          for squares in RES_SQUARES]
+            fits[prefix] = _line_fit(RES_SQUARES, resistance)
+        r_sq, r_end = fits["res"]
         ac = raws["passive_ac.raw"]
         caps = []
         for w, l in MIM_SIZES:
@@ -610,6 +622,8 @@ class Passive(Bench):
         c_area = (caps[0] * p2 - caps[1] * p1) / determinant
         c_perimeter = (a1 * caps[1] - a2 * caps[0]) / determinant
         return {"r_sq": _check(r_sq, self.name, "r_sq"), "r_end": _check(r_end, self.name, "r_end"),
+                "ladder_r_sq": _check(fits["ladder"][0], self.name, "ladder r_sq"),
+                "ladder_r_end": _check(fits["ladder"][1], self.name, "ladder r_end"),
                 "c_area": _check(c_area, self.name, "MIM area"),
                 "c_perimeter": _check(c_perimeter, self.name, "MIM perimeter")}
 
@@ -783,6 +797,8 @@ def _assemble(results, params):
                          "current": list(MISMATCH_CURRENTS), "sizes": [list(size) for size in MISMATCH_SIZES]}
     table["resistor"] = {"device": RES_DEVICE, "w": RES_W, "squares": list(RES_SQUARES),
                          "vbias": params["passive"]["vres"]}
+    table["ladder_resistor"] = {"device": LADDER_DEVICE, "w": LADDER_W, "squares": list(RES_SQUARES),
+                                "vbias": params["passive"]["vres"]}
     table["mim"] = {"device": "cap_mim_m3_1", "sizes": [list(size) for size in MIM_SIZES]}
 
     widths, bodies = {}, {}
@@ -818,6 +834,7 @@ def _assemble(results, params):
                   [result["res_sigma_pct"][squares] for squares in RES_PAIR_SQUARES])
         elif name == "passive":
             _nest(table["resistor"], [corner, key], {"r_sq": result["r_sq"], "r_end": result["r_end"]})
+            _nest(table["ladder_resistor"], [corner, key], {"r_sq": result["ladder_r_sq"], "r_end": result["ladder_r_end"]})
             if temp == 27:
                 table["mim"][corner] = {"c_area": result["c_area"], "c_perimeter": result["c_perimeter"]}
 

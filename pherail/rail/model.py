@@ -173,13 +173,16 @@ class Model:
         design.ladder = self.ladder(vdd, offset, trim)
         sizes = design.sizes
 
-        # Ladder segments at tt; the ladder is ratiometric, so only their ratio matters
-        resistor = self.data.resistor("tt", 27)
+        # Ladder segments at tt from the ladder device's own sheet and head resistance
+        if self.data.table.get("ladder_resistor", {}).get("device") != choices["ladder"]["device"]:
+            raise ModelError(f"device table {self.data.path} has no ladder resistor data for {choices['ladder']['device']}")
+        resistor = self.data.ladder_resistor("tt", 27)
         ladder = design.ladder
         segments = {"top": ladder["fixed_top"], "bottom": ladder["fixed_bottom"], "middle": ladder["middle"]}
         segments.update({f"trim{bit}": ladder["trim_unit"] * 2 ** bit for bit in range(choices["trim_bits"])})
         for part, count in segments.items():
-            ladder[part + "_length"] = round(count * ladder["unit_ohm"] / resistor.r_sq * choices["ladder"]["w"] / 0.005) * 0.005
+            ohms = count * ladder["unit_ohm"] - resistor.r_end
+            ladder[part + "_length"] = round(ohms / resistor.r_sq * choices["ladder"]["w"] / 0.005) * 0.005
 
         # Matched devices are single wide devices: the kit's mismatch model draws a device with m > 1
         # once, so m fingers would simulate no better than one.
@@ -447,8 +450,8 @@ class Model:
         amps["header_cascode"] = amps["header_source"] - amps["header_input"]
         amps["footer_input"] = amps["footer_tail"] / 2
         amps["bleeder"] = amps["bleeder_diode"] * sizes["bleeder"]["w"] / sizes["bleeder_diode"]["w"]
-        resistor_ladder = self.data.resistor(corner, temp)
-        ladder_ohms = design.ladder["total"] * design.ladder["unit_ohm"] * resistor_ladder.r_sq / self.data.resistor("tt", 27).r_sq
+        resistor_ladder = self.data.ladder_resistor(corner, temp)
+        ladder_ohms = design.ladder["total"] * design.ladder["unit_ohm"] * resistor_ladder.r_sq / self.data.ladder_resistor("tt", 27).r_sq
         amps["ladder"] = design.vdd / ladder_ohms
         return amps
 
@@ -635,7 +638,7 @@ class Model:
         per_area = [pct / 100 / math.sqrt(2) * math.sqrt(count * 0.35 * 0.35) for count, pct in zip(squares, sigma)]
         per_area = sum(per_area) / len(per_area)
         width = self.choices["ladder"]["w"]
-        resistor = self.data.resistor("tt", 27)
+        resistor = self.data.ladder_resistor("tt", 27)
         top_area = ladder["top"] * ladder["unit_ohm"] / resistor.r_sq * width * width
         rest_area = (ladder["total"] - ladder["top"]) * ladder["unit_ohm"] / resistor.r_sq * width * width
         fraction = ladder["top"] / ladder["total"]

@@ -79,6 +79,14 @@ sigma_mv = [[1.2, 1.2], [0.68, 0.67]]
 r_sq = 2580.0
 r_end = -210.0
 
+[ladder_resistor]
+device = "res_xhigh_po_1p41"
+w = 1.41
+
+[ladder_resistor.tt.27]
+r_sq = 2070.0
+r_end = -60.0
+
 [mim.tt]
 c_area = 2.0
 c_perimeter = 0.15
