@@ -55,12 +55,12 @@ Units of 13.33 kOhm in res_xhigh_po_1p41, 180 of them at code 3. Trim segments o
 
 | Segment | Units | Length (um) |
 |---|---|---|
-| top | 11.240 | 81.855 |
-| middle | 150.000 | 1092.36 |
-| bottom | 11.286 | 82.19 |
-| trim bit 0, each end | 1.228 | 8.945 |
-| trim bit 1, each end | 2.456 | 17.885 |
-| trim bit 2, each end | 4.912 | 35.77 |
+| top | 11.240 | 101.43 |
+| middle | 150.000 | 1353.96 |
+| bottom | 11.286 | 101.845 |
+| trim bit 0, each end | 1.228 | 11.05 |
+| trim bit 1, each end | 2.456 | 22.135 |
+| trim bit 2, each end | 4.912 | 44.305 |
 
 | Code | VDD minus top tap (mV) | Bottom tap (mV) | Step error, top (mV) | Step error, bottom (mV) |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ Units of 13.33 kOhm in res_xhigh_po_1p41, 180 of them at code 3. Trim segments o
 | Aim | Worst | Where | Bound | Met |
 |---|---|---|---|---|
 | phase margin (deg) | 63.63 | header, ss -40 C, 0 uA | at least 55 | yes |
-| mean +/- 3 sigma of each line (mV) | 139.6 | vssl, ff 85 C | 135 to 165 | yes |
+| mean +/- 3 sigma of each line (mV) | 139.7 | vssl, ff 85 C | 135 to 165 | yes |
 | saturation headroom (mV) | 75.67 | header cascode, output side, ff 85 C, code 0 | at least 0 | yes |
 | off current over drive on a gate node | 0.04095 | header gate, ff 85 C | at most 0.1 | yes |
 | controller current in standby (uA) | 1.901 | ff 85 C | at most 5 | yes |
@@ -138,14 +138,14 @@ Units of 13.33 kOhm in res_xhigh_po_1p41, 180 of them at code 3. Trim segments o
 | vddl | input pair | 0.925 |
 | vddl | current sources | 1.364 |
 | vddl | output mirror | 0.886 |
-| vddl | ladder | 0.566 |
-| vddl | all | 1.955 |
+| vddl | ladder | 0.508 |
+| vddl | all | 1.939 |
 | vssl | input pair | 1.004 |
 | vssl | NMOS mirror to output | 1.209 |
 | vssl | NMOS mirror to PMOS | 1.209 |
 | vssl | PMOS mirror | 1.316 |
-| vssl | ladder | 0.566 |
-| vssl | all | 2.446 |
+| vssl | ladder | 0.508 |
+| vssl | all | 2.433 |
 
 | Corner | VDD minus VDDL (mV) | VSSL (mV) |
 |---|---|---|

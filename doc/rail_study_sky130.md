@@ -47,6 +47,7 @@ We made these choices that the plan did not foresee:
 - The open ladder is tied to VDD at its foot. With only the off switch below it, ngspice solved the sleep operating point with the ladder taps at kV (3178 V on REFN at tt and -40 C), and the amplifiers then started from that state.
 - The PMOS bias diode has 6 unit devices, not 2. Its node carries about 540 um2 of PMOS gate, and out of sleep a 2-unit sink took about 60 us to bring it down, so `sleep_exit_standby` read 182.6 us at ss and -40 C against 180 us. With 6 units it reads 115.9 us, for 47 nA more in standby.
 - The footer's active pull is 32 um, as the model's pull-drive table asks for 30.1 um at ss and 85 C to meet its 1 ns aim.
+- The ladder's lengths come from the sheet and head resistance of the 1.41 um `res_xhigh_po` itself (2083 Ohm a square at tt), which the device table now holds. Taken from the 0.35 um device (2582 Ohm a square), as at first, they gave a ladder of about 1.9 MOhm that carried 0.93 uA instead of 0.75 uA at tt and 27 C. The taps, which depend on ratios only, did not move.
 
 The trials behind the cascode diode, the m = 4 pair and the ladder widths were ngspice runs on 2026-12-20 in a scratch folder outside the repository, on the combined models' tt and tt_mm sections. Their decks were not kept, so those figures can't be rerun from the project as it stands. The 182.6 us figure comes from `signoff sim signoff/rail_sky130.toml sleep_exit --schematic --samples 0` on the working tree before the bias change, which was not kept either.
 
@@ -78,22 +79,22 @@ Two model facts shaped the design and its checks:
 |---|---|---|---|---|---|
 | phase margin, header loop | iload 0.1 uA, tt, 27 C | 70.2 deg | 69.8 deg | 0.4 deg | within 10 deg |
 | phase margin, footer loop | iload 0.1 uA, tt, 27 C | 74.5 deg | 73.4 deg | 1.1 deg | within 10 deg |
-| offset sigma of VDDL, all pairs and the ladder | 40 samples, tt, 27 C | 1.96 mV | 1.80 mV | +8% | within 30% |
-| offset sigma of VSSL, all pairs and the ladder | 40 samples, tt, 27 C | 2.45 mV | 2.45 mV | 0% | within 30% |
+| offset sigma of VDDL, all pairs and the ladder | 40 samples, tt, 27 C | 1.96 mV | 1.79 mV | +9% | within 30% |
+| offset sigma of VSSL, all pairs and the ladder | 40 samples, tt, 27 C | 2.45 mV | 2.44 mV | 0% | within 30% |
 | Q1's gate voltage at 100 uA | ss, -40 C | 0.654 V | 0.654 V | 0.1 mV | within 50 mV |
-| standby drop of VDDL, no mismatch | tt, 27 C | 146.9 mV | 147.5 mV | 0.6 mV | within 5 mV |
-| standby rise of VSSL, no mismatch | tt, 27 C | 147.8 mV | 148.3 mV | 0.5 mV | within 5 mV |
+| standby drop of VDDL, no mismatch | tt, 27 C | 146.9 mV | 147.2 mV | 0.3 mV | within 5 mV |
+| standby rise of VSSL, no mismatch | tt, 27 C | 147.8 mV | 148.2 mV | 0.3 mV | within 5 mV |
 | recovery of VDDL, pull and R C | tt, 27 C | 3.52 ns | 3.78 ns | -7% | within 30% |
 | recovery of VDDL, pull and C dV / I | tt, 27 C | 2.97 ns | 3.78 ns | -21% | within 30% |
 | recovery of VSSL, pull and R C | tt, 27 C | 3.09 ns | 3.18 ns | -3% | within 30% |
 | recovery of VSSL, pull and C dV / I | tt, 27 C | 2.71 ns | 3.18 ns | -15% | within 30% |
-| controller current in standby | tt, 27 C | 1.57 uA | 1.89 uA | -17% | within 30% |
+| controller current in standby | tt, 27 C | 1.57 uA | 1.71 uA | -8% | within 30% |
 
-The simulated figures come from `signoff run signoff/rail_sky130.toml` on 2026-12-20, on the schematic of the working tree that was committed as e829a83 (its netlist differed from the committed one in comment lines only): the loop bench at tt, iload 100n and 27 C, and at ss, iload 100u and -40 C (`header_gate_v`), the standby bench at tt, plain and with 40 samples, the recovery bench and the controller bench at tt and 27 C. `.ci/run` on a clean clone of c027aa3 gave the same values, its `spec/values.csv` equal line for line. The sigma is the spread of the row's mean +/- 3 sigma over six. The model's figures are from `doc/rail_model_sky130.md` and from `build/sky130/rail_pair.model.json`, which `make rail` writes and which the recovery and controller benches print beside their own (`model_vddl_rc_ns` and so on).
+The simulated figures come from `signoff run signoff/rail_sky130.toml` on 2026-12-21, on the schematic of the working tree that was committed as 2ddafd2: the loop bench at tt, iload 100n and 27 C, and at ss, iload 100u and -40 C (`header_gate_v`), the standby bench at tt, plain and with 40 samples, the recovery bench and the controller bench at tt and 27 C. The sigma is the spread of the row's mean +/- 3 sigma over six. The model's figures are from `doc/rail_model_sky130.md` and from `build/sky130/rail_pair.model.json`, which `make rail` writes and which the recovery and controller benches print beside their own (`model_vddl_rc_ns` and so on).
 
-The model's recovery is the active pull's time plus the line's time from the end of the pull. Its line charges the domain's 20 pF and the Miller capacitor together, from the standby offset plus the Miller capacitor's share of the gate swing, which the pull couples onto the line. At tt and 27 C that kick takes VDDL about 40 mV further down before Q1 conducts (1.614 V when Q1's gate reaches 50 mV, in a transient of the recovery deck outside signoff). The model still reads low because it neglects the mode logic's delay (about 0.2 ns to ACT), the domain's own gate capacitance on the line and Q1's rising on-resistance above 50 mV. C dV / I takes the current at 150 mV across Q1, which the line holds only at the start, so it reads lower still. The model's controller current reads 17% low for two reasons, which an operating point of the controller deck at tt and 27 C showed device by device (run outside signoff on 2026-12-21 from a scratch deck that was not kept). The ladder carries 0.93 uA against the model's 0.75 uA, because the model takes the sheet resistance of the 0.35 um `res_xhigh_po` for the 1.41 um ladder, so the ladder is near 1.9 MOhm and not 2.4. The bleeder carries 0.53 uA against 0.42 uA, because its drain sits at VDDL, far above its diode's, and the mirror gives 4.8 times the diode current rather than 4. The reference and the bias branches are each within 11% of the model and add up to 0.29 uA.
+The model's recovery is the active pull's time plus the line's time from the end of the pull. Its line charges the domain's 20 pF and the Miller capacitor together, from the standby offset plus the Miller capacitor's share of the gate swing, which the pull couples onto the line. At tt and 27 C that kick takes VDDL about 40 mV further down before Q1 conducts (1.614 V when Q1's gate reaches 50 mV, in a transient of the recovery deck outside signoff). The model still reads low because it neglects the mode logic's delay (about 0.2 ns to ACT), the domain's own gate capacitance on the line and Q1's rising on-resistance above 50 mV. C dV / I takes the current at 150 mV across Q1, which the line holds only at the start, so it reads lower still. The model's controller current reads 8% low, which an operating point of the controller deck at tt and 27 C showed device by device (run outside signoff on 2026-12-21 from a scratch deck that was not kept). The ladder carries 0.750 uA, as in the model. The bleeder carries 0.53 uA against the model's 0.42 uA, because its drain sits at VDDL, far above its diode's, and the mirror gives 4.8 times the diode current rather than 4. The reference and the bias branches are each within 11% of the model and add up to 0.29 uA.
 
-Domain leakage at tt and 85 C in standby is 260.793 nA in the leakage bench and 260.795 nA as the sum of the domain's device currents (`python3 -m pherail.rail.leakage_sum` on the same run's folder, which forces VDDL and VSSL to the bench's standby voltages in a second ngspice run and adds the source and bulk currents of the 302 devices on main VDD and VDDL), a ratio of 1.0000 against the 10% asked. The agreement is expected by construction, because the second run holds the same voltages, so it checks the bench's bookkeeping of the two pins (DR-5) and not the device models. Of the 260.8 nA, 0.30 nA comes from main VDD.
+Domain leakage at tt and 85 C in standby is 262.547 nA in the leakage bench and 262.546 nA as the sum of the domain's device currents (`python3 -m pherail.rail.leakage_sum` on the same run's folder, which forces VDDL and VSSL to the bench's standby voltages in a second ngspice run and adds the source and bulk currents of the 302 devices on main VDD and VDDL), a ratio of 1.0000 against the 10% asked. The agreement is expected by construction, because the second run holds the same voltages, so it checks the bench's bookkeeping of the two pins (DR-5) and not the device models. Of the 262.5 nA, 0.30 nA comes from main VDD.
 
 Away from these points the model neglects the domain's own current in its loop. That keeps it cautious at 85 C, where the domain draws tenths of a uA to a few uA and the simulated margin is higher (86 against 70 deg at ff and 85 C). At ff and -40 C it reads 3.0 deg high at the bleeder alone (64.7 against 61.7 deg), which is why it sizes the input current for 62 deg rather than for the 55 deg aim.
 
@@ -103,46 +104,46 @@ From the same run. All corners are tt, ss and ff with the resistor and capacitor
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
-| standby_vddl_nominal | 146.7 mV | tt, 85 C | 120 to 180 mV | 26.7 mV |
-| standby_vssl_nominal | 147.3 mV | ff, 85 C | 120 to 180 mV | 27.3 mV |
-| standby_vddl_drop_cold | 142.5 mV | tt, mean - 3 sigma | 120 to 180 mV | 22.5 mV |
-| standby_vddl_drop_room | 141.4 mV | tt, mean - 3 sigma | 120 to 180 mV | 21.4 mV |
-| standby_vddl_drop_hot | 140.4 mV | tt, mean - 3 sigma | 120 to 180 mV | 20.4 mV |
-| standby_vssl_rise_cold | 141.2 mV | ff, mean - 3 sigma | 120 to 180 mV | 21.2 mV |
-| standby_vssl_rise_room | 140.6 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.6 mV |
-| standby_vssl_rise_hot | 140.3 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.3 mV |
+| standby_vddl_nominal | 146.4 mV | tt, 85 C | 120 to 180 mV | 26.4 mV |
+| standby_vssl_nominal | 147.1 mV | ff, 85 C | 120 to 180 mV | 27.1 mV |
+| standby_vddl_drop_cold | 142.3 mV | tt, mean - 3 sigma | 120 to 180 mV | 22.3 mV |
+| standby_vddl_drop_room | 141.2 mV | tt, mean - 3 sigma | 120 to 180 mV | 21.2 mV |
+| standby_vddl_drop_hot | 140.2 mV | tt, mean - 3 sigma | 120 to 180 mV | 20.2 mV |
+| standby_vssl_rise_cold | 141.1 mV | ff, mean - 3 sigma | 120 to 180 mV | 21.1 mV |
+| standby_vssl_rise_room | 140.5 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.5 mV |
+| standby_vssl_rise_hot | 140.2 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.2 mV |
 | pm_header | 64.2 deg | ff, 0.1 uA, -40 C | at least 45 deg | 19.2 deg |
 | pm_footer | 69.1 deg | ff, 0.1 uA, 85 C | at least 45 deg | 24.1 deg |
 | recovery_vddl | 4.46 ns | ss, 85 C | at most 10 ns | 5.54 ns |
 | recovery_vssl | 4.23 ns | ss, 85 C | at most 10 ns | 5.77 ns |
-| standby_leakage_ratio | 19.1 | ff, 85 C | at least 5 | 14.1 |
-| controller_standby | 2.27 uA | ff, 85 C | at most 5 uA | 2.73 uA |
+| standby_leakage_ratio | 19.0 | ff, 85 C | at least 5 | 14.0 |
+| controller_standby | 2.06 uA | ff, 85 C | at most 5 uA | 2.94 uA |
 | controller_sleep | 1.04 nA | ff, 85 C | at most 20 nA | 18.96 nA |
 | pm_header_bleeder (own) | 61.7 deg | ff, no iload, -40 C | at least 45 deg | 16.7 deg |
 | pm_footer_bleeder (own) | 67.9 deg | ff, no iload, 85 C | at least 45 deg | 22.9 deg |
-| trim_codes (own) | -2.59 mV | ff, -40 C | -5 to 5 mV | 2.41 mV |
+| trim_codes (own) | -2.37 mV | ff, 85 C | -5 to 5 mV | 2.63 mV |
 | sleep_exit_active (own) | 6.37 ns | ss, 85 C | at most 10 ns | 3.63 ns |
 | sleep_exit_standby (own) | 115.9 us | ss, -40 C | at most 180 us | 64.1 us |
 | gate_off_current (own) | 0.0061 | ff, 85 C | at most 0.1 | 0.094 |
-| psrr_1mhz (stretch) | 3.75 dB | ff, 85 C | at least 20 dB | missed by 16.25 dB |
+| psrr_1mhz (stretch) | 3.72 dB | ff, 85 C | at least 20 dB | missed by 16.28 dB |
 | sleep_leakage_ratio (stretch) | 3363 | ss, 85 C | at least 100 | 3263 |
 | area (stretch) | not measured | | at most 15000 um2 | no layout |
 
-Over all samples and corners the lines stay within 140.4 to 153.6 mV (VDDL) and 140.3 to 157.1 mV (VSSL) at mean +/- 3 sigma, inside the design window of 135 to 165 mV. Every phase margin is at least 55 deg, the design aim. The hand model's worst figures for the same rows are 4.02 ns of recovery (VDDL, ss, 85 C), 1.90 uA in standby and 2.31 nA in sleep (ff, 85 C).
+Over all samples and corners the lines stay within 140.2 to 153.2 mV (VDDL) and 140.2 to 156.9 mV (VSSL) at mean +/- 3 sigma, inside the design window of 135 to 165 mV. Every phase margin is at least 55 deg, the design aim. The hand model's worst figures for the same rows are 4.02 ns of recovery (VDDL, ss, 85 C), 1.90 uA in standby and 2.31 nA in sleep (ff, 85 C).
 
-The PSRR row is a stretch row and is missed at three points: 15.4 dB at tt and 85 C, 17.3 dB at ff and 27 C and 3.75 dB at ff and 85 C. Our reading, from the circuit and not from a separate run, is that at 1 MHz the loop has long run out of gain and the Miller capacitor holds Q1's gate to VDDL. VDD ripple then appears across Q1's gate and source, and Q1's gm into the 20 pF line sets the ripple on VDDL. At ff and 85 C the domain draws 2.5 uA in standby, which raises Q1's current, and with it its gm, about sixfold over the bleeder's 0.52 uA (hand model). No attempt to meet the row has been made.
+The PSRR row is a stretch row and is missed at three points: 15.4 dB at tt and 85 C, 17.3 dB at ff and 27 C and 3.72 dB at ff and 85 C. Our reading, from the circuit and not from a separate run, is that at 1 MHz the loop has long run out of gain and the Miller capacitor holds Q1's gate to VDDL. VDD ripple then appears across Q1's gate and source, and Q1's gm into the 20 pF line sets the ripple on VDDL. At ff and 85 C the domain draws 2.5 uA in standby, which raises Q1's current, and with it its gm, about sixfold over the bleeder's 0.52 uA (hand model). No attempt to meet the row has been made.
 
 In sleep the lines settle at 1.28 to 1.42 V (VDDL) and 0.11 to 0.12 V (VSSL) at 85 C, where the domain's leakage meets that of Q1 and Q2.
 
 ## Trim faults
 
-The trim bench steps all eight codes. Two planted faults, each a patch to `pherail/rail/schematic.py` that says in its first lines that it is a deliberate test bug, were applied to copies of the project, the netlist was rebuilt there, and `signoff sim signoff/rail_sky130.toml trim --schematic --corner tt --samples 0 --at temp=27` was run in each copy, once on 2026-12-20 before the bias change above and once on 2026-12-21 on the code of e829a83, with the same rows to 0.01 mV:
+The trim bench steps all eight codes. Two planted faults, each a patch to `pherail/rail/schematic.py` that says in its first lines that it is a deliberate test bug, were applied to copies of the project, the netlist was rebuilt there, and `signoff sim signoff/rail_sky130.toml trim --schematic --corner tt --samples 0 --at temp=27` was run in each copy on 2026-12-21 on the code of 2ddafd2. A first run on 2026-12-20, before the bias and ladder changes above, gave the same verdicts, with worst errors within 0.15 mV of these.
 
 | Copy | Row `trim_codes` | Worst step error |
 |---|---|---|
-| unchanged | met | -1.97 mV |
+| unchanged | met | -1.84 mV |
 | `faults/trim_swap.patch` (TRIM[0] and TRIM[1] swapped at both ends) | missed, 8 of 16 values outside | -10.95 mV (codes 1, 2, 5 and 6 off by about 10 mV) |
-| `faults/trim_stuck.patch` (bit 1 held shorted at both ends) | missed, 8 of 16 values outside | +21.09 mV (codes 0, 1, 4 and 5 off by 19 to 21 mV) |
+| `faults/trim_stuck.patch` (bit 1 held shorted at both ends) | missed, 8 of 16 values outside | +21.11 mV (codes 0, 1, 4 and 5 off by 19 to 21 mV) |
 
 Signoff counts 15 and 14 values in these runs, not 16, because it counts equal values once (both lines give exactly 0 at code 3). The patches are not in the configuration's fault list, so CI does not run them.
 
