@@ -45,13 +45,13 @@ We made these choices that the plan did not foresee:
 - The bleeder's diode has its source on VSSL, so that the mirror holds as VSSL rises. Its own 0.1 uA flows from VDD into VSSL and loads the footer as well.
 - A trim unit is 1.228 ladder units, not 1. Shorting a segment shortens the whole ladder, so unit segments give steps that shrink with the code. The model chooses the unit, with the switches' on-resistance, for the least worst step error, 1.8 mV at tt and 27 C.
 - The open ladder is tied to VDD at its foot. With only the off switch below it, ngspice solved the sleep operating point with the ladder taps at kV (3178 V on REFN at tt and -40 C), and the amplifiers then started from that state.
-- The PMOS bias diode has 6 unit devices, not 2. Its node carries about 540 um2 of PMOS gate, and out of sleep a 2-unit sink took about 60 us to bring it down, so `sleep_exit_standby` read 182.6 us at ss and -40 C against 180 us. With 6 units it reads 115.9 us, for 47 nA more in standby.
+- The PMOS bias diode has 6 unit devices, not 2. Its node carries about 540 um2 of PMOS gate, and out of sleep a 2-unit sink took about 60 us to bring it down at tt and -40 C, so `sleep_exit_standby` read 182.6 us at ss and -40 C against 180 us. With 6 units it reads 115.9 us, for 47 nA more in standby.
 - The footer's active pull is 32 um, as the model's pull-drive table asks for 30.1 um at ss and 85 C to meet its 1 ns aim.
 - The ladder's lengths come from the sheet and head resistance of the 1.41 um `res_xhigh_po` itself (2083 Ohm a square at tt), which the device table now holds. Taken from the 0.35 um device (2582 Ohm a square), as at first, they gave a ladder of about 1.9 MOhm that carried 0.93 uA instead of 0.75 uA at tt and 27 C. The taps, which depend on ratios only, did not move.
 
 The trials behind the cascode diode, the m = 4 pair and the ladder widths were ngspice runs on 2026-12-20 in a scratch folder outside the repository, on the combined models' tt and tt_mm sections. Their decks were not kept, so those figures can't be rerun from the project as it stands. The 182.6 us figure comes from `signoff sim signoff/rail_sky130.toml sleep_exit --schematic --samples 0` on the working tree before the bias change, which was not kept either.
 
-Every bench starts its operating points from gmin stepping (`.option noopiter`). A direct Newton start can swing the ladder nodes far enough to overflow the power in the body expression of the kit's `res_xhigh_po` model, and ngspice then reports an error that voids the run. It did so in one of 120 mismatch runs of the standby bench (ff, sample 28), which gave the same figures to 0.01 mV once started from gmin stepping.
+Every bench starts its operating points from gmin stepping (`.option noopiter`). A direct Newton start can swing the ladder nodes far enough to overflow the power in the body expression of the kit's `res_xhigh_po` model, and ngspice then reports an error that voids the run. It did so in one of 120 mismatch runs of the standby bench (ff, sample 28), and the same sample solved at all three temperatures once started from gmin stepping.
 
 ## Device data
 
@@ -92,7 +92,7 @@ Two model facts shaped the design and its checks:
 
 The simulated figures come from `signoff run signoff/rail_sky130.toml` on 2026-12-21, on the schematic of the working tree that was committed as 2ddafd2: the loop bench at tt, iload 100n and 27 C, and at ss, iload 100u and -40 C (`header_gate_v`), the standby bench at tt, plain and with 40 samples, the recovery bench and the controller bench at tt and 27 C. The sigma is the spread of the row's mean +/- 3 sigma over six. The model's figures are from `doc/rail_model_sky130.md` and from `build/sky130/rail_pair.model.json`, which `make rail` writes and which the recovery and controller benches print beside their own (`model_vddl_rc_ns` and so on).
 
-The model's recovery is the active pull's time plus the line's time from the end of the pull. Its line charges the domain's 20 pF and the Miller capacitor together, from the standby offset plus the Miller capacitor's share of the gate swing, which the pull couples onto the line. At tt and 27 C that kick takes VDDL about 40 mV further down before Q1 conducts (1.614 V when Q1's gate reaches 50 mV, in a transient of the recovery deck outside signoff). The model still reads low because it neglects the mode logic's delay (about 0.2 ns to ACT), the domain's own gate capacitance on the line and Q1's rising on-resistance above 50 mV. C dV / I takes the current at 150 mV across Q1, which the line holds only at the start, so it reads lower still. The model's controller current reads 8% low, which an operating point of the controller deck at tt and 27 C showed device by device (run outside signoff on 2026-12-21 from a scratch deck that was not kept). The ladder carries 0.750 uA, as in the model. The bleeder carries 0.53 uA against the model's 0.42 uA, because its drain sits at VDDL, far above its diode's, and the mirror gives 4.8 times the diode current rather than 4. The reference and the bias branches are each within 11% of the model and add up to 0.29 uA.
+The model's recovery is the active pull's time plus the line's time from the end of the pull. Its line charges the domain's 20 pF and the Miller capacitor together, from the standby offset plus the Miller capacitor's share of the gate swing, which the pull couples onto the line. At tt and 27 C that kick takes VDDL about 40 mV further down before Q1 conducts (1.614 V when Q1's gate reaches 50 mV, in a transient of the recovery deck run outside signoff on 2026-12-20, on an earlier netlist with the same pass devices and Miller capacitors, from a scratch deck that was not kept). The model still reads low because it neglects the mode logic's delay (about 0.2 ns to ACT), the domain's own gate capacitance on the line and Q1's rising on-resistance above 50 mV. C dV / I takes the current at 150 mV across Q1, which the line holds only at the start, so it reads lower still. The model's controller current reads 8% low, which an operating point of the controller deck at tt and 27 C showed device by device (run outside signoff on 2026-12-21 from a scratch deck that was not kept). The ladder carries 0.750 uA, as in the model. The bleeder carries 0.53 uA against the model's 0.42 uA, because its drain sits at VDDL, far above its diode's, and the mirror gives 4.8 times the diode current rather than 4. The reference and the bias branches are each within 11% of the model and add up to 0.29 uA.
 
 Domain leakage at tt and 85 C in standby is 262.547 nA in the leakage bench and 262.546 nA as the sum of the domain's device currents (`python3 -m pherail.rail.leakage_sum` on the same run's folder, which forces VDDL and VSSL to the bench's standby voltages in a second ngspice run and adds the source and bulk currents of the 302 devices on main VDD and VDDL), a ratio of 1.0000 against the 10% asked. The agreement is expected by construction, because the second run holds the same voltages, so it checks the bench's bookkeeping of the two pins (DR-5) and not the device models. Of the 262.5 nA, 0.30 nA comes from main VDD.
 
@@ -160,8 +160,7 @@ The own row `gate_off_current` runs `benches/sky130/gate_leakage.sp`, an operati
 | cascode bias diode | 30.7 | 0.012 | 0.00039 |
 | bleeder diode | 140.7 | 0.0002 | 0.000001 |
 
-These come from the same run at ff and 85 C.
-The hand model budgets 0.596 nA on Q1's gate (ratio 0.041), because it takes each off current at the next drain voltage up in its table and at W 4 um. The standby rows pass at ff and 85 C with these devices in place.
+These come from the same run at ff and 85 C. The hand model budgets 0.596 nA on Q1's gate (ratio 0.041), because it takes each off current at the next drain voltage up in its table and at W 4 um. The standby rows pass at ff and 85 C with these devices in place.
 
 ## Benches
 
