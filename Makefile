@@ -3,7 +3,7 @@ PYTHON ?= python3
 PHERAIL ?= $(PYTHON) -m pherail.cli
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup prims rail model-doc test prims-sky130 rail-sky130
+.PHONY: setup prims rail model-doc test prims-sky130 prims-sg13g2 rail-sky130
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
@@ -18,6 +18,18 @@ prims-sky130:
 	$(PHERAIL) prim array --kit sky130 --dev nfet_01v8_lvt --fingers 2 --w 1 --l 0.35
 	$(PHERAIL) prim array --kit sky130 --dev pfet_01v8_lvt --fingers 2 --w 2 --l 0.35
 	$(PHERAIL) prim array --kit sky130 --dev pfet_01v8 --fingers 4 --w 13.48 --l 0.15
+
+# SG13G2 CELLS SIGNED OFF IN signoff/prims_sg13g2.toml
+# The header array, the narrowest and widest finger that the table allows for
+# each thin-oxide device, and one array of each thick-oxide device.
+prims-sg13g2:
+	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 40 --w 5 --l 0.13
+	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_nmos --fingers 2 --w 0.3 --l 0.13
+	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_nmos --fingers 4 --w 10 --l 0.13
+	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 2 --w 0.3 --l 0.13
+	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 4 --w 10 --l 0.13
+	$(PHERAIL) prim array --kit sg13g2 --dev sg13_hv_nmos --fingers 4 --w 2 --l 0.45
+	$(PHERAIL) prim array --kit sg13g2 --dev sg13_hv_pmos --fingers 4 --w 2 --l 0.4
 
 prims-%:
 	@echo "make prims: no primitives are drawn for kit $* yet"; exit 2
@@ -39,6 +51,7 @@ model-doc:
 # Every step runs even after a failure, and the exit status is kept for the end.
 test: setup
 	$(MAKE) prims KIT=sky130
+	$(MAKE) prims KIT=sg13g2
 	$(MAKE) rail KIT=sky130
 	@status=0; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider || status=1; \

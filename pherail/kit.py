@@ -4,9 +4,23 @@ import tomllib
 
 KIT_FOLDER = Path(__file__).parent / "kits"
 
+# Layer roles that the drawing code asks for. An empty name means the kit has no such layer.
+ROLES = ("poly", "contact", "interconnect", "interconnect_via", "metal1", "metal1_label", "metal1_pin",
+         "poly_contact_implant")
+REQUIRED_ROLES = ("poly", "contact", "metal1", "metal1_label", "metal1_pin")
+
+# Rules that only some kits have. Where a table leaves one out, the drawing code treats it as absent.
+OPTIONAL_RULES = ("implant_gate_enclosure", "marker_diff_enclosure", "metal1_huge_width")
+
 
 class KitError(Exception):
     """A rule table that is missing, garbled or lacks what a drawing asks for."""
+
+
+@dataclass(frozen=True)
+class Rule:
+    value: float
+    rule: str
 
 
 @dataclass(frozen=True)
@@ -22,12 +36,7 @@ class Device:
     markers: tuple
     w_range: tuple
     l_range: tuple
-
-
-@dataclass(frozen=True)
-class Rule:
-    value: float
-    rule: str
+    rules: tuple = ()     # (name, Rule) pairs that replace the kit's rule for this device
 
 
 class Kit:
@@ -36,11 +45,15 @@ class Kit:
         self.path = Path(path)
         self.grid = _number(table, "grid", path)
         self.dbu = 0.001
+        self.spice_unit = table.get("spice_unit", "")
         self.layers = {}
+        self.roles = {}
         self.devices = {}
         self.rules = {}
 
-        for section in ("layers", "devices", "rules"):
+        if not isinstance(self.spice_unit, str):
+            raise KitError(f"rule table {path}: spice_unit must be a text such as \"u\", or \"\"")
+        for section in ("layers", "roles", "devices", "rules"):
             if not isinstance(table.get(section), dict):
                 raise KitError(f"rule table {path}: no [{section}] section")
 
@@ -49,14 +62,24 @@ class Kit:
                 raise KitError(f"rule table {path}: layer {layer} must be [layer, datatype]")
             self.layers[layer] = tuple(pair)
 
-        for dev, entry in table["devices"].items():
-            self.devices[dev] = _device(dev, entry, path, self.layers)
+        for role in ROLES:
+            layer = table["roles"].get(role)
+            if not isinstance(layer, str) or (layer and layer not in self.layers):
+                raise KitError(f"rule table {path}: role {role} must name a layer of [layers], or be \"\" for none")
+            if not layer and role in REQUIRED_ROLES:
+                raise KitError(f"rule table {path}: role {role} needs a layer")
+            self.roles[role] = layer
+        unknown = sorted(set(table["roles"]) - set(ROLES))
+        if unknown:
+            raise KitError(f"rule table {path}: unknown role {unknown[0]}: roles are {', '.join(ROLES)}")
+        if bool(self.roles["interconnect"]) != bool(self.roles["interconnect_via"]):
+            raise KitError(f"rule table {path}: roles interconnect and interconnect_via come together or not at all")
 
         for rule, entry in table["rules"].items():
-            if not (isinstance(entry, dict) and isinstance(entry.get("value"), (int, float))
-                    and isinstance(entry.get("rule"), str)):
-                raise KitError(f"rule table {path}: rule {rule} needs a number 'value' and the kit's 'rule' name")
-            self.rules[rule] = Rule(float(entry["value"]), entry["rule"])
+            self.rules[rule] = _rule(rule, entry, path)
+
+        for dev, entry in table["devices"].items():
+            self.devices[dev] = _device(dev, entry, path, self.layers)
 
     def __repr__(self):
         return f"Kit({self.name!r})"
@@ -72,18 +95,42 @@ class Kit:
             raise KitError(f"kit {self.name} has no layer {name!r} in {self.path.name}")
         return self.layers[name]
 
-    def um(self, rule):
+    def role(self, role):
+        """The kit's layer for a role, or "" where the kit has none."""
+        if role not in self.roles:
+            raise KitError(f"kit {self.name} has no role {role!r}")
+        return self.roles[role]
+
+    def has(self, rule, device=None):
+        return rule in self.rules or (device is not None and rule in dict(device.rules))
+
+    def um(self, rule, device=None):
+        if device is not None and rule in dict(device.rules):
+            return dict(device.rules)[rule].value
         if rule not in self.rules:
             raise KitError(f"kit {self.name} has no rule {rule!r} in {self.path.name}")
         return self.rules[rule].value
 
-    def nm(self, rule):
+    def nm(self, rule, device=None):
         """A rule value in database units."""
-        return round(self.um(rule) / self.dbu)
+        return round(self.um(rule, device) / self.dbu)
+
+    def nm_or_zero(self, rule, device=None):
+        if rule not in OPTIONAL_RULES:
+            raise KitError(f"rule {rule!r} is not one that a kit may leave out")
+        return self.nm(rule, device) if self.has(rule, device) else 0
+
+    def rule_name(self, rule, device=None):
+        if device is not None and rule in dict(device.rules):
+            return dict(device.rules)[rule].rule
+        return self.rules[rule].rule
 
     def on_grid(self, value_um):
         steps = value_um / self.grid
         return abs(steps - round(steps)) < 1e-6
+
+    def spice_length(self, value_um):
+        return f"{value_um:g}{self.spice_unit}"
 
 
 def known_kits(folder=KIT_FOLDER):
@@ -93,7 +140,7 @@ def known_kits(folder=KIT_FOLDER):
 def load_kit(name, folder=KIT_FOLDER):
     folder = Path(folder)
     path = folder / f"{name}.toml"
-    if not path.is_file():
+    if not isinstance(name, str) or not path.is_file():
         known = known_kits(folder)
         if known:
             raise KitError(f"unknown kit {name!r}: known kits are {', '.join(known)}")
@@ -124,6 +171,14 @@ def _number(table, key, path):
     return float(value)
 
 
+def _rule(name, entry, path):
+    if not (isinstance(entry, dict) and isinstance(entry.get("value"), (int, float))
+            and not isinstance(entry.get("value"), bool) and isinstance(entry.get("rule"), str)
+            and entry["rule"].strip()):
+        raise KitError(f"rule table {path}: rule {name} needs a number 'value' and the kit's 'rule' name")
+    return Rule(float(entry["value"]), entry["rule"])
+
+
 def _device(name, entry, path, layers):
     if not isinstance(entry, dict):
         raise KitError(f"rule table {path}: device {name} is not a table")
@@ -141,10 +196,19 @@ def _device(name, entry, path, layers):
         if marker not in layers:
             raise KitError(f"rule table {path}: device {name} marker {marker} is not a layer")
     for key in ("diffusion", "implant", "well", "tap", "tap_implant"):
-        if entry[key] and entry[key] not in layers:
+        if not isinstance(entry[key], str) or (entry[key] and entry[key] not in layers):
             raise KitError(f"rule table {path}: device {name} {key} {entry[key]} is not a layer")
-    if not (entry["diffusion"] and entry["implant"] and entry["tap"] and entry["tap_implant"]):
-        raise KitError(f"rule table {path}: device {name} needs diffusion, implant, tap and tap_implant layers")
+    if not (entry["diffusion"] and entry["tap"]):
+        raise KitError(f"rule table {path}: device {name} needs diffusion and tap layers")
+
+    # A diffusion of the kit's default type takes no implant, but one of the two must be drawn.
+    if not (entry["implant"] or entry["tap_implant"]):
+        raise KitError(f"rule table {path}: device {name} needs an implant on its diffusion or on its tap")
+
+    overrides = entry.get("rules", {})
+    if not isinstance(overrides, dict):
+        raise KitError(f"rule table {path}: device {name} rules must be a table")
+    rules = tuple((rule, _rule(f"{rule} of device {name}", value, path)) for rule, value in overrides.items())
     return Device(name, entry["model"], entry["type"], entry["diffusion"], entry["implant"], entry["well"],
                   entry["tap"], entry["tap_implant"], tuple(entry["markers"]),
-                  tuple(float(v) for v in entry["w"]), tuple(float(v) for v in entry["l"]))
+                  tuple(float(v) for v in entry["w"]), tuple(float(v) for v in entry["l"]), rules)

@@ -91,3 +91,65 @@ def test_device_layers_checked(tmp_path, line, replacement):
     table.write_text(text.replace(line, replacement, 1))
     message = kit_error(load_table, table)
     assert "pfet_01v8_hvt" in message
+
+
+# LAYER ROLES AND KIT DIFFERENCES
+
+@pytest.mark.parametrize("line, replacement, words", [
+    ('[roles]\n', '[role_table]\n', ("[roles]",)),
+    ('contact = "licon"\n', 'contact = "nokit_contact"\n', ("contact",)),
+    ('contact = "licon"\n', 'contact = ""\n', ("contact", "needs a layer")),
+    ('interconnect = ""\n', 'interconnect = "met1"\n', ("interconnect", "interconnect_via")),
+    ('poly_contact_implant = ""\n', 'poly_contact_implant = ""\nnokit_role = "poly"\n', ("nokit_role",)),
+    ('poly_contact_implant = ""\n', '', ("poly_contact_implant",)),
+    ('tap_implant = "nsdm"\n', 'tap_implant = "nsdm"\nrules = { nwell_width = { value = 0.84 } }\n', ("nwell_width",)),
+])
+def test_roles_checked(tmp_path, line, replacement, words):
+    text = (CASES / "minimal.toml").read_text()
+    assert line in text
+    table = tmp_path / "kit.toml"
+    table.write_text(text.replace(line, replacement, 1))
+    message = kit_error(load_table, table)
+    for word in words:
+        assert word in message
+
+
+def test_device_needs_one_implant(tmp_path):
+    text = (CASES / "minimal.toml").read_text()
+    text = text.replace('implant = "psdm"\n', 'implant = ""\n', 1).replace('tap_implant = "nsdm"\n', 'tap_implant = ""\n', 1)
+    table = tmp_path / "kit.toml"
+    table.write_text(text)
+    assert "implant" in kit_error(load_table, table)
+
+
+def test_sg13g2_loads():
+    kit = pherail.load_kit("sg13g2")
+    assert "sg13g2" in pherail.known_kits()
+    assert kit.role("interconnect") == "" and kit.role("contact") == "Cont"
+    assert sorted(kit.devices) == ["sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"]
+    assert kit.rules["contact_size"].rule == "Cnt.a"
+    assert kit.device("sg13_lv_nmos").w_range == (0.30, 10.0)
+    assert kit.spice_length(0.13) == "0.13u"
+
+
+def test_device_rule_replaces_kit_rule():
+    kit = pherail.load_kit("sg13g2")
+    thick, thin = kit.device("sg13_hv_pmos"), kit.device("sg13_lv_pmos")
+    assert kit.um("nwell_pdiff_enclosure", thin) == 0.31
+    assert kit.um("nwell_pdiff_enclosure", thick) == 0.62
+    assert kit.rule_name("nwell_pdiff_enclosure", thick) == "NW.c1"
+
+
+def test_optional_rules():
+    sky130, sg13g2 = pherail.load_kit("sky130"), pherail.load_kit("sg13g2")
+    assert sky130.nm_or_zero("marker_diff_enclosure") == 0
+    assert sg13g2.nm_or_zero("marker_diff_enclosure") == 270
+    message = kit_error(sky130.nm_or_zero, "contact_size")
+    assert "contact_size" in message
+
+
+def test_kits_name_the_same_rules():
+    sky130, sg13g2 = pherail.load_kit("sky130"), pherail.load_kit("sg13g2")
+    local = {rule for rule in sky130.rules if rule.startswith(("interconnect", "poly_contact_implant"))}
+    optional = set(pherail.kit.OPTIONAL_RULES)
+    assert set(sky130.rules) - local - optional == set(sg13g2.rules) - optional

@@ -12,6 +12,7 @@ from pherail.kit import KitError
 
 SUFFIXES = (".gds", ".spice", ".pins.json", ".sym")
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt")
+SG13G2_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 # JUST PAST A LIMIT
 # kit, dev, fingers, w, l, then the parameter, its value and the allowed range as the message should name them
@@ -24,6 +25,14 @@ PAST_LIMIT = {
     "unknown_device": ("sky130", "nokit_fet", "1", "1", "0.15", "dev", "nokit_fet", DEVICES),
     "unknown_kit": ("nokit", "nfet_01v8", "1", "1", "0.15", "kit", "nokit", ("sky130",)),
     "fingers_past_reach": ("sky130", "nfet_01v8", "300", "1", "0.15", "fingers", "300", ("1", "240")),
+    "sg13g2_sky130_device": ("sg13g2", "nfet_01v8", "1", "1", "0.13", "dev", "nfet_01v8", SG13G2_DEVICES),
+    "sg13g2_w_under_min": ("sg13g2", "sg13_lv_nmos", "1", "0.29", "0.13", "w", "0.29", ("0.3", "10")),
+    "sg13g2_w_over_max": ("sg13g2", "sg13_lv_pmos", "1", "10.005", "0.13", "w", "10.005", ("0.3", "10")),
+    "sg13g2_l_under_min": ("sg13g2", "sg13_lv_pmos", "1", "1", "0.125", "l", "0.125", ("0.13", "10")),
+    "sg13g2_l_under_min_hv_nmos": ("sg13g2", "sg13_hv_nmos", "1", "1", "0.445", "l", "0.445", ("0.45", "10")),
+    "sg13g2_l_under_min_hv_pmos": ("sg13g2", "sg13_hv_pmos", "1", "1", "0.395", "l", "0.395", ("0.4", "10")),
+    "sg13g2_w_off_grid": ("sg13g2", "sg13_lv_nmos", "1", "0.3025", "0.13", "w", "0.3025", ("0.005",)),
+    "sg13g2_fingers_past_reach": ("sg13g2", "sg13_lv_nmos", "300", "10", "0.13", "fingers", "300", ("1", "142")),
 }
 
 # ILLEGAL CELL NAMES
@@ -37,10 +46,15 @@ BAD_NAMES = {
 # EXACTLY AT A LIMIT
 # The widest finger is set by the tap row's latch-up reach, well under the device's 100 um, and has a test of its own.
 AT_LIMIT = {
-    "w_min": ("nfet_01v8", "1", "0.42", "0.15"),
-    "l_min_lvt": ("pfet_01v8_lvt", "1", "1", "0.35"),
-    "l_min_hvt": ("pfet_01v8_hvt", "1", "1", "0.15"),
-    "fingers_one": ("pfet_01v8", "1", "1", "0.15"),
+    "w_min": ("sky130", "nfet_01v8", "1", "0.42", "0.15"),
+    "l_min_lvt": ("sky130", "pfet_01v8_lvt", "1", "1", "0.35"),
+    "l_min_hvt": ("sky130", "pfet_01v8_hvt", "1", "1", "0.15"),
+    "fingers_one": ("sky130", "pfet_01v8", "1", "1", "0.15"),
+    "sg13g2_w_min": ("sg13g2", "sg13_lv_nmos", "1", "0.3", "0.13"),
+    "sg13g2_w_max": ("sg13g2", "sg13_lv_pmos", "1", "10", "0.13"),
+    "sg13g2_l_min_hv_nmos": ("sg13g2", "sg13_hv_nmos", "1", "1", "0.45"),
+    "sg13g2_l_min_hv_pmos": ("sg13g2", "sg13_hv_pmos", "1", "1", "0.4"),
+    "sg13g2_fingers_at_reach": ("sg13g2", "sg13_lv_nmos", "142", "10", "0.13"),
 }
 
 
@@ -165,7 +179,7 @@ def test_write_refuses_folder_below_a_file(tmp_path):
 @pytest.mark.parametrize("case", AT_LIMIT.values(), ids=AT_LIMIT.keys())
 def test_cli_draws_at_limit(tmp_path, case):
     out = tmp_path / "out"
-    result = run_array(out, "sky130", *case, name="edge")
+    result = run_array(out, *case, name="edge")
 
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
@@ -195,7 +209,7 @@ def test_name_overrides_default(tmp_path):
 # LATCH-UP REACH
 
 def _widest(message):
-    return float(re.search(r" to ([0-9.]+) um, so that its one tap row", message).group(1))
+    return float(re.search(r": [0-9.]+ to ([0-9.]+) um\b", message).group(1))
 
 
 def _most(message):

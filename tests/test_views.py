@@ -8,9 +8,11 @@ import pherail
 from pherail.views.symbol import symbol_pins
 
 ARRAYS = {
-    "nfet": ("nfet_01v8", 8, 2.0, 0.15),
-    "pfet_hvt": ("pfet_01v8_hvt", 40, 5.0, 0.15),
-    "pfet_lvt_odd": ("pfet_01v8_lvt", 3, 0.42, 0.35),
+    "nfet": ("sky130", "nfet_01v8", 8, 2.0, 0.15),
+    "pfet_hvt": ("sky130", "pfet_01v8_hvt", 40, 5.0, 0.15),
+    "pfet_lvt_odd": ("sky130", "pfet_01v8_lvt", 3, 0.42, 0.35),
+    "sg13g2_pmos": ("sg13g2", "sg13_lv_pmos", 40, 5.0, 0.13),
+    "sg13g2_hv_nmos_odd": ("sg13g2", "sg13_hv_nmos", 3, 0.3, 0.45),
 }
 
 
@@ -44,17 +46,13 @@ def swap_pins(symbol_text, first, second):
     return "".join(lines)
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return pherail.load_kit("sky130")
-
-
 @pytest.fixture(scope="module", params=ARRAYS.values(), ids=ARRAYS.keys())
-def written(request, tmp_path_factory, kit):
+def written(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp("views")
-    cell = pherail.array(kit, *request.param)
+    kit = pherail.load_kit(request.param[0])
+    cell = pherail.array(kit, *request.param[1:])
     cell.write(folder)
-    return folder, cell.name
+    return folder, cell.name, kit
 
 
 def read_top(path):
@@ -72,12 +70,13 @@ def top_shapes(layout, top, pair):
 
 # LAYOUT LABELS AND PINS
 
-def test_every_port_labelled_on_met1(written, kit):
-    folder, name = written
+def test_every_port_labelled_on_met1(written):
+    folder, name, kit = written
     ports = subckt_ports((folder / f"{name}.spice").read_text())
     layout, top = read_top(folder / f"{name}.gds")
-    met1 = db.Region(top_shapes(layout, top, kit.layer("met1"))).merged()
-    labels = [shape.text for shape in top_shapes(layout, top, kit.layer("met1_label")).each() if shape.is_text()]
+    met1 = db.Region(top_shapes(layout, top, kit.layer(kit.role("metal1")))).merged()
+    labels = [shape.text for shape in top_shapes(layout, top, kit.layer(kit.role("metal1_label"))).each()
+              if shape.is_text()]
 
     assert ports
     for port in ports:
@@ -87,24 +86,25 @@ def test_every_port_labelled_on_met1(written, kit):
             f"label {port} at {spots} is off met1"
 
 
-def test_pins_json_on_met1(written, kit):
-    folder, name = written
+def test_pins_json_on_met1(written):
+    folder, name, kit = written
     ports = subckt_ports((folder / f"{name}.spice").read_text())
     pins = json.loads((folder / f"{name}.pins.json").read_text())["pins"]
     layout, top = read_top(folder / f"{name}.gds")
-    met1 = db.Region(top_shapes(layout, top, kit.layer("met1")))
+    met1 = db.Region(top_shapes(layout, top, kit.layer(kit.role("metal1"))))
 
     assert sorted(pin["name"] for pin in pins) == sorted(ports)
     for pin in pins:
         left, bottom, right, top_edge = (round(value / layout.dbu) for value in pin["box"])
         assert left < right and bottom < top_edge, pin
+        assert pin["layer"] == kit.role("metal1") and tuple(pin["gds"]) == kit.layer(kit.role("metal1")), pin
         assert (db.Region(db.Box(left, bottom, right, top_edge)) - met1).is_empty(), f"pin {pin['name']} is off met1"
 
 
 # SYMBOL
 
 def test_symbol_follows_port_order(written):
-    folder, name = written
+    folder, name, _ = written
     ports = subckt_ports((folder / f"{name}.spice").read_text())
     symbol = (folder / f"{name}.sym").read_text()
 

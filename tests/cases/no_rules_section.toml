@@ -9,6 +9,20 @@ nwell = [64, 20]
 nsdm = [93, 44]
 psdm = [94, 20]
 hvtp = [78, 44]
+licon = [66, 44]
+met1 = [68, 20]
+met1_label = [68, 5]
+met1_pin = [68, 16]
+
+[roles]
+poly = "poly"
+contact = "licon"
+interconnect = ""
+interconnect_via = ""
+metal1 = "met1"
+metal1_label = "met1_label"
+metal1_pin = "met1_pin"
+poly_contact_implant = ""
 
 [devices.pfet_01v8_hvt]
 model = "sky130_fd_pr__pfet_01v8_hvt"

@@ -1,0 +1,144 @@
+import math
+
+import klayout.db as db
+
+from ..cell import Pin
+from ..kit import KitError
+
+
+class Drawer:
+    """Boxes and labels on the kit's layers, in database units, held to the kit's grid."""
+
+    def __init__(self, kit, layout, cell):
+        self.kit = kit
+        self.layout = layout
+        self.cell = cell
+        self.grid = round(kit.grid / kit.dbu)
+
+    def box(self, layer, left, bottom, right, top):
+        if not layer:
+            raise KitError(f"kit {self.kit.name}: a drawing asked for a layer that the kit does not have")
+        for value in (left, bottom, right, top):
+            if value % self.grid:
+                raise KitError(f"kit {self.kit.name}: {layer} edge at {value} nm is off the {self.grid} nm grid")
+        index = self.layout.layer(*self.kit.layer(layer))
+        self.cell.shapes(index).insert(db.Box(left, bottom, right, top))
+        return (left, bottom, right, top)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*self.kit.layer(layer))
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+    def up(self, value):
+        return up(value, self.grid)
+
+    def down(self, value):
+        return (value // self.grid) * self.grid
+
+    def row(self, start, stop, size, space):
+        return row(start, stop, size, space, self.grid)
+
+    def port(self, name, box):
+        """Pin and label of a port on metal 1, as the pins file lists it."""
+        kit = self.kit
+        left, bottom, right, top = box
+        self.box(kit.role("metal1_pin"), *box)
+        self.label(kit.role("metal1_label"), name, self.down((left + right) // 2), self.down((bottom + top) // 2))
+        metal = kit.role("metal1")
+        return Pin(name, metal, kit.layer(metal), tuple(v / round(1 / kit.dbu) for v in box))
+
+
+def up(value, grid):
+    return -(-value // grid) * grid
+
+
+def row(start, stop, size, space, grid):
+    """Cuts of `size` at `space` centred in [start, stop], on the grid."""
+    count = (stop - start + space) // (size + space)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    offset = ((stop - start - span) // 2) // grid * grid
+    return [start + offset + i * (size + space) for i in range(count)]
+
+
+class Stack:
+    """How a column of contacts reaches metal 1: through local interconnect and its vias where the kit has them,
+    or straight up where contacts land on metal 1."""
+
+    def __init__(self, kit):
+        n = kit.nm
+        self.kit = kit
+        self.grid = round(kit.grid / kit.dbu)
+        self.contact = kit.role("contact")
+        self.local = kit.role("interconnect")
+        self.cut = n("contact_size")
+        self.cut_space = n("contact_space")
+        if self.local:
+            self.via = kit.role("interconnect_via")
+            self.top_cut, self.top_space = n("interconnect_via_size"), n("interconnect_via_space")
+            self.local_end = n("interconnect_contact_enclosure_end")
+            self.local_area = kit.um("interconnect_area")
+        else:
+            self.top_cut, self.top_space = self.cut, self.cut_space
+        self.metal_side = n("metal1_cut_enclosure")
+        self.metal_end = n("metal1_cut_enclosure_end")
+
+    def offset(self):
+        """Left edge of the top cut over a contact column whose left edge is 0."""
+        return (self.cut - self.top_cut) // 2
+
+    def column(self, rows):
+        """Local interconnect extent (or None) and top cut rows over contacts at `rows`."""
+        if not self.local:
+            return None, list(rows)
+        bottom, top = rows[0] - self.local_end, rows[-1] + self.cut + self.local_end
+        length = round(self.local_area * 1e6) // self.cut + self.grid
+        if top - bottom < length:
+            extra = up((length - (top - bottom)) // 2 + self.grid, self.grid)
+            bottom, top = bottom - extra, top + extra
+        return (bottom, top), row(bottom, top, self.top_cut, self.top_space, self.grid)
+
+    def draw_column(self, draw, left, rows, local, top_rows):
+        """Contacts, local strap and top cuts of one column; returns the left edge of the top cuts."""
+        for y in rows:
+            draw.box(self.contact, left, y, left + self.cut, y + self.cut)
+        if not self.local:
+            return left
+        draw.box(self.local, left, local[0], left + self.cut, local[1])
+        top_left = left + self.offset()
+        for y in top_rows:
+            draw.box(self.via, top_left, y, top_left + self.top_cut, y + self.top_cut)
+        return top_left
+
+
+def well_and_implants(draw, device, diffusion, tap, gates):
+    """Implants of the diffusion and the tap, the well around both, and the device's markers.
+    Boxes are (left, bottom, right, top) in nm; `gates` spans the gates over the diffusion."""
+    kit = draw.kit
+    n = lambda rule: kit.nm(rule, device)
+    left, bottom, right, top = diffusion
+    implant = n("implant_diff_enclosure")
+    implant_end = max(implant, kit.nm_or_zero("implant_gate_enclosure", device))
+    if device.implant:
+        draw.box(device.implant, left - implant, bottom - implant_end, right + implant, top + implant_end)
+    if device.tap_implant:
+        draw.box(device.tap_implant, tap[0] - implant, tap[1] - implant, tap[2] + implant, tap[3] + implant)
+    if device.well:
+        well = max(n("nwell_pdiff_enclosure"), n("nwell_ntap_enclosure"))
+        draw.box(device.well, min(left, tap[0]) - well, min(bottom, tap[1]) - well,
+                 max(right, tap[2]) + well, max(top, tap[3]) + well)
+
+    marker = n("marker_gate_enclosure")
+    marker_diff = kit.nm_or_zero("marker_diff_enclosure", device)
+    box = [gates[0] - marker, gates[1] - marker, gates[2] + marker, gates[3] + marker]
+    if marker_diff:
+        box = [min(box[0], left - marker_diff), min(box[1], bottom - marker_diff),
+               max(box[2], right + marker_diff), max(box[3], top + marker_diff)]
+    for layer in device.markers:
+        draw.box(layer, *box)
+
+
+def square_side(kit, rule):
+    """Side in nm of the smallest square that meets an area rule."""
+    return up(math.ceil(math.sqrt(kit.um(rule)) * 1000), round(kit.grid / kit.dbu))
