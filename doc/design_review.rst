@@ -3,7 +3,7 @@ Design review
 
 The plan of the rail pair was reviewed before any design work began, and the plan was then fixed. The table below keeps the findings. Each one gives a failing case, its severity, the fix and the test or run that covers it.
 
-Findings DR-1 to DR-11 and IR-1 to IR-6 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues"). Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
+Findings DR-1 to DR-11, IR-1 to IR-6 and PR-1 to PR-5 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues", PR-1 to PR-5 from its section "Review of the three primitive issues"). Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Findings DR-1 to DR-11 and IR-1 to IR-6 are taken from the document *Design revi
      - Sign-off fails an analog configuration that has no specification row, so the SKY130 primitive configuration could not pass whatever was drawn.
      - high
      - Each primitive comes with a bench and at least one binding row. The array row ``array_ron`` (the 40-finger header array at most 30 Ohm after extraction with wiring resistance) is locked. The rows of the other primitives are locked as each primitive is built.
-     - ``signoff run signoff/prims_sky130.toml`` runs in CI with the array cells and the locked row ``array_ron``. It ends in SIGNOFF OPEN, not PASS, because ``array_ron`` is open at ff on a ``tool:`` row of ``signoff/pending`` (the kit's combined ff model of ``pfet_01v8_hvt`` near W 5 um). The rows of the other primitives come with pieces 4 and 5.
+     - ``signoff run signoff/prims_sky130.toml`` runs in CI with the array cells and the locked row ``array_ron``. It ends in SIGNOFF OPEN, not PASS, because ``array_ron`` is open at ff on a ``tool:`` row of ``signoff/pending`` (the kit's combined ff model of ``pfet_01v8_hvt`` near W 5 um). ``signoff run signoff/prims_sg13g2.toml`` runs in CI with the SG13G2 array cells, and ``array_ron`` passes there at tt, ss and ff. The rows of the pair, mirror, ladder, MIM and decap on both kits are locked and stand in ``signoff/pending`` until pieces 5 and 6 draw them.
    * - DR-4
      - At ff and 85 C a long ``sg13_lv_nmos`` (L of 0.5 or 1 um) leaks about 12 nA per um of width, against 1.8 nA at minimum length. Four long cut-off devices in the ladder, bias, tail and bleeder then leak 24 nA, which is above the 20 nA sleep limit.
      - high
@@ -89,7 +89,7 @@ Findings DR-1 to DR-11 and IR-1 to IR-6 are taken from the document *Design revi
    * - IR-1
      - A pending row under which nothing fails turns SIGNOFF OPEN into SIGNOFF FAIL. A draft listed ``ROW/schematic`` items for rows whose bench did not exist, where sign-off reports only the item ``ROW``, and listed stretch rows, which give only a note.
      - medium
-     - Each binding and own row with no layout is listed as ``rail_sky130:spec:ROW`` and never with its ``/schematic`` item, which must pass. Stretch rows that are not measured are named in the reason of the locked row ``rail_sky130:*``, because the lock refuses new ``study:`` rows.
+     - Each binding and own row with no layout is listed as ``rail_sky130:spec:ROW`` and never with its ``/schematic`` item, which must pass. A stretch row that is not measured yet, or measured and missed, is listed as ``study:ROW`` with its worst figure (``study:psrr_1mhz``, ``study:area``), now that the lock holds ``study:*``. Before that, the lock refused new ``study:`` rows and such rows were named in the reason of ``rail_sky130:*``.
      - ``signoff run signoff/rail_sky130.toml`` ending in SIGNOFF OPEN in CI.
    * - IR-2
      - The sleep-to-standby row had no bound, which sign-off refuses, and its bench stopped at the first entry into 150 +/- 30 mV. A line that crosses the band while the pass gate still slews would pass unseen.
@@ -116,3 +116,28 @@ Findings DR-1 to DR-11 and IR-1 to IR-6 are taken from the document *Design revi
      - high
      - The header amplifier folds its NMOS pair through PMOS cascodes into an NMOS output mirror. The cascode gate comes from a PMOS diode run at a higher current density, which leaves the current sources about 5 Ut in saturation. The hand model shows the headroom of every amplifier device at every corner and temperature.
      - The hand model's saturation table in ``doc/rail_model_sky130.md`` (least margin 76 mV), judged in ``tests/test_model.py``, and the standby and loop rows at -40 C on the schematic.
+   * - PR-1
+     - The pair's planted check expected the gate of a half with added source resistance to move by I R. Body effect makes the shift I R (1 + gmb/gm), 1.21 times I R on SKY130 and 1.12 on SG13G2 at 20 uA, so a correct bench would have failed a 20% window on SKY130.
+     - medium
+     - The expected shift is I R (1 + gmb/gm) with gmb/gm from the bench's own operating point, within 10% and with the right sign. The pair's source wiring must differ by less than about 4 Ohm between the halves.
+     - Not run yet. The planted-resistance run on the pair comes with piece 5 (pair and mirror).
+   * - PR-2
+     - The decap's hand figure, gate area times Cox from the oxide thickness, reads 5% (SKY130) to 18% (SG13G2) above the model because of poly depletion and the inversion layer, so it cannot land within 5%.
+     - medium
+     - The decap is compared within 5% with a plain simulation of the unextracted devices. Gate area times Cox serves only as a check within a factor of 2.
+     - Not run yet. The comparison comes with piece 6 (ladder, MIM and decap).
+   * - PR-3
+     - The SG13G2 models take fingers down to 0.15 um, but one contact column needs 0.30 um of Activ (Cnt.a plus twice Cnt.c). IHP's PCell draws a dog-bone below that and our code does not, so the narrowest array the models allow would fail Cnt.c.
+     - medium
+     - The SG13G2 table holds the W minimum of every device at 0.30 um, and a narrower finger is refused as bad input.
+     - The cases ``sg13g2_w_under_min`` (0.29 um refused) and ``sg13g2_w_min`` (0.30 um drawn) in ``tests/test_params.py``, and the narrowest cells ``array_sg13_lv_nmos_f2_w0p3_l0p13`` and ``array_sg13_lv_pmos_f2_w0p3_l0p13``, which pass drc, lvs and pex in ``signoff run signoff/prims_sg13g2.toml``.
+   * - PR-4
+     - Cells with no MOS and no tap port (MIMs, Miller capacitors, a resistor without a labelled body) fail Magic's resistance extraction under ``parasitics = "rc"``, which the primitive configurations set for every cell.
+     - medium
+     - Such cells get their own ``[[cell]]`` with ``parasitics = "c"``. Ladders keep ``"rc"`` with their body port labelled.
+     - Not written yet. The covering run, pex on every passive cell, comes with piece 6.
+   * - PR-5
+     - The ladder naming rule ("``_wW`` after the device") gave ``ladder_rhigh_w0p5_s8_l10``, not the locked cell ``ladder_rhigh_s8_w0p5_l10``, so the locked row would find no layout.
+     - low
+     - The name puts ``_wW`` between ``_sN`` and ``_lL``.
+     - Not written yet. The covering run, the locked row ``ladder_tap_error`` finding its cell, comes with piece 6.
