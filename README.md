@@ -64,6 +64,8 @@ The kits differ in three ways that the tables carry:
 
 `pherail/primitives/draw.py` holds the drawing helpers that every primitive shares: boxes on the grid, rows of cuts, the contact stack from diffusion or poly to metal 1, implants, well and markers, and port pins.
 
+A cell name, given or built, holds letters, digits and underscore, at most 239 of them (signoff writes `NAME.schematic.spice`, and a file name stops at 255 bytes), and must differ in more than case from every cell with views in the out folder, since SPICE, netgen and some file systems fold case. `write` puts the new views in place only once all are whole, and on any failure leaves the out folder as it was, removing the folders it made.
+
 ## The array
 
 The fingers share one diffusion. Each source and drain stripe has one column of diffusion contacts and a metal-1 stripe, with a local-interconnect strap between them on SKY130. Source stripes run up to a metal-1 source bus and drain stripes down to a drain bus, each bus one eighth of the array's length tall (held under 10 um on SG13G2, whose M1.f asks for 0.6 um of space beyond that). The gates are joined on a poly strap above the diffusion and brought to a metal-1 pad on the left. On SKY130 the strap is contacted along its length under local interconnect. On SG13G2 it is contacted under the pad alone, because the source stripes cross it on Metal1, so the gate sees the strap's poly resistance. A tap row below the drain bus holds the body. Ports D, G, S and B are labelled on metal 1.
