@@ -52,6 +52,8 @@ cell.write("build/sky130")    # rail_pair.spice, .pins.json, .sym and .model.jso
 
 The array's cell name is built from the parameters (`array_pfet_01v8_hvt_f40_w5_l0p15` above). A parameter outside the device's range in the rule table gets one line naming the parameter, the value and the range, exit status 2, and no file is written. That covers a device of the other kit (the message lists the kit's devices), a finger narrower or shorter than the table allows, a width off the kit's 5 nm grid, and a finger count or width that puts diffusion past the latch-up reach of the tap row.
 
+A cell name, given or built, holds letters, digits and underscore, at most 239 of them (signoff writes `NAME.schematic.spice`, and a file name stops at 255 bytes), and must differ in more than case from every cell with views in the out folder, since SPICE, netgen and some file systems fold case. `write` puts the new views in place only once all are whole, and on any failure leaves the out folder as it was, removing the folders it made.
+
 ## Rule tables
 
 Each kit has one table, `pherail/kits/KIT.toml`, and the drawing code reads nothing else. It holds the GDS layer of every layer drawn, a `[roles]` table that names the kit's layer for each part the code draws (poly, contact, metal 1 with its pin and label layers, and where the kit has them local interconnect and its via and the poly contact implant), the devices with their implants, well, markers and W and L limits, and every rule value with the kit's own rule name. SKY130's rules come from its KLayout deck and Magic's tech file (`licon.1`, `m1.4`, `LU.2`), and SG13G2's from the SG13G2 layout rules as the kit's KLayout deck holds them (`Cnt.a`, `M1.c1`, `NW.c`, `LU.a`).
@@ -63,8 +65,6 @@ The kits differ in three ways that the tables carry:
 - A device can carry its own rules in place of the kit's. The thick-oxide PMOS of SG13G2 takes NW.c1 and pSD.i1, whose values are wider than those of the thin-oxide one. A rule that only one kit has (`implant_gate_enclosure`, `marker_diff_enclosure`, `metal1_huge_width`) is left out of the other kit's table and is then not applied.
 
 `pherail/primitives/draw.py` holds the drawing helpers that every primitive shares: boxes on the grid, rows of cuts, the contact stack from diffusion or poly to metal 1, implants, well and markers, and port pins.
-
-A cell name, given or built, holds letters, digits and underscore, at most 239 of them (signoff writes `NAME.schematic.spice`, and a file name stops at 255 bytes), and must differ in more than case from every cell with views in the out folder, since SPICE, netgen and some file systems fold case. `write` puts the new views in place only once all are whole, and on any failure leaves the out folder as it was, removing the folders it made.
 
 ## The array
 
