@@ -68,7 +68,7 @@ The kits differ in three ways that the tables carry:
 
 ## The array
 
-The fingers share one diffusion. Each source and drain stripe has one column of diffusion contacts and a metal-1 stripe, with a local-interconnect strap between them on SKY130. Source stripes run up to a metal-1 source bus and drain stripes down to a drain bus, each bus one eighth of the array's length tall (held under 10 um on SG13G2, whose M1.f asks for 0.6 um of space beyond that). The gates are joined on a poly strap above the diffusion and brought to a metal-1 pad on the left. On SKY130 the strap is contacted along its length under local interconnect. On SG13G2 it is contacted under the pad alone, because the source stripes cross it on Metal1, so the gate sees the strap's poly resistance. A tap row below the drain bus holds the body. Ports D, G, S and B are labelled on metal 1.
+The fingers share one diffusion. Each source and drain stripe has one column of diffusion contacts and a metal-1 stripe, with a local-interconnect strap between them on SKY130. Source stripes run up to a metal-1 source bus and drain stripes down to a drain bus, each bus one eighth of the array's length tall (held under 10 um on SG13G2, whose M1.f asks for 0.6 um of space beyond that). The gates are joined on a poly strap above the diffusion and brought to a metal-1 pad on the left. On SKY130 the strap is contacted along its length under local interconnect. On SG13G2 it is contacted under the pad alone, because the source stripes cross it on Metal1, so the gate sees the strap's poly resistance. For the 40-finger header that is about 490 Ohm from the pad to the far finger (70 squares at the 7 Ohm per square of the kit's salicided `rsil`). Magic's SG13G2 extraction rules give poly no resistance, so this is missing from the extracted netlist, and a bench that switches the gate must add it. A tap row below the drain bus holds the body. Ports D, G, S and B are labelled on metal 1.
 
 Signed-off cells are listed in `signoff/prims_sky130.toml` and `signoff/prims_sg13g2.toml`, and `benches/KIT/array.sp` measures them at full gate drive and 50 mV across the channel.
 
