@@ -1,5 +1,8 @@
+import contextlib
+import copy
 import os
 from pathlib import Path
+import subprocess
 
 import pytest
 
@@ -33,3 +36,58 @@ def pytest_collection_modifyitems(config, items):
             if key in misses:
                 item.add_marker(pytest.mark.xfail(strict=True, reason=f"miss: {misses[key]}"))
                 break
+
+
+# SHARED HAND MODEL
+# Designing the rail pair is the slowest step of the suite, so each request is designed once per session.
+
+@pytest.fixture(scope="session")
+def rail_model():
+    from pherail.rail.model import Model
+
+    class DesignOnce(Model):
+        def __init__(self, kit="sky130", data=None):
+            super().__init__(kit, data)
+            self.designs = {}
+
+        # Every caller gets its own copy, so a test that edits a design can't reach another test.
+        # The choices stay shared, as in a design made afresh, and are part of the key in case a test patches them.
+        def design(self, vdd=1.8, offset=0.150, trim=3):
+            key = (vdd, offset, trim, repr(self.choices))
+            if key not in self.designs:
+                self.designs[key] = super().design(vdd, offset, trim)
+            kept = self.designs[key]
+            return copy.deepcopy(kept, {id(kept.choices): kept.choices})
+
+    return DesignOnce("sky130")
+
+
+@contextlib.contextmanager
+def designing_once(model):
+    """Hand `model` to every Model("sky130") made inside, such as those of pherail.rail and the model's main."""
+    from pherail.rail import model as module
+
+    built = module.Model
+
+    def build(kit="sky130", data=None):
+        return model if kit == "sky130" and data is None else built(kit, data)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(module, "Model", build)
+        yield
+
+
+@pytest.fixture
+def design_once(rail_model):
+    with designing_once(rail_model):
+        yield
+
+
+# SIGNOFF SIMULATION AT TT
+# Two tests compare against the header array's bench figure at tt, which takes one run.
+
+@pytest.fixture(scope="session")
+def array_sim_tt():
+    result = subprocess.run(["signoff", "sim", "signoff/prims_sky130.toml", "array", "--corner", "tt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    return result.stdout, result.stderr

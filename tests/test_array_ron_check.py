@@ -74,12 +74,13 @@ def test_missing_pdk_fails(tmp_path, monkeypatch):
 
 # SECOND SIMULATION
 
-def test_ngspice_models_agree_with_signoff_at_tt(tmp_path):
+def test_ngspice_models_agree_with_signoff_at_tt(tmp_path, request):
     subprocess.run(["signoff", "extract", "signoff/prims_sky130.toml"], cwd=ROOT, check=True,
                    capture_output=True, timeout=600)
     cells = array_ron.limits_row(CONFIG, "array_ron")[4]
     netlists = [ROOT / "build/extracted" / f"{cell}.spice" for cell in cells]
     ours = array_ron.run_deck(ROOT / "benches/sky130/array.sp", netlists, "tt", 1.8, 27, tmp_path / "run")
 
-    theirs = bench_ohm()
+    # Ask for the shared signoff sim run only now, so that it still follows the extraction above.
+    theirs = bench_ohm(request.getfixturevalue("array_sim_tt"))
     assert abs(ours - theirs) / theirs < 0.20, f"libs.tech/ngspice {ours:.3f} against combined {theirs:.3f} Ohm"

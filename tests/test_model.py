@@ -29,14 +29,19 @@ AIM_CASES = [(name, least, most, safe, value, met)
 BOUNDS = ["at least 55", "135 to 165", "at least 0", "at most 0.1", "at most 5", "at most 20", "at most 10"]
 
 
-@pytest.fixture(scope="module")
-def model():
-    return Model("sky130")
+@pytest.fixture
+def model(rail_model):
+    return rail_model
+
+
+@pytest.fixture
+def design(rail_model):
+    return rail_model.design()
 
 
 @pytest.fixture(scope="module")
-def design(model):
-    return model.design()
+def judged(rail_model):
+    return tuple(rail_model.judge(rail_model.design()))
 
 
 def first(row):
@@ -220,15 +225,14 @@ def test_loop_dc_gain():
 
 # DEFAULT DESIGN
 
-def test_default_design_meets_every_aim(model, design):
-    rows = model.judge(design)
-    assert len(rows) == len(BOUNDS)
-    failed = [row for row in rows if not row[4]]
+def test_default_design_meets_every_aim(judged):
+    assert len(judged) == len(BOUNDS)
+    failed = [row for row in judged if not row[4]]
     assert failed == []
 
 
-def test_judge_bounds(model, design):
-    assert [bound for _, _, _, bound, _ in model.judge(design)] == BOUNDS
+def test_judge_bounds(judged):
+    assert [bound for _, _, _, bound, _ in judged] == BOUNDS
 
 
 def test_sleep_exit_bound_matches_signoff(model, design):
@@ -240,7 +244,7 @@ def test_sleep_exit_bound_matches_signoff(model, design):
 
 
 # main() is given an empty list, because with None it would parse pytest's own arguments.
-def test_committed_report_is_current(capsys):
+def test_committed_report_is_current(capsys, design_once):
     assert main([]) == 0
     printed = capsys.readouterr()
 

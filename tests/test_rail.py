@@ -7,8 +7,9 @@ import subprocess
 
 import pytest
 
+from conftest import ROOT, designing_once
 import pherail
-from pherail.rail.model import Model
+from pherail.cli import main
 from pherail.rail.schematic import rail
 from pherail.views.symbol import symbol_pins
 from test_params import check_message
@@ -41,8 +42,32 @@ AMPLIFIER_LIMIT = ["--kit", "sky130", "--offset", "0.8"]
 
 
 def run_rail(folder, arguments):
+    """The pherail console command, as a user runs it."""
+    # This checkout goes first on the path, so that the command runs the code under test even where
+    # the installed package was set up from another folder.
+    paths = [str(ROOT), os.environ.get("PYTHONPATH", "")]
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(path for path in paths if path))
     command = ["pherail", "rail", *arguments, "--out", str(folder)]
-    return subprocess.run(command, capture_output=True, text=True, timeout=120, cwd=folder.parent)
+    return subprocess.run(command, capture_output=True, text=True, timeout=120, cwd=folder.parent,
+                          env=environment)
+
+
+@pytest.fixture
+def run_here(rail_model, capsys, monkeypatch):
+    """pherail.cli.main in this process, from the same folder as run_rail, with the same result fields."""
+    def run(folder, arguments):
+        argv = ["rail", *arguments, "--out", str(folder)]
+        monkeypatch.chdir(folder.parent)
+        capsys.readouterr()
+        try:
+            with designing_once(rail_model):
+                code = main(argv)
+        except SystemExit as stop:
+            code = stop.code
+        printed = capsys.readouterr()
+        return subprocess.CompletedProcess(["pherail", *argv], code, printed.out, printed.err)
+
+    return run
 
 
 def one_line_refusal(result):
@@ -89,20 +114,32 @@ def written(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def cell():
-    return pherail.rail("sky130")
+def cell(rail_model):
+    with designing_once(rail_model):
+        return pherail.rail("sky130")
 
 
 @pytest.fixture(scope="module")
-def trimmed():
-    return pherail.rail("sky130", offset=0.170, trim=5)
+def trimmed(rail_model):
+    with designing_once(rail_model):
+        return pherail.rail("sky130", offset=0.170, trim=5)
 
 
 # REFUSED CALLS
 
 @pytest.mark.parametrize("case", REFUSED.values(), ids=REFUSED.keys())
-def test_cli_refuses_rail(tmp_path, case):
+def test_cli_refuses_rail(tmp_path, run_here, case):
     arguments, parameter, value, allowed = case
+    out = tmp_path / "out"
+
+    result = run_here(out, arguments)
+
+    check_message(one_line_refusal(result), parameter, value, allowed)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_console_command_refuses_rail(tmp_path):
+    arguments, parameter, value, allowed = REFUSED["vdd_under_min"]
     out = tmp_path / "out"
 
     result = run_rail(out, arguments)
@@ -111,10 +148,10 @@ def test_cli_refuses_rail(tmp_path, case):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_cli_refuses_offset_past_amplifiers(tmp_path):
+def test_cli_refuses_offset_past_amplifiers(tmp_path, run_here):
     out = tmp_path / "out"
 
-    result = run_rail(out, AMPLIFIER_LIMIT)
+    result = run_here(out, AMPLIFIER_LIMIT)
 
     message = one_line_refusal(result)
     check_message(message, "offset", "0.8", ())
@@ -126,13 +163,13 @@ def test_cli_refuses_offset_past_amplifiers(tmp_path):
 
 
 @pytest.mark.parametrize("case", ["vdd_under_min", "unknown_kit"])
-def test_refused_rail_keeps_earlier_files(tmp_path, written, case):
+def test_refused_rail_keeps_earlier_files(tmp_path, written, run_here, case):
     _, good = written
     out = tmp_path / "out"
     shutil.copytree(good, out)
     before = snapshot(out)
 
-    result = run_rail(out, REFUSED[case][0])
+    result = run_here(out, REFUSED[case][0])
 
     assert result.returncode == 2, result.stderr
     assert snapshot(out) == before
@@ -250,10 +287,9 @@ def test_python_call_matches_command(cell, written):
 # The model sets the ladder's total at the design code, so a design for 170 mV at code 5 is the default
 # ladder scaled by about 146 / 150, not the same segments. Its taps agree with the default's at every code.
 
-def test_rail_at_code_5_keeps_default_taps(cell, trimmed):
-    model = Model("sky130")
+def test_rail_at_code_5_keeps_default_taps(cell, trimmed, rail_model):
     default, other = cell.params["design"], trimmed.params["design"]
 
-    assert model.ladder_taps(other, 5) == pytest.approx((1.8 - 0.170, 0.170), abs=1e-9)
+    assert rail_model.ladder_taps(other, 5) == pytest.approx((1.8 - 0.170, 0.170), abs=1e-9)
     for code in range(8):
-        assert model.ladder_taps(other, code) == pytest.approx(model.ladder_taps(default, code), abs=0.5e-3)
+        assert rail_model.ladder_taps(other, code) == pytest.approx(rail_model.ladder_taps(default, code), abs=0.5e-3)

@@ -63,15 +63,15 @@ def diffusion_contacts_per_net(gds):
     return counts
 
 
-def bench_ohm():
-    result = subprocess.run(["signoff", "sim", "signoff/prims_sky130.toml", "array", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=900)
-    match = re.search(r"array tt temp=27: .*?\bron_ohm=([-+0-9.eE]+)", result.stdout)
-    assert match, f"signoff sim gave no ron_ohm at tt 27 C:\n{result.stdout}\n{result.stderr}"
+def bench_ohm(sim):
+    """ron_ohm at tt and 27 C from the output of signoff sim on the array bench."""
+    stdout, stderr = sim
+    match = re.search(r"array tt temp=27: .*?\bron_ohm=([-+0-9.eE]+)", stdout)
+    assert match, f"signoff sim gave no ron_ohm at tt 27 C:\n{stdout}\n{stderr}"
     return float(match.group(1))
 
 
-def test_array_ron_matches_hand_calculation(tmp_path):
+def test_array_ron_matches_hand_calculation(tmp_path, array_sim_tt):
     gds = ROOT / "build" / "sky130" / f"{CELL}.gds"
     assert gds.is_file(), f"{gds} is not drawn; run make prims KIT=sky130"
 
@@ -82,5 +82,5 @@ def test_array_ron_matches_hand_calculation(tmp_path):
     hand = channel + contact / contacts["S"] + contact / contacts["D"]
 
     # BENCH ON THE EXTRACTED ARRAY
-    bench = bench_ohm()
+    bench = bench_ohm(array_sim_tt)
     assert abs(bench - hand) / hand < 0.20, f"bench {bench:.3f} Ohm against hand {hand:.3f} Ohm"

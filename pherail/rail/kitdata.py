@@ -95,8 +95,8 @@ class KitData:
         curve = self._curve("pass", [device, _tag("w", w)], corner, temp)
         currents = curve.get("current_per_um")
         where = f"pass {device} W {w} {corner} {temp} C"
-        return Pass(*(_interpolate(currents, curve.get(key), current_per_um, where, log=True)
-                      for key in ("vgs", "gm_over_id", "gds_over_id", "cgg_per_um")))
+        columns = [curve.get(key) for key in ("vgs", "gm_over_id", "gds_over_id", "cgg_per_um")]
+        return Pass(*_interpolate_columns(currents, columns, current_per_um, where, log=True))
 
     def weak(self, device, l, corner, temp, current_per_square, vsb=0.0):
         if vsb == 0:
@@ -117,15 +117,15 @@ class KitData:
         if above == below:
             return low
         high = self._weak_curve(device, l, corner, temp, current_per_square, above)
-        return Weak(*(_interpolate([below, above], [a, b], vsb, f"{where} vsb") for a, b in zip(low, high)))
+        return Weak(*_interpolate_columns([below, above], [[a, b] for a, b in zip(low, high)], vsb, f"{where} vsb"))
 
     def _weak_curve(self, device, l, corner, temp, current_per_square, vsb):
         keys = [device, _tag("l", l)] + ([_tag("vsb", vsb)] if vsb else [])
         curve = self._curve("weak", keys, corner, temp)
         currents = curve.get("current_per_square")
         where = f"weak {device} L {l} vsb {vsb:g} {corner} {temp} C"
-        return Weak(*(_interpolate(currents, curve.get(key), current_per_square, where, log=True)
-                      for key in Weak._fields))
+        columns = [curve.get(key) for key in Weak._fields]
+        return Weak(*_interpolate_columns(currents, columns, current_per_square, where, log=True))
 
     def off_per_um(self, device, l, corner, temp, vds=1.8, w=4):
         section = self.table["off"]
@@ -217,7 +217,7 @@ class KitData:
 
 def _interpolate(xs, ys, x, where, log=False):
     if not (isinstance(xs, list) and isinstance(ys, list) and len(xs) == len(ys) and len(xs) >= 2
-            and all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in xs + ys)):
+            and _numbers(xs) and _numbers(ys)):
         raise KitDataError(f"{where}: table points and values do not pair up as numbers")
     if log and (x <= 0 or min(xs) <= 0):
         raise KitDataError(f"{where}: log interpolation needs positive values")
@@ -234,6 +234,31 @@ def _interpolate(xs, ys, x, where, log=False):
             fraction = (scale(x) - scale(x0)) / (scale(x1) - scale(x0))
             return y0 + fraction * (y1 - y0)
     raise KitDataError(f"{where}: {x:g} could not be placed in the table")
+
+
+def _interpolate_columns(xs, columns, x, where, log=False):
+    """_interpolate of several value lists over the same points, which are checked, sorted and searched once."""
+    # Points that repeat would sort differently once paired with each column's values, and a bad
+    # table must fail exactly as _interpolate fails it, so both go the slow way, a column at a time.
+    if (isinstance(xs, list) and len(xs) >= 2 and _numbers(xs) and len(set(xs)) == len(xs)
+            and all(isinstance(ys, list) and len(ys) == len(xs) and _numbers(ys) for ys in columns)
+            and not (log and (x <= 0 or min(xs) <= 0)) and min(xs) <= x <= max(xs)):
+        scale = math.log if log else float
+        order = sorted(range(len(xs)), key=xs.__getitem__)
+        for below, above in zip(order, order[1:]):
+            x0, x1 = xs[below], xs[above]
+            if x0 <= x <= x1:
+                fraction = (scale(x) - scale(x0)) / (scale(x1) - scale(x0))
+                return [ys[below] + fraction * (ys[above] - ys[below]) for ys in columns]
+    return [_interpolate(xs, ys, x, where, log) for ys in columns]
+
+
+def _numbers(values):
+    # The hand model interpolates hundreds of thousands of times, so a list of plain ints and floats
+    # is passed on its types alone. Anything else, subclasses included, gets the full check.
+    if set(map(type, values)) <= {int, float}:
+        return True
+    return all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values)
 
 
 def _tag(prefix, value):
