@@ -8,6 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
+
+def checkout_environment():
+    """Environment for a pherail command that runs this checkout's code, wherever the package was installed from."""
+    paths = [str(ROOT), os.environ.get("PYTHONPATH", "")]
+    return dict(os.environ, PYTHONPATH=os.pathsep.join(path for path in paths if path))
+
 pytest_plugins = ["pytester"]
 
 

@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from conftest import checkout_environment
 import pherail
 from pherail.cell import ParamError, WriteError
 from pherail.kit import KitError
@@ -63,7 +64,8 @@ def run_array(folder, kit, dev, fingers, w, l, name=None):
                "--fingers", fingers, "--w", w, "--l", l, "--out", str(folder)]
     if name:
         command += ["--name", name]
-    return subprocess.run(command, capture_output=True, text=True, timeout=60, cwd=folder.parent)
+    return subprocess.run(command, capture_output=True, text=True, timeout=60, cwd=folder.parent,
+                          env=checkout_environment())
 
 
 def names(message, word):
@@ -218,31 +220,31 @@ def _most(message):
 
 def test_latchup_reach_bounds_width(tmp_path):
     arguments = ["--kit", "sky130", "--dev", "pfet_01v8", "--fingers", "4", "--l", "0.15", "--out", str(tmp_path)]
-    refused = subprocess.run(["pherail", "prim", "array", *arguments, "--w", "50"], capture_output=True, text=True)
+    refused = subprocess.run(["pherail", "prim", "array", *arguments, "--w", "50"], capture_output=True, text=True, env=checkout_environment())
     assert refused.returncode == 2 and len(refused.stderr.strip().splitlines()) == 1
     assert "LU.2" in refused.stderr
     widest = _widest(refused.stderr)
 
     past = subprocess.run(["pherail", "prim", "array", *arguments, "--w", f"{widest + 0.005:g}"],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=checkout_environment())
     assert past.returncode == 2 and not any(tmp_path.iterdir())
 
-    at = subprocess.run(["pherail", "prim", "array", *arguments, "--w", f"{widest:g}"], capture_output=True, text=True)
+    at = subprocess.run(["pherail", "prim", "array", *arguments, "--w", f"{widest:g}"], capture_output=True, text=True, env=checkout_environment())
     assert at.returncode == 0, at.stderr
 
 
 def test_latchup_reach_bounds_fingers(tmp_path):
     arguments = ["--kit", "sky130", "--dev", "nfet_01v8", "--w", "1", "--l", "0.15", "--out", str(tmp_path)]
     refused = subprocess.run(["pherail", "prim", "array", *arguments, "--fingers", "300"],
-                             capture_output=True, text=True)
+                             capture_output=True, text=True, env=checkout_environment())
     assert refused.returncode == 2 and len(refused.stderr.strip().splitlines()) == 1
     assert "LU.2" in refused.stderr
     most = _most(refused.stderr)
 
     past = subprocess.run(["pherail", "prim", "array", *arguments, "--fingers", str(most + 1)],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=checkout_environment())
     assert past.returncode == 2 and not any(tmp_path.iterdir())
 
     at = subprocess.run(["pherail", "prim", "array", *arguments, "--fingers", str(most)],
-                        capture_output=True, text=True)
+                        capture_output=True, text=True, env=checkout_environment())
     assert at.returncode == 0, at.stderr

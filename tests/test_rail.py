@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, designing_once
+from conftest import ROOT, checkout_environment, designing_once
 import pherail
 from pherail.cli import main
 from pherail.rail.schematic import rail
@@ -43,13 +43,9 @@ AMPLIFIER_LIMIT = ["--kit", "sky130", "--offset", "0.8"]
 
 def run_rail(folder, arguments):
     """The pherail console command, as a user runs it."""
-    # This checkout goes first on the path, so that the command runs the code under test even where
-    # the installed package was set up from another folder.
-    paths = [str(ROOT), os.environ.get("PYTHONPATH", "")]
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(path for path in paths if path))
     command = ["pherail", "rail", *arguments, "--out", str(folder)]
     return subprocess.run(command, capture_output=True, text=True, timeout=120, cwd=folder.parent,
-                          env=environment)
+                          env=checkout_environment())
 
 
 @pytest.fixture

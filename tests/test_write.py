@@ -9,13 +9,13 @@ import sys
 import klayout.db as db
 import pytest
 
+from conftest import checkout_environment
 import pherail
 from pherail import cell as cell_module
 from pherail.cell import CELL_NAME_MAX, ParamError, WriteError, check_name
 from pherail.cli import main
 
 array_module = importlib.import_module("pherail.primitives.array")
-ROOT = Path(__file__).resolve().parent.parent
 
 SUFFIXES = (".gds", ".spice", ".pins.json", ".sym")
 
@@ -50,7 +50,7 @@ def snapshot(folder):
 
 def run_cli(folder, name):
     """The command line of this checkout, whichever pherail is installed."""
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+    environment = checkout_environment()
     return subprocess.run([sys.executable, "-m", "pherail.cli", "prim", "array", "--kit", "sky130", "--dev", "nfet_01v8",
                            "--fingers", "2", "--w", "1", "--l", "0.15", "--name", name, "--out", str(folder)],
                           capture_output=True, text=True, timeout=60, env=environment, cwd=folder.parent)
