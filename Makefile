@@ -21,7 +21,8 @@ prims-sky130:
 
 # SG13G2 CELLS SIGNED OFF IN signoff/prims_sg13g2.toml
 # The header array, the narrowest and widest finger that the table allows for
-# each thin-oxide device, and one array of each thick-oxide device.
+# each thin-oxide device, and one array of each thick-oxide device. The last
+# one has as many of the widest fingers as the latch-up reach of its tap row allows.
 prims-sg13g2:
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 40 --w 5 --l 0.13
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_nmos --fingers 2 --w 0.3 --l 0.13
@@ -30,6 +31,7 @@ prims-sg13g2:
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 4 --w 10 --l 0.13
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_hv_nmos --fingers 4 --w 2 --l 0.45
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_hv_pmos --fingers 4 --w 2 --l 0.4
+	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 142 --w 10 --l 0.13
 
 prims-%:
 	@echo "make prims: no primitives are drawn for kit $* yet"; exit 2
