@@ -88,7 +88,7 @@ At ff the kit's `libs.tech/combined` models, which `signoff` simulates, give `pf
 |---|---|---|---|---|
 | `array_sg13_lv_pmos_f40_w5_l0p13` | `ron_ohm`, worst of -40, 27 and 85 C | 11.37 Ohm | 13.25 Ohm | 9.15 Ohm |
 
-The figures come from `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, at VDD 1.2 V on the netlist extracted with wiring resistance. The limit is 30 Ohm, so the least margin is 16.7 Ohm (ss, 85 C). `benches/sg13g2/run_kit_width.sh` runs one finger of each SG13G2 device on the models that `signoff` loads and prints on-resistance times width against finger width (0.3 to 10 um) at every corner and temperature. None of the devices shows a bump like the SKY130 one, and one 5 um finger of `sg13_lv_pmos` gives 2.081 kOhm um at tt and 27 C, which is 10.41 Ohm for 200 um. The extracted array reads 10.81 Ohm there, so about 0.4 Ohm is wiring. Magic's SG13G2 extraction rules give a diffusion contact 17 Ohm (`libs.tech/magic/ihp-sg13g2-extract.tech`), against 585 Ohm on SKY130.
+The figures come from `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, at VDD 1.2 V on the netlist extracted with wiring resistance. The limit is 30 Ohm, so the least margin is 16.7 Ohm (ss, 85 C). `benches/sg13g2/run_kit_width.sh` runs one finger of each SG13G2 device on the models that `signoff` loads and prints on-resistance times width against finger width (0.3 to 10 um) at every corner and temperature. In its run on 2026-12-21 none of the devices shows a bump like the SKY130 one, and one 5 um finger of `sg13_lv_pmos` gives 2.081 kOhm um at tt and 27 C, which is 10.41 Ohm for 200 um. The extracted array reads 10.81 Ohm there, so about 0.4 Ohm is wiring. Magic's SG13G2 extraction rules give a diffusion contact 17 Ohm (`libs.tech/magic/ihp-sg13g2-extract.tech`), against 585 Ohm on SKY130.
 
 The other SG13G2 cells are the narrowest finger that the table allows (0.30 um, one contact column, 2 fingers) and the widest (10 um, 4 fingers) of `sg13_lv_nmos` and `sg13_lv_pmos`, and 4 fingers of 2 um of `sg13_hv_nmos` (L 0.45 um) and `sg13_hv_pmos` (L 0.4 um), the thick-oxide devices of the controller's cut-off switches. The last cell, 142 fingers of 10 um of `sg13_lv_pmos`, is as long as the latch-up reach of its tap row allows at that width, so that KLayout's LU.a guards the table's reach in CI. In a scratch run on 2026-12-21, an array of 300 fingers at the widest finger allowed (9.105 um) passed LU.a, and the same array 0.3 um wider, drawn with the refusal switched off, failed it. The deck flagged no LU.b fault on an NMOS array well past the reach, so LU.b is held by the table alone. Every cell passes drc, lvs and pex.
 
