@@ -6,11 +6,11 @@ KIT_FOLDER = Path(__file__).parent / "kits"
 
 # Layer roles that the drawing code asks for. An empty name means the kit has no such layer.
 ROLES = ("poly", "contact", "interconnect", "interconnect_via", "metal1", "metal1_label", "metal1_pin",
-         "poly_contact_implant")
+         "poly_contact_implant", "via1", "metal2")
 REQUIRED_ROLES = ("poly", "contact", "metal1", "metal1_label", "metal1_pin")
 
 # Rules that only some kits have. Where a table leaves one out, the drawing code treats it as absent.
-OPTIONAL_RULES = ("implant_gate_enclosure", "marker_diff_enclosure", "metal1_huge_width")
+OPTIONAL_RULES = ("implant_gate_enclosure", "marker_diff_enclosure", "metal1_huge_width", "metal2_huge_width")
 
 
 class KitError(Exception):
@@ -74,6 +74,8 @@ class Kit:
             raise KitError(f"rule table {path}: unknown role {unknown[0]}: roles are {', '.join(ROLES)}")
         if bool(self.roles["interconnect"]) != bool(self.roles["interconnect_via"]):
             raise KitError(f"rule table {path}: roles interconnect and interconnect_via come together or not at all")
+        if bool(self.roles["via1"]) != bool(self.roles["metal2"]):
+            raise KitError(f"rule table {path}: roles via1 and metal2 come together or not at all")
 
         for rule, entry in table["rules"].items():
             self.rules[rule] = _rule(rule, entry, path)

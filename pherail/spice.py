@@ -2,6 +2,11 @@ import os
 import subprocess
 
 
+def subcircuit(name, maker, ports, devices):
+    """A subcircuit as a primitive writes it: a header line naming its maker, the ports in order, the device lines."""
+    return "\n".join([f"* {name}: written by {maker}", f".subckt {name} {' '.join(ports)}", *devices, ".ends", ""])
+
+
 class SpiceError(Exception):
     """An ngspice batch run that could not start, ran too long or failed."""
 

@@ -4,8 +4,9 @@ import klayout.db as db
 
 from ..cell import Cell, ParamError, check_name, size_tag
 from ..kit import load_kit
+from ..spice import subcircuit
 from ..views.symbol import subcircuit_symbol
-from .draw import Drawer, Stack, square_side, up, well_and_implants
+from .draw import Drawer, Stack, square_side, tap_row, up, well_and_implants
 
 PORTS = ("D", "G", "S", "B")
 
@@ -78,13 +79,8 @@ def array(kit, dev, fingers, w, l, name=None):
     draw = Drawer(kit, layout, top)
     pins = _draw_array(kit, draw, device, fingers, round(w / kit.dbu), round(l / kit.dbu))
 
-    spice = "\n".join([
-        f"* {name}: written by pherail.array",
-        f".subckt {name} {' '.join(PORTS)}",
-        f"XM1 D G S B {device.model} w={kit.spice_length(w)} l={kit.spice_length(l)} m={fingers}",
-        ".ends",
-        "",
-    ])
+    spice = subcircuit(name, "pherail.array", PORTS,
+                       [f"XM1 D G S B {device.model} w={kit.spice_length(w)} l={kit.spice_length(l)} m={fingers}"])
     symbol = subcircuit_symbol(name, list(PORTS), label=f"{dev} {fingers} x {w:g}/{l:g}")
     params = {"kit": kit.name, "dev": dev, "fingers": fingers, "w": w, "l": l}
     return Cell(name, layout, spice, pins, symbol, params)
@@ -220,23 +216,11 @@ def _draw_array(kit, draw, device, fingers, w, l):
             draw.box(metal, stripe_left, drain_top, stripe_right, stripe_top)
 
     # BODY TAP
-    tap_end = n("contact_tap_enclosure_end")
-    tap_bottom = tap_top - (cut + 2 * tap_end)
-    tap = draw.box(device.tap, 0, tap_bottom, length, tap_top)
-    tap_cuts = draw.row(tap_end, length - tap_end, cut, cut_space)
-    for left in tap_cuts:
-        draw.box(stack.contact, left, tap_bottom + tap_end, left + cut, tap_bottom + tap_end + cut)
-    if stack.local:
-        local_end = stack.local_end
-        draw.box(stack.local, tap_cuts[0], tap_bottom + tap_end - local_end, tap_cuts[-1] + cut,
-                 tap_top - tap_end + local_end)
-        tap_via_bottom = tap_bottom + tap_end
-        for left in draw.row(tap_cuts[0], tap_cuts[-1] + cut, top_cut, stack.top_space):
-            draw.box(stack.via, left, tap_via_bottom, left + top_cut, tap_via_bottom + top_cut)
-    body_bus = draw.box(metal, tap_cuts[0] - m1_end, tap_bottom, tap_cuts[-1] + cut + m1_end, tap_top)
+    tap_bottom = tap_top - (cut + 2 * n("contact_tap_enclosure_end"))
+    tap, body_bus = tap_row(draw, stack, device, 0, length, tap_bottom)
 
     # IMPLANTS, WELL AND MARKERS
-    well_and_implants(draw, device, diffusion, tap, (gates[0][0], 0, gates[-1][1], w))
+    well_and_implants(draw, device, diffusion, [tap], (gates[0][0], 0, gates[-1][1], w))
 
     # PORTS
     ports = {"D": drain_bus, "G": gate_pad, "S": source_bus, "B": body_bus}

@@ -112,9 +112,9 @@ class Stack:
         return top_left
 
 
-def well_and_implants(draw, device, diffusion, tap, gates):
-    """Implants of the diffusion and the tap, the well around both, and the device's markers.
-    Boxes are (left, bottom, right, top) in nm; `gates` spans the gates over the diffusion."""
+def well_and_implants(draw, device, diffusion, taps, gates):
+    """Implants of the diffusion and the taps, the well around them all, and the device's markers.
+    Boxes are (left, bottom, right, top) in nm; `diffusion` and `gates` bound the devices' diffusion and gates."""
     kit = draw.kit
     n = lambda rule: kit.nm(rule, device)
     left, bottom, right, top = diffusion
@@ -123,11 +123,13 @@ def well_and_implants(draw, device, diffusion, tap, gates):
     if device.implant:
         draw.box(device.implant, left - implant, bottom - implant_end, right + implant, top + implant_end)
     if device.tap_implant:
-        draw.box(device.tap_implant, tap[0] - implant, tap[1] - implant, tap[2] + implant, tap[3] + implant)
+        for tap in taps:
+            draw.box(device.tap_implant, tap[0] - implant, tap[1] - implant, tap[2] + implant, tap[3] + implant)
     if device.well:
         well = max(n("nwell_pdiff_enclosure"), n("nwell_ntap_enclosure"))
-        draw.box(device.well, min(left, tap[0]) - well, min(bottom, tap[1]) - well,
-                 max(right, tap[2]) + well, max(top, tap[3]) + well)
+        boxes = [diffusion, *taps]
+        draw.box(device.well, min(b[0] for b in boxes) - well, min(b[1] for b in boxes) - well,
+                 max(b[2] for b in boxes) + well, max(b[3] for b in boxes) + well)
 
     marker = n("marker_gate_enclosure")
     marker_diff = kit.nm_or_zero("marker_diff_enclosure", device)
@@ -142,3 +144,43 @@ def well_and_implants(draw, device, diffusion, tap, gates):
 def square_side(kit, rule):
     """Side in nm of the smallest square that meets an area rule."""
     return up(math.ceil(math.sqrt(kit.um(rule)) * 1000), round(kit.grid / kit.dbu))
+
+
+class Vias:
+    """Cuts from metal 1 to metal 2 and the metal around them."""
+
+    def __init__(self, kit):
+        n = kit.nm
+        self.layer = kit.role("via1")
+        self.metal2 = kit.role("metal2")
+        if not self.layer:
+            raise KitError(f"kit {kit.name} has no via1 and metal2 roles, which this cell needs")
+        self.size, self.space = n("via1_size"), n("via1_space")
+        self.metal1_side, self.metal1_end = n("metal1_via1_enclosure"), n("metal1_via1_enclosure_end")
+        self.metal2_side, self.metal2_end = n("metal2_via1_enclosure"), n("metal2_via1_enclosure_end")
+        self.metal2_width = max(n("metal2_width"), self.size + 2 * self.metal2_side)
+        self.pad = self.size + 2 * max(self.metal1_end, self.metal2_end)
+
+    def column(self, draw, left, bottom, top):
+        """A column of cuts `size` wide from `left`, inside metal 1 that spans bottom to top; returns the cut rows."""
+        rows = draw.row(bottom + self.metal1_end, top - self.metal1_end, self.size, self.space)
+        for y in rows:
+            draw.box(self.layer, left, y, left + self.size, y + self.size)
+        return rows
+
+
+def tap_row(draw, stack, device, left, right, bottom):
+    """Body tap from left to right with its contacts and metal 1; returns the tap and the metal boxes."""
+    kit = draw.kit
+    cut, tap_end = stack.cut, kit.nm("contact_tap_enclosure_end")
+    top = bottom + cut + 2 * tap_end
+    tap = draw.box(device.tap, left, bottom, right, top)
+    cuts = draw.row(left + tap_end, right - tap_end, cut, stack.cut_space)
+    for x in cuts:
+        draw.box(stack.contact, x, bottom + tap_end, x + cut, bottom + tap_end + cut)
+    if stack.local:
+        draw.box(stack.local, cuts[0], bottom + tap_end - stack.local_end, cuts[-1] + cut, top - tap_end + stack.local_end)
+        for x in draw.row(cuts[0], cuts[-1] + cut, stack.top_cut, stack.top_space):
+            draw.box(stack.via, x, bottom + tap_end, x + stack.top_cut, bottom + tap_end + stack.top_cut)
+    metal = draw.box(kit.role("metal1"), cuts[0] - stack.metal_end, bottom, cuts[-1] + cut + stack.metal_end, top)
+    return tap, metal

@@ -23,6 +23,8 @@ metal1 = "met1"
 metal1_label = "met1_label"
 metal1_pin = "met1_pin"
 poly_contact_implant = ""
+via1 = ""
+metal2 = ""
 
 [devices.pfet_01v8_hvt]
 model = "sky130_fd_pr__pfet_01v8_hvt"
