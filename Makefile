@@ -11,18 +11,25 @@ setup:
 prims: prims-$(KIT)
 
 # SKY130 CELLS SIGNED OFF IN signoff/prims_sky130.toml
-# The last one is as wide as the latch-up reach of its tap row allows.
+# The fifth array is as wide as the latch-up reach of its tap row allows. The
+# client's pair and mirror come with a pair of the other style and a mirror of
+# the other device type and ratio, as on SG13G2.
 prims-sky130:
 	$(PHERAIL) prim array --kit sky130 --dev pfet_01v8_hvt --fingers 40 --w 5 --l 0.15
 	$(PHERAIL) prim array --kit sky130 --dev nfet_01v8 --fingers 8 --w 2 --l 0.15
 	$(PHERAIL) prim array --kit sky130 --dev nfet_01v8_lvt --fingers 2 --w 1 --l 0.35
 	$(PHERAIL) prim array --kit sky130 --dev pfet_01v8_lvt --fingers 2 --w 2 --l 0.35
 	$(PHERAIL) prim array --kit sky130 --dev pfet_01v8 --fingers 4 --w 13.48 --l 0.15
+	$(PHERAIL) prim pair --kit sky130 --dev nfet_01v8 --w 4 --l 0.5 --style centroid --dummies 2
+	$(PHERAIL) prim pair --kit sky130 --dev pfet_01v8 --w 4 --l 0.5 --style interdigitated --dummies 2
+	$(PHERAIL) prim mirror --kit sky130 --dev pfet_01v8 --ratio 1:8 --l 1
+	$(PHERAIL) prim mirror --kit sky130 --dev nfet_01v8 --ratio 2:4 --l 1
 
 # SG13G2 CELLS SIGNED OFF IN signoff/prims_sg13g2.toml
 # The header array, the narrowest and widest finger that the table allows for
-# each thin-oxide device, and one array of each thick-oxide device. The last
-# one has as many of the widest fingers as the latch-up reach of its tap row allows.
+# each thin-oxide device, one array of each thick-oxide device, and one with as
+# many of the widest fingers as the latch-up reach of its tap row allows. Then
+# the client's pair and mirror, an interdigitated PMOS pair and a 2:4 NMOS mirror.
 prims-sg13g2:
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 40 --w 5 --l 0.13
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_nmos --fingers 2 --w 0.3 --l 0.13
@@ -32,6 +39,10 @@ prims-sg13g2:
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_hv_nmos --fingers 4 --w 2 --l 0.45
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_hv_pmos --fingers 4 --w 2 --l 0.4
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 142 --w 10 --l 0.13
+	$(PHERAIL) prim pair --kit sg13g2 --dev sg13_lv_nmos --w 4 --l 0.5 --style centroid --dummies 2
+	$(PHERAIL) prim pair --kit sg13g2 --dev sg13_lv_pmos --w 4 --l 0.5 --style interdigitated --dummies 2
+	$(PHERAIL) prim mirror --kit sg13g2 --dev sg13_lv_pmos --ratio 1:8 --l 1
+	$(PHERAIL) prim mirror --kit sg13g2 --dev sg13_lv_nmos --ratio 2:4 --l 1
 
 prims-%:
 	@echo "make prims: no primitives are drawn for kit $* yet"; exit 2

@@ -3,7 +3,7 @@ import sys
 
 from .cell import ParamError, WriteError
 from .kit import KitError, load_kit
-from .primitives import array
+from .primitives import array, mirror, pair
 from .rail.schematic import rail
 
 
@@ -28,6 +28,26 @@ def _parser():
     mos.add_argument("--name")
     mos.add_argument("--out", help="folder (default build/KIT)")
 
+    matched = kinds.add_parser("pair", help="differential pair with dummies, common centroid or interdigitated")
+    matched.add_argument("--kit", required=True)
+    matched.add_argument("--dev", required=True)
+    matched.add_argument("--w", required=True, type=float, help="finger width in um")
+    matched.add_argument("--l", required=True, type=float, help="gate length in um")
+    matched.add_argument("--style", default="centroid", help="centroid or interdigitated")
+    matched.add_argument("--dummies", type=int, default=2, help="dummy fingers at each end of each row")
+    matched.add_argument("--fingers", type=int, default=2, help="fingers of each half")
+    matched.add_argument("--name")
+    matched.add_argument("--out", help="folder (default build/KIT)")
+
+    ratio = kinds.add_parser("mirror", help="current mirror of unit fingers in a common-centroid order")
+    ratio.add_argument("--kit", required=True)
+    ratio.add_argument("--dev", required=True)
+    ratio.add_argument("--ratio", required=True, help="input units : output units, such as 1:8")
+    ratio.add_argument("--l", required=True, type=float, help="gate length in um")
+    ratio.add_argument("--w", type=float, default=2.0, help="unit width in um")
+    ratio.add_argument("--name")
+    ratio.add_argument("--out", help="folder (default build/KIT)")
+
     pair = commands.add_parser("rail", help="the local power-rail pair, sized by its hand model")
     pair.add_argument("--kit", required=True)
     pair.add_argument("--vdd", type=float, default=1.8, help="main supply in V")
@@ -42,9 +62,13 @@ def main(argv=None):
     try:
         if args.command == "rail":
             cell = rail(args.kit, vdd=args.vdd, offset=args.offset, trim=args.trim)
+        elif args.kind == "pair":
+            cell = pair(load_kit(args.kit), args.dev, args.w, args.l, style=args.style, dummies=args.dummies,
+                        fingers=args.fingers, name=args.name)
+        elif args.kind == "mirror":
+            cell = mirror(load_kit(args.kit), args.dev, args.ratio, args.l, w=args.w, name=args.name)
         else:
-            kit = load_kit(args.kit)
-            cell = array(kit, args.dev, args.fingers, args.w, args.l, name=args.name)
+            cell = array(load_kit(args.kit), args.dev, args.fingers, args.w, args.l, name=args.name)
         files = cell.write(args.out or f"build/{args.kit}")
     except (KitError, ParamError, WriteError) as error:
         print(f"pherail: {error}", file=sys.stderr)

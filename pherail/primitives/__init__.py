@@ -1,3 +1,5 @@
 from .array import array
+from .mirror import mirror
+from .pair import pair
 
-__all__ = ["array"]
+__all__ = ["array", "mirror", "pair"]
