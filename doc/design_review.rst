@@ -28,7 +28,7 @@ Findings DR-1 to DR-11, IR-1 to IR-6 and PR-1 to PR-5 are taken from the documen
      - Sign-off fails an analog configuration that has no specification row, so the SKY130 primitive configuration could not pass whatever was drawn.
      - high
      - Each primitive comes with a bench and at least one binding row. The array row ``array_ron`` (the 40-finger header array at most 30 Ohm after extraction with wiring resistance) is locked. The rows of the other primitives are locked as each primitive is built.
-     - ``signoff run signoff/prims_sky130.toml`` runs in CI with the array cells and the locked row ``array_ron``. It ends in SIGNOFF OPEN, not PASS, because ``array_ron`` is open at ff on a ``tool:`` row of ``signoff/pending`` (the kit's combined ff model of ``pfet_01v8_hvt`` near W 5 um). ``signoff run signoff/prims_sg13g2.toml`` runs in CI with the SG13G2 array cells, and ``array_ron`` passes there at tt, ss and ff. The rows of the pair, mirror, ladder, MIM and decap on both kits are locked and stand in ``signoff/pending`` until pieces 5 and 6 draw them.
+     - ``signoff run signoff/prims_sky130.toml`` runs in CI with the array cells and the locked row ``array_ron``. It ends in SIGNOFF OPEN, not PASS, because ``array_ron`` is open at ff on a ``tool:`` row of ``signoff/pending`` (the kit's combined ff model of ``pfet_01v8_hvt`` near W 5 um). ``signoff run signoff/prims_sg13g2.toml`` runs in CI with the SG13G2 array cells, and ``array_ron`` passes there at tt, ss and ff. The rows ``pair_offset`` and ``mirror_ratio`` pass on both kits since piece 5 drew the pair and the mirror. The rows of the ladder, MIM and decap on both kits are locked and stand in ``signoff/pending`` until piece 6 draws them.
    * - DR-4
      - At ff and 85 C a long ``sg13_lv_nmos`` (L of 0.5 or 1 um) leaks about 12 nA per um of width, against 1.8 nA at minimum length. Four long cut-off devices in the ladder, bias, tail and bleeder then leak 24 nA, which is above the 20 nA sleep limit.
      - high
@@ -120,7 +120,7 @@ Findings DR-1 to DR-11, IR-1 to IR-6 and PR-1 to PR-5 are taken from the documen
      - The pair's planted check expected the gate of a half with added source resistance to move by I R. Body effect makes the shift I R (1 + gmb/gm), 1.21 times I R on SKY130 and 1.12 on SG13G2 at 20 uA, so a correct bench would have failed a 20% window on SKY130.
      - medium
      - The expected shift is I R (1 + gmb/gm) with gmb/gm from the bench's own operating point, within 10% and with the right sign. The pair's source wiring must differ by less than about 4 Ohm between the halves.
-     - Not run yet. The planted-resistance run on the pair comes with piece 5 (pair and mirror).
+     - The planted run ``faults/pair_source_contacts.patch`` on a copy, with ``signoff sim`` at tt and 27 C on both kits (2026-12-21), gave offsets within 0.1% of 20 uA times the added source resistance times the bench's own 1 + gmb/gm, with the right sign for both the NMOS and the PMOS pair (README, section "Planted checks"). In the extracted netlists of the pairs as drawn, the source wiring of the two halves differs by at most 0.0003 Ohm.
    * - PR-2
      - The decap's hand figure, gate area times Cox from the oxide thickness, reads 5% (SKY130) to 18% (SG13G2) above the model because of poly depletion and the inversion layer, so it cannot land within 5%.
      - medium

@@ -2,7 +2,7 @@
 
 PHERAIL is a Python library that draws analog layout primitives in klayout.db from a per-kit rule table, and the local power-rail pair built from them. The rail pair is a header PMOS and a footer NMOS that hold an SRAM periphery's local VDD and VSS 150 mV inside the supplies in standby, after the level-controllable local power line of *Low Voltage Circuit Design Techniques for Battery-Operated and/or Giga-Scale DRAM's* (Section III). One source serves SKY130 and IHP SG13G2.
 
-Today the SKY130 and SG13G2 rule tables and the multi-finger MOS array on both kits are built and signed off, and the rail pair on SKY130 is designed at schematic level with its three modes and its trim, sized by a hand model and measured by `signoff` on its schematic. The other primitives, the rail pair's layout and the SG13G2 rail pair are listed in `signoff/pending`.
+Today the SKY130 and SG13G2 rule tables, the multi-finger MOS array, the differential pair and the current mirror on both kits are built and signed off, and the rail pair on SKY130 is designed at schematic level with its three modes and its trim, sized by a hand model and measured by `signoff` on its schematic. The other primitives, the rail pair's layout and the SG13G2 rail pair are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -42,6 +42,16 @@ cell.write("build/sky130")    # NAME.gds, NAME.spice, NAME.pins.json, NAME.sym
 ```
 
 ```
+pherail prim pair --kit sky130 --dev nfet_01v8 --w 4 --l 0.5 --style centroid --dummies 2 [--fingers 2]
+pherail prim mirror --kit sg13g2 --dev sg13_lv_pmos --ratio 1:8 --l 1 [--w 2]
+```
+
+```python
+pair = pherail.pair("sky130", "nfet_01v8", 4, 0.5, style="centroid", dummies=2, fingers=2)
+mirror = pherail.mirror("sg13g2", "sg13_lv_pmos", "1:8", 1, w=2)
+```
+
+```
 pherail rail --kit sky130 --vdd 1.8 --offset 0.150 --trim 3 [--out DIR]
 ```
 
@@ -50,21 +60,21 @@ cell = pherail.rail("sky130", vdd=1.8, offset=0.150, trim=3)
 cell.write("build/sky130")    # rail_pair.spice, .pins.json, .sym and .model.json (no layout yet)
 ```
 
-The array's cell name is built from the parameters (`array_pfet_01v8_hvt_f40_w5_l0p15` above). A parameter outside the device's range in the rule table gets one line naming the parameter, the value and the range, exit status 2, and no file is written. That covers a device of the other kit (the message lists the kit's devices), a finger narrower or shorter than the table allows, a width off the kit's 5 nm grid, and a finger count or width that puts diffusion past the latch-up reach of the tap row.
+A cell name is built from the parameters (`array_pfet_01v8_hvt_f40_w5_l0p15`, `pair_nfet_01v8_f2_w4_l0p5_centroid_d2` and `mirror_sg13_lv_pmos_r1to8_w2_l1` above). A parameter outside the device's range in the rule table gets one line naming the parameter, the value and the range, exit status 2, and no file is written. That covers a device of the other kit (the message lists the kit's devices), a finger narrower or shorter than the table allows, a width off the kit's 5 nm grid, and a finger count or width that puts diffusion past the latch-up reach of the tap row. The pair also refuses a style other than `centroid` and `interdigitated`, negative dummies and an odd finger count in the centroid style, and the mirror a ratio that is not two whole numbers of at least 1 (`1:0`, `8`, `a:b`, `1:8:2`).
 
 A cell name, given or built, holds letters, digits and underscore, at most 239 of them (signoff writes `NAME.schematic.spice`, and a file name stops at 255 bytes), and must differ in more than case from every cell with views in the out folder, since SPICE, netgen and some file systems fold case. `write` puts the new views in place only once all are whole, and on any failure leaves the out folder as it was, removing the folders it made.
 
 ## Rule tables
 
-Each kit has one table, `pherail/kits/KIT.toml`, and the drawing code reads nothing else. It holds the GDS layer of every layer drawn, a `[roles]` table that names the kit's layer for each part the code draws (poly, contact, metal 1 with its pin and label layers, and where the kit has them local interconnect and its via and the poly contact implant), the devices with their implants, well, markers and W and L limits, and every rule value with the kit's own rule name. SKY130's rules come from its KLayout deck and Magic's tech file (`licon.1`, `m1.4`, `LU.2`), and SG13G2's from the SG13G2 layout rules as the kit's KLayout deck holds them (`Cnt.a`, `M1.c1`, `NW.c`, `LU.a`).
+Each kit has one table, `pherail/kits/KIT.toml`, and the drawing code reads nothing else. It holds the GDS layer of every layer drawn, a `[roles]` table that names the kit's layer for each part the code draws (poly, contact, metal 1 with its pin and label layers, via 1 and metal 2, and where the kit has them local interconnect and its via and the poly contact implant), the devices with their implants, well, markers and W and L limits, and every rule value with the kit's own rule name. SKY130's rules come from its KLayout deck and Magic's tech file (`licon.1`, `m1.4`, `LU.2`), and SG13G2's from the SG13G2 layout rules as the kit's KLayout deck holds them (`Cnt.a`, `M1.c1`, `NW.c`, `LU.a`).
 
 The kits differ in three ways that the tables carry:
 
 - SKY130 contacts land on local interconnect, which reaches metal 1 through mcon. SG13G2 has no local interconnect, so its `interconnect` role is empty and contacts land on Metal1.
 - On SG13G2 an NMOS and an NWell tie take no implant, because Activ outside pSD is n+. A device names an empty implant there.
-- A device can carry its own rules in place of the kit's. The thick-oxide PMOS of SG13G2 takes NW.c1 and pSD.i1, whose values are wider than those of the thin-oxide one. A rule that only one kit has (`implant_gate_enclosure`, `marker_diff_enclosure`, `metal1_huge_width`) is left out of the other kit's table and is then not applied.
+- A device can carry its own rules in place of the kit's. The thick-oxide PMOS of SG13G2 takes NW.c1 and pSD.i1, whose values are wider than those of the thin-oxide one. A rule that only one kit has (`implant_gate_enclosure`, `marker_diff_enclosure`, `metal1_huge_width`, `metal2_huge_width`) is left out of the other kit's table and is then not applied.
 
-`pherail/primitives/draw.py` holds the drawing helpers that every primitive shares: boxes on the grid, rows of cuts, the contact stack from diffusion or poly to metal 1, implants, well and markers, and port pins.
+`pherail/primitives/draw.py` holds the drawing helpers that every primitive shares: boxes on the grid, rows of cuts, the contact stack from diffusion or poly to metal 1, cuts to metal 2, the body tap row, implants, well and markers, and port pins.
 
 ## The array
 
@@ -92,6 +102,63 @@ The figures come from `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, at 
 
 The other SG13G2 cells are the narrowest finger that the table allows (0.30 um, one contact column, 2 fingers) and the widest (10 um, 4 fingers) of `sg13_lv_nmos` and `sg13_lv_pmos`, and 4 fingers of 2 um of `sg13_hv_nmos` (L 0.45 um) and `sg13_hv_pmos` (L 0.4 um), the thick-oxide devices of the controller's cut-off switches. The last cell, 142 fingers of 10 um of `sg13_lv_pmos`, is as long as the latch-up reach of its tap row allows at that width, so that KLayout's LU.a guards the table's reach in CI. In a scratch run on 2026-12-21, an array of 300 fingers at the widest finger allowed (9.105 um) passed LU.a, and the same array 0.3 um wider, drawn with the refusal switched off, failed it. The deck flagged no LU.b fault on an NMOS array well past the reach, so LU.b is held by the table alone. Every cell passes drc, lvs and pex.
 
+## The differential pair and the current mirror
+
+Both cells are rows of units, drawn by `pherail/primitives/units.py`. A unit is one finger on a diffusion island of its own, with a source contact column on one side of the gate and a drain contact column on the other, and every unit of a row sits at the same pitch. We share no diffusion between units. On a shared diffusion a drain region belongs to two neighbouring fingers, so an order that alternates the halves finger by finger cannot be drawn, and the fingers at the ends of a row get other source contacts than the inner ones. With islands every unit has the same diffusion edges, the same contacts and the same wiring up to its stripes, wherever it sits. The cost is area: a 4 um by 0.5 um unit takes a pitch of 1.34 um on SKY130, against 0.78 um on a shared diffusion.
+
+### Placement
+
+- `interdigitated`: one row of 2F units, A B A B ..., where A is half 1 and F the fingers of a half. The row read from the right is the row with the halves exchanged.
+- `centroid`: two rows of F units, A B A B ... above B A B A ..., a checkerboard that puts the centroid of both halves at the cell's centre in x and in y. The client's pair, two fingers a half, is the cross-coupled quad. F must be even, because each row holds half of each half.
+- Mirror: A input units and B output units in one row, in an order that reads the same from both ends, with the input units spread evenly over each half (1:8 gives B B B B A B B B B). Such an order exists only when at most one of A and B is odd, so a ratio such as 1:3 is refused with 2:6 proposed in its place.
+- Dummies: `dummies` dummy units at each end of each row of the pair, and one at each end of the mirror, at the same pitch. Gate, source and drain of a dummy are on the body. Netgen drops them as shorted devices, so the subcircuit lists the two halves only.
+
+### Wiring
+
+- Sources: every source column carries a metal-1 stripe with a column of vias up to a metal-2 plate over its row. The units face the middle of the row with their sources, and a metal-1 bridge between the two middle sources carries the S pin at the row's centre (in a mirror of an odd unit count, the middle unit's source stripe carries it). In the centroid pair a metal-2 strap at the centre joins the two plates. The source network is the same seen from either half, because the row is its own mirror image with the halves exchanged.
+- Drains and gates: half 1 (the mirror's input) runs its drains to a metal-1 bus above the row and its gates to a poly strap there, with a metal-1 gate pad on the left. Half 2 (the mirror's output) does the same below the row, with its pad on the right. The lower side is the upper side turned half a turn, so within a row both halves have drain and gate wiring of the same length with the same contacts.
+- Centroid pair: metal-2 runners join the rows, half 1 on the left and half 2 on the right, each as long as the other. A body tap lies above and below the cell, joined by metal-1 strips at both sides, and a metal-1 bar from each side strip ties the dummies there. The dummies can't reach the taps directly, because the buses to the runners cross their path.
+- Mirror: the input bus runs on over the gate pad, and a riser ties the gates to it.
+- Every bus is one eighth of its row's length tall, as in the array. A row that this pushes past the latch-up reach of its tap is refused, with the largest finger count (pair) or unit count (mirror) that fits.
+
+Ports are D1 D2 G1 G2 S B for the pair and IN OUT S B for the mirror, all on metal 1 and in the subcircuit's order.
+
+### Figures
+
+`benches/KIT/pair.sp` forces 20 uA into each half of a diode-connected pair and prints the gate of half 1 less that of half 2. It also steps each source by 1 mV away from its body and prints the gate's shift, which is 1 + gmb/gm. `benches/KIT/mirror.sp` holds the output at the input's voltage and prints the output over the input times the ratio, less one. Each bench measures the client's cell and one more cell, so that both styles and both device types are signed off, the second one against the same limit as an own row.
+
+| Row | Cell | Worst | Where | Limit |
+|---|---|---|---|---|
+| `pair_offset` | `pair_nfet_01v8_f2_w4_l0p5_centroid_d2` | 2.5e-5 mV | ff, 85 C | +/- 0.1 mV |
+| `pair_offset_interdigitated` (own) | `pair_pfet_01v8_f2_w4_l0p5_interdigitated_d2` | -3.2e-7 mV | ff, 85 C | +/- 0.1 mV |
+| `mirror_ratio` | `mirror_pfet_01v8_r1to8_w2_l1` | -0.053% | ff, 10 uA, -40 C | +/- 0.5% |
+| `mirror_ratio_nmos` (own) | `mirror_nfet_01v8_r2to4_w2_l1` | 0.011% | ff, 10 uA, -40 C | +/- 0.5% |
+| `pair_offset` | `pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2` | 1.3e-4 mV | ff, 85 C | +/- 0.1 mV |
+| `pair_offset_interdigitated` (own) | `pair_sg13_lv_pmos_f2_w4_l0p5_interdigitated_d2` | 7.2e-6 mV | ss, 85 C | +/- 0.1 mV |
+| `mirror_ratio` | `mirror_sg13_lv_pmos_r1to8_w2_l1` | -0.130% | ff, 10 uA, -40 C | +/- 0.5% |
+| `mirror_ratio_nmos` (own) | `mirror_sg13_lv_nmos_r2to4_w2_l1` | 0.026% | ff, 10 uA, -40 C | +/- 0.5% |
+
+The figures come from `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, on netlists extracted with wiring resistance, at tt, ss and ff and at -40, 27 and 85 C. Extraction holds no gradients, so the offset is a wiring figure, and it stays near zero because the source network is symmetric. The client's pairs take 203.3 um2 (SKY130) and 197.7 um2 (SG13G2), and the client's mirrors 210.8 um2 and 217.1 um2.
+
+`python3 -m pherail.checks.source_resistance NETLIST` reads a pair's netlist as Magic extracts it, keeps the resistors of the S net, draws each half's 20 uA out of its devices' source terminals and prints the mean rise of each half's sources above the S pin and their difference in Ohm. In the extracted pairs the two halves differ by at most 0.0003 Ohm, against the 4 Ohm that the offset limit allows at 20 uA.
+
+### Planted checks
+
+Each bench was run once with `signoff sim ... --corner tt` on a copy of the project with a deliberate test bug from `faults/` applied, on 2026-12-21. Neither patch is in the configurations' fault lists, so CI does not run them.
+
+`faults/pair_source_contacts.patch` leaves each half 1 source column with its middle contact only. The added resistance is read from the patched netlist by `pherail.checks.source_resistance`, and the expected offset is 20 uA times that resistance times the bench's own 1 + gmb/gm of half 1, positive for an NMOS pair and negative for a PMOS one. At 27 C:
+
+| Cell | Added resistance | 1 + gmb/gm | Expected | Measured, less the unpatched offset |
+|---|---|---|---|---|
+| `pair_nfet_01v8_f2_w4_l0p5_centroid_d2` | 88.55 Ohm | 1.2158 | 2.1531 mV | 2.1533 mV |
+| `pair_pfet_01v8_f2_w4_l0p5_interdigitated_d2` | 270.38 Ohm | 1.2473 | -6.7448 mV | -6.7469 mV |
+| `pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2` | 7.702 Ohm | 1.1239 | 0.17313 mV | 0.17314 mV |
+| `pair_sg13_lv_pmos_f2_w4_l0p5_interdigitated_d2` | 7.674 Ohm | 1.1873 | -0.18223 mV | -0.18225 mV |
+
+Every measured shift lies within 0.03% of the expected one and has its sign. On SG13G2 the added resistance was also computed from the extraction rules. Magic's SG13G2 rules give a diffusion contact 17 Ohm and no diffusion resistance, and each 4 um source column holds 11 contacts, so keeping one adds 17 x 10/11 = 15.45 Ohm to a unit and 7.73 Ohm to a half of two units, against the 7.70 Ohm that the tool reads. On SKY130 the diffusion's own resistance adds to the contacts, and the tool's figure is the only one we have.
+
+`faults/mirror_open_unit.patch` leaves the first output unit's drain off the output bus. The 1:8 mirrors then read -12.51% to -12.54% on SKY130 and -12.52% to -12.60% on SG13G2 at tt over both currents and all three temperatures, against the expected -12.5%. The difference is the mirrors' own error. The 2:4 mirrors read -24.98% to -25.00%, against the expected -25%.
+
 ## The rail pair
 
 The rail pair holds VDDL 150 mV below VDD and VSSL 150 mV above VSS in standby, ties the lines to the rails in active and lets them drift in sleep. Its ports are VDD, VSS, VDDL, VSSL, SNSP, SNSN, STBY, SLEEP and TRIM[2:0], in that order in the subcircuit.
@@ -116,4 +183,5 @@ While designing, `signoff sim signoff/rail_sky130.toml standby --schematic` (or 
 | `benches/sky130/`, `benches/sg13g2/` | ngspice decks, the domain load of the rail pair and the device-table decks |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | the design review table, the rail study and the hand model's tables |
+| `faults/` | deliberate test bugs, each a patch applied to a copy of the project |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
