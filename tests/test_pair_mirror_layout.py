@@ -9,6 +9,7 @@ import pherail
 from pherail.primitives.mirror import order
 from pherail.primitives.pair import rows_of
 from pherail.views.symbol import symbol_pins
+from test_views import subckt_ports
 
 # CELLS
 # kind, kit, dev, keyword arguments
@@ -45,14 +46,6 @@ def spice_devices(text):
                                        bulk=words[4], w=float(values["w"].removesuffix("u")),
                                        l=float(values["l"].removesuffix("u")), m=int(values["m"])))
     return devices
-
-
-def subckt_ports(text):
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            return words[2:]
-    raise AssertionError("no .subckt line")
 
 
 # NET TRACE
