@@ -130,20 +130,18 @@ def _two_rows(draw, kit, device, rows):
     upper = top_row.draw(draw, (0, pitch), tap_span, UP, dummies_to_tap=False)
 
     # RUNNERS
-    for side, runner, pads in ((UP, gate_runner, "pad"), (DOWN, mirror(gate_runner), "pad")):
-        boxes = [lower[side][pads], upper[side][pads]]
-        _runner(draw, vias, runner, boxes)
+    # Each runner has a via at each row, on the gate pad or on the drain bus carried out under it.
+    for side, runner in ((UP, gate_runner), (DOWN, mirror(gate_runner))):
+        _runner(draw, vias, runner, [_via(vias, grid, runner, out[side]["pad"]) for out in (lower, upper)])
     for side, runner in ((UP, drain_runner), (DOWN, mirror(drain_runner))):
         ends = []
         for out in (lower, upper):
             bus = out[side]["bus"]
-            via = ((runner[0] + runner[1]) // 2 - vias.size // 2, (bus[1] + bus[3]) // 2 - vias.size // 2)
-            via = (via[0] // grid * grid, via[1] // grid * grid)
-            reach = (min(bus[0], via[0] - vias.metal1_end), bus[1], max(bus[2], via[0] + vias.size + vias.metal1_end),
-                     bus[3])
-            draw.box(metal, *reach)
+            via = _via(vias, grid, runner, bus)
+            draw.box(metal, min(bus[0], via[0] - vias.metal1_end), bus[1],
+                     max(bus[2], via[0] + vias.size + vias.metal1_end), bus[3])
             ends.append(via)
-        _runner(draw, vias, runner, None, ends)
+        _runner(draw, vias, runner, ends)
     for span in (body, mirror(body)):
         draw.box(metal, span[0], lower[DOWN]["body"][1], span[1], upper[UP]["body"][3])
 
@@ -167,13 +165,14 @@ def _two_rows(draw, kit, device, rows):
             "S": upper["bridge"], "B": upper[UP]["body"]}
 
 
-def _runner(draw, vias, span, pads, ends=None):
-    """A metal 2 runner over `span` in x, from a via on the first pad or end to one on the last."""
-    grid = round(draw.kit.grid / draw.kit.dbu)
-    middle = (span[0] + span[1]) // 2
-    via_left = (middle - vias.size // 2) // grid * grid
-    if ends is None:
-        ends = [(via_left, ((pad[1] + pad[3]) // 2 - vias.size // 2) // grid * grid) for pad in pads]
+def _via(vias, grid, span, box):
+    """Lower left corner of a via centred on `span` in x and on `box` in y."""
+    return (((span[0] + span[1]) // 2 - vias.size // 2) // grid * grid,
+            ((box[1] + box[3]) // 2 - vias.size // 2) // grid * grid)
+
+
+def _runner(draw, vias, span, ends):
+    """A metal 2 runner over `span` in x, with a via at each end's lower left corner."""
     for x, y in ends:
         draw.box(vias.layer, x, y, x + vias.size, y + vias.size)
     bottom = min(y for _, y in ends) - vias.metal2_end
