@@ -10,7 +10,8 @@ ROLES = ("poly", "contact", "interconnect", "interconnect_via", "metal1", "metal
 REQUIRED_ROLES = ("poly", "contact", "metal1", "metal1_label", "metal1_pin")
 
 # Rules that only some kits have. Where a table leaves one out, the drawing code treats it as absent.
-OPTIONAL_RULES = ("implant_gate_enclosure", "marker_diff_enclosure", "metal1_huge_width", "metal2_huge_width")
+OPTIONAL_RULES = ("implant_gate_enclosure", "marker_diff_enclosure", "metal1_huge_width", "metal2_huge_width",
+                  "resistor_body_cover_space")
 
 
 class KitError(Exception):
@@ -37,6 +38,44 @@ class Device:
     w_range: tuple
     l_range: tuple
     rules: tuple = ()     # (name, Rule) pairs that replace the kit's rule for this device
+
+
+@dataclass(frozen=True)
+class Cover:
+    layer: str
+    enclosure: float
+    rule: str
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    w_range: tuple
+    l_range: tuple
+    spice_width: bool     # the model takes w; a fixed-width device sets its own
+    body: tuple           # layers drawn exactly over each body
+    body_poly: bool       # the poly layer runs under the body as well as the heads
+    cover: tuple          # Cover: one box over every body and head
+    body_cover: tuple     # Cover: over each body, flush with its ends
+    contacts: int         # contact bars across each head
+    contact_width: float  # across the body; 0 fills the head less its enclosure
+    contact_length: float
+    contact_gap: float    # from the body's end to the contact's inner edge
+    rules: tuple
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    w_range: tuple
+    l_range: tuple
+    bottom: tuple         # metal, pin and label layers
+    insulator: str
+    cut: str
+    top: tuple
+    rules: tuple
 
 
 class Kit:
@@ -82,6 +121,15 @@ class Kit:
 
         for dev, entry in table["devices"].items():
             self.devices[dev] = _device(dev, entry, path, self.layers)
+        self.resistors = {}
+        self.capacitors = {}
+        for section, parse, store in (("resistors", _resistor, self.resistors),
+                                      ("capacitors", _capacitor, self.capacitors)):
+            entries = table.get(section, {})
+            if not isinstance(entries, dict):
+                raise KitError(f"rule table {path}: [{section}] must hold one table per device")
+            for dev, entry in entries.items():
+                store[dev] = parse(dev, entry, path, self.layers)
 
     def __repr__(self):
         return f"Kit({self.name!r})"
@@ -89,8 +137,20 @@ class Kit:
     def device(self, name):
         if name not in self.devices:
             known = ", ".join(sorted(self.devices))
-            raise KitError(f"dev {name!r} is not a device of kit {self.name}: one of {known}")
+            raise KitError(f"dev {name!r} is not a MOS device of kit {self.name}: one of {known}")
         return self.devices[name]
+
+    def resistor(self, name):
+        if name not in self.resistors:
+            known = ", ".join(sorted(self.resistors)) or "none"
+            raise KitError(f"dev {name!r} is not a resistor of kit {self.name}: one of {known}")
+        return self.resistors[name]
+
+    def capacitor(self):
+        """The kit's MIM capacitor."""
+        if not self.capacitors:
+            raise KitError(f"kit {self.name} has no MIM capacitor in {self.path.name}")
+        return next(iter(self.capacitors.values()))
 
     def layer(self, name):
         if name not in self.layers:
@@ -214,3 +274,104 @@ def _device(name, entry, path, layers):
     return Device(name, entry["model"], entry["type"], entry["diffusion"], entry["implant"], entry["well"],
                   entry["tap"], entry["tap_implant"], tuple(entry["markers"]),
                   tuple(float(v) for v in entry["w"]), tuple(float(v) for v in entry["l"]), rules)
+
+
+def _range(name, key, pair, path):
+    if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, (int, float)) for v in pair)
+            and 0 < pair[0] <= pair[1]):
+        raise KitError(f"rule table {path}: device {name} {key} must be [min, max] in um")
+    return tuple(float(v) for v in pair)
+
+
+def _layer(name, key, value, path, layers):
+    if not isinstance(value, str) or value not in layers:
+        raise KitError(f"rule table {path}: device {name} {key} {value!r} is not a layer")
+    return value
+
+
+def _covers(name, key, entries, path, layers):
+    if not isinstance(entries, list):
+        raise KitError(f"rule table {path}: device {name} {key} must be a list of {{layer, enclosure, rule}}")
+    covers = []
+    for entry in entries:
+        if not (isinstance(entry, dict) and set(entry) == {"layer", "enclosure", "rule"}
+                and isinstance(entry["enclosure"], (int, float)) and entry["enclosure"] >= 0
+                and isinstance(entry["rule"], str) and entry["rule"].strip()):
+            raise KitError(f"rule table {path}: device {name} {key} entries need a layer, an enclosure of at least "
+                           f"0 um and the kit's rule name")
+        covers.append(Cover(_layer(name, key, entry["layer"], path, layers), float(entry["enclosure"]), entry["rule"]))
+    return tuple(covers)
+
+
+def _own_rules(name, entry, path):
+    overrides = entry.get("rules", {})
+    if not isinstance(overrides, dict):
+        raise KitError(f"rule table {path}: device {name} rules must be a table")
+    return tuple((rule, _rule(f"{rule} of device {name}", value, path)) for rule, value in overrides.items())
+
+
+def _check_keys(name, entry, path, keys):
+    if not isinstance(entry, dict):
+        raise KitError(f"rule table {path}: device {name} is not a table")
+    for key in keys:
+        if key not in entry:
+            raise KitError(f"rule table {path}: device {name} has no {key}")
+    unknown = sorted(set(entry) - set(keys) - {"rules"})
+    if unknown:
+        raise KitError(f"rule table {path}: device {name} has an unknown key {unknown[0]}")
+
+
+RESISTOR_RULES = ("resistor_space", "resistor_contact_space", "resistor_contact_enclosure", "resistor_tap_space")
+CAPACITOR_RULES = ("mim_bottom_enclosure", "mim_cut_size", "mim_cut_space", "mim_cut_enclosure",
+                   "mim_top_enclosure", "mim_bottom_width", "mim_top_width")
+
+
+def _resistor(name, entry, path, layers):
+    keys = ("model", "w", "l", "spice_width", "body", "body_poly", "cover", "body_cover", "contacts",
+            "contact_width", "contact_length", "contact_gap")
+    _check_keys(name, entry, path, keys)
+    if not isinstance(entry["model"], str) or not entry["model"]:
+        raise KitError(f"rule table {path}: device {name} model must be a name")
+    for key in ("spice_width", "body_poly"):
+        if not isinstance(entry[key], bool):
+            raise KitError(f"rule table {path}: device {name} {key} must be true or false")
+    if not isinstance(entry["body"], list) or not entry["body"]:
+        raise KitError(f"rule table {path}: device {name} body must list at least one layer")
+    body = tuple(_layer(name, "body", layer, path, layers) for layer in entry["body"])
+    if isinstance(entry["contacts"], bool) or not isinstance(entry["contacts"], int) or entry["contacts"] < 1:
+        raise KitError(f"rule table {path}: device {name} contacts must be a whole number of at least 1")
+    sizes = {}
+    for key, least in (("contact_width", 0), ("contact_length", 1e-9), ("contact_gap", 0)):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < least:
+            raise KitError(f"rule table {path}: device {name} {key} must be a number of um, at least {least:g}")
+        sizes[key] = float(value)
+    rules = _own_rules(name, entry, path)
+    missing = [rule for rule in RESISTOR_RULES if rule not in dict(rules)]
+    if missing:
+        raise KitError(f"rule table {path}: device {name} has no rule {missing[0]}")
+    return Resistor(name, entry["model"], _range(name, "w", entry["w"], path), _range(name, "l", entry["l"], path),
+                    entry["spice_width"], body, entry["body_poly"],
+                    _covers(name, "cover", entry["cover"], path, layers),
+                    _covers(name, "body_cover", entry["body_cover"], path, layers), entry["contacts"],
+                    sizes["contact_width"], sizes["contact_length"], sizes["contact_gap"], rules)
+
+
+def _capacitor(name, entry, path, layers):
+    keys = ("model", "w", "l", "bottom", "insulator", "cut", "top")
+    _check_keys(name, entry, path, keys)
+    if not isinstance(entry["model"], str) or not entry["model"]:
+        raise KitError(f"rule table {path}: device {name} model must be a name")
+    plates = {}
+    for key in ("bottom", "top"):
+        value = entry[key]
+        if not (isinstance(value, list) and len(value) == 3):
+            raise KitError(f"rule table {path}: device {name} {key} must be [metal, pin, label] layers")
+        plates[key] = tuple(_layer(name, key, layer, path, layers) for layer in value)
+    rules = _own_rules(name, entry, path)
+    missing = [rule for rule in CAPACITOR_RULES if rule not in dict(rules)]
+    if missing:
+        raise KitError(f"rule table {path}: device {name} has no rule {missing[0]}")
+    return Capacitor(name, entry["model"], _range(name, "w", entry["w"], path), _range(name, "l", entry["l"], path),
+                     plates["bottom"], _layer(name, "insulator", entry["insulator"], path, layers),
+                     _layer(name, "cut", entry["cut"], path, layers), plates["top"], rules)

@@ -153,3 +153,48 @@ def test_kits_name_the_same_rules():
     local = {rule for rule in sky130.rules if rule.startswith(("interconnect", "poly_contact_implant"))}
     optional = set(pherail.kit.OPTIONAL_RULES)
     assert set(sky130.rules) - local - optional == set(sg13g2.rules) - optional
+
+
+# RESISTORS AND CAPACITORS
+# Each case edits the real SKY130 table in a copy: the line to find, its replacement, words the message must hold
+
+@pytest.mark.parametrize("line, replacement, words", [
+    ('body = ["poly_res"]\n', 'body = ["nokit_res"]\n', ("res_xhigh_po_0p35", "nokit_res")),
+    ('body = ["poly_res"]\n', 'body = []\n', ("res_xhigh_po_0p35", "body")),
+    ('body_poly = true\n', 'body_poly = "yes"\n', ("body_poly",)),
+    ('contacts = 1\n', 'contacts = 0\n', ("contacts",)),
+    ('contact_gap = 0.0\n', 'contact_gap = -0.1\n', ("contact_gap",)),
+    ('contact_gap = 0.0\n', '', ("contact_gap",)),
+    ('contact_gap = 0.0\n', 'contact_gap = 0.0\nslots = 2\n', ("slots",)),
+    ('{ layer = "npc", enclosure = 0.095, rule = "rpm.5" }', '{ layer = "npc", enclosure = 0.095 }', ("cover",)),
+    ('resistor_tap_space = { value = 0.48, rule = "poly.9" }\n', '', ("resistor_tap_space",)),
+    ('w = [0.35, 0.35]\n', 'w = [0.35]\n', ("res_xhigh_po_0p35", "w")),
+    ('insulator = "capm"\n', 'insulator = "nokit_capm"\n', ("cap_mim_m3_1", "nokit_capm")),
+    ('top = ["met4", "met4_pin", "met4_label"]\n', 'top = ["met4", "met4_pin"]\n', ("cap_mim_m3_1", "top")),
+    ('mim_cut_size = { value = 0.2, rule = "via3.1_a" }\n', '', ("mim_cut_size",)),
+])
+def test_passive_tables_checked(tmp_path, line, replacement, words):
+    text = (pherail.kit.KIT_FOLDER / "sky130.toml").read_text()
+    assert line in text
+    table = tmp_path / "kit.toml"
+    table.write_text(text.replace(line, replacement, 1))
+    message = kit_error(load_table, table)
+    for word in words:
+        assert word in message
+
+
+def test_passives_load():
+    sky130, sg13g2 = pherail.load_kit("sky130"), pherail.load_kit("sg13g2")
+    assert sky130.resistor("res_xhigh_po_1p41").w_range == (1.41, 1.41)
+    assert sky130.resistor("res_xhigh_po_5p73").contacts == 8
+    assert sky130.capacitor().name == "cap_mim_m3_1"
+    assert sg13g2.resistor("rhigh").spice_width
+    assert [cover.layer for cover in sg13g2.resistor("rhigh").body_cover] == ["SalBlock"]
+    assert sg13g2.capacitor().top == ("TopMetal1", "TopMetal1_pin", "TopMetal1_text")
+    assert "rhigh" in kit_error(sky130.resistor, "rhigh")
+    assert "nfet_01v8" in kit_error(sky130.resistor, "nfet_01v8")
+
+
+def test_kit_without_capacitor():
+    kit = load_table(CASES / "minimal.toml")
+    assert "capacitor" in kit_error(kit.capacitor)

@@ -38,13 +38,13 @@ class Drawer:
     def row(self, start, stop, size, space):
         return row(start, stop, size, space, self.grid)
 
-    def port(self, name, box):
-        """Pin and label of a port on metal 1, as the pins file lists it."""
+    def port(self, name, box, metal=None):
+        """Pin and label of a port, as the pins file lists it: on metal 1, or on (metal, pin, label) layers."""
         kit = self.kit
+        metal, pin, label = metal or (kit.role("metal1"), kit.role("metal1_pin"), kit.role("metal1_label"))
         left, bottom, right, top = box
-        self.box(kit.role("metal1_pin"), *box)
-        self.label(kit.role("metal1_label"), name, self.down((left + right) // 2), self.down((bottom + top) // 2))
-        metal = kit.role("metal1")
+        self.box(pin, *box)
+        self.label(label, name, self.down((left + right) // 2), self.down((bottom + top) // 2))
         return Pin(name, metal, kit.layer(metal), tuple(v / round(1 / kit.dbu) for v in box))
 
 
