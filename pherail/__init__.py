@@ -1,6 +1,7 @@
 from .cell import Cell, ParamError, Pin
 from .kit import Kit, KitError, known_kits, load_kit
-from .primitives import array, mirror, pair
+from .primitives import array, decap, ladder, mim, mirror, pair, resistor
 from .rail.schematic import rail
 
-__all__ = ["Cell", "Kit", "KitError", "ParamError", "Pin", "array", "known_kits", "load_kit", "mirror", "pair", "rail"]
+__all__ = ["Cell", "Kit", "KitError", "ParamError", "Pin", "array", "decap", "known_kits", "ladder", "load_kit", "mim",
+           "mirror", "pair", "rail", "resistor"]

@@ -3,7 +3,8 @@ import sys
 
 from .cell import ParamError, WriteError
 from .kit import KitError, load_kit
-from .primitives import array, mirror, pair
+from .primitives import array, decap, ladder, mim, mirror, pair, resistor
+from .rail.parts import parts
 from .rail.schematic import rail
 
 
@@ -48,28 +49,90 @@ def _parser():
     ratio.add_argument("--name")
     ratio.add_argument("--out", help="folder (default build/KIT)")
 
+    cap = kinds.add_parser("decap", help="MOS decap: gate on G, source, drain and body on S")
+    cap.add_argument("--kit", required=True)
+    cap.add_argument("--dev", required=True)
+    cap.add_argument("--fingers", required=True, type=int)
+    cap.add_argument("--w", required=True, type=float, help="finger width in um")
+    cap.add_argument("--l", required=True, type=float, help="gate length in um")
+    cap.add_argument("--name")
+    cap.add_argument("--out", help="folder (default build/KIT)")
+
+    chain = kinds.add_parser("ladder", help="resistor ladder with a tap between each two segments")
+    chain.add_argument("--kit", required=True)
+    chain.add_argument("--dev", required=True)
+    chain.add_argument("--segments", help="count of equal segments, each --l long, or a comma-separated list of "
+                                          "lengths in um")
+    chain.add_argument("--l", type=float, help="segment length in um, with a count of segments")
+    chain.add_argument("--w", type=float, help="body width in um, where the device does not set it")
+    chain.add_argument("--body", type=float, default=50.0, help="longest straight body in um")
+    chain.add_argument("--name")
+    chain.add_argument("--out", help="folder (default build/KIT)")
+
+    single = kinds.add_parser("resistor", help="one resistor, folded into straight bodies")
+    single.add_argument("--kit", required=True)
+    single.add_argument("--dev", required=True)
+    single.add_argument("--l", required=True, type=float, help="length in um")
+    single.add_argument("--w", type=float, help="body width in um, where the device does not set it")
+    single.add_argument("--body", type=float, default=50.0, help="longest straight body in um")
+    single.add_argument("--name")
+    single.add_argument("--out", help="folder (default build/KIT)")
+
+    plates = kinds.add_parser("mim", help="MIM capacitor, top plate first")
+    plates.add_argument("--kit", required=True)
+    plates.add_argument("--w", required=True, type=float, help="width in um")
+    plates.add_argument("--l", required=True, type=float, help="length in um")
+    plates.add_argument("--name")
+    plates.add_argument("--out", help="folder (default build/KIT)")
+
     pair = commands.add_parser("rail", help="the local power-rail pair, sized by its hand model")
     pair.add_argument("--kit", required=True)
     pair.add_argument("--vdd", type=float, default=1.8, help="main supply in V")
     pair.add_argument("--offset", type=float, default=0.150, help="drop of VDDL and rise of VSSL at code --trim, in V")
     pair.add_argument("--trim", type=int, default=3, help="trim code, 0 to 7")
+    pair.add_argument("--parts", action="store_true",
+                      help="also draw its ladder, reference resistor and Miller capacitors as cells")
     pair.add_argument("--out", help="folder (default build/KIT)")
     return parser
+
+
+def _segments(text):
+    """A count such as 8, or lengths such as 44.305,22.135."""
+    if text is None:
+        raise ParamError("segments is missing: a count of equal segments or a comma-separated list of lengths")
+    if "," not in text and text.strip().lstrip("+-").isdigit():
+        return int(text)
+    try:
+        return [float(value) for value in text.split(",")]
+    except ValueError:
+        raise ParamError(f"segments {text!r} is not a count or a comma-separated list of lengths in um") from None
 
 
 def main(argv=None):
     args = _parser().parse_args(argv)
     try:
+        extra = []
         if args.command == "rail":
             cell = rail(args.kit, vdd=args.vdd, offset=args.offset, trim=args.trim)
+            if args.parts:
+                extra = parts(cell.params["design"])
         elif args.kind == "pair":
             cell = pair(load_kit(args.kit), args.dev, args.w, args.l, style=args.style, dummies=args.dummies,
                         fingers=args.fingers, name=args.name)
         elif args.kind == "mirror":
             cell = mirror(load_kit(args.kit), args.dev, args.ratio, args.l, w=args.w, name=args.name)
+        elif args.kind == "ladder":
+            cell = ladder(load_kit(args.kit), args.dev, _segments(args.segments), args.l, w=args.w, body=args.body,
+                          name=args.name)
+        elif args.kind == "resistor":
+            cell = resistor(load_kit(args.kit), args.dev, args.l, w=args.w, body=args.body, name=args.name)
+        elif args.kind == "mim":
+            cell = mim(load_kit(args.kit), args.w, args.l, name=args.name)
+        elif args.kind == "decap":
+            cell = decap(load_kit(args.kit), args.dev, args.fingers, args.w, args.l, name=args.name)
         else:
             cell = array(load_kit(args.kit), args.dev, args.fingers, args.w, args.l, name=args.name)
-        files = cell.write(args.out or f"build/{args.kit}")
+        files = [path for each in (cell, *extra) for path in each.write(args.out or f"build/{args.kit}")]
     except (KitError, ParamError, WriteError) as error:
         print(f"pherail: {error}", file=sys.stderr)
         return 2

@@ -1,5 +1,8 @@
 from .array import array
+from .decap import decap
+from .ladder import ladder, resistor
+from .mim import mim
 from .mirror import mirror
 from .pair import pair
 
-__all__ = ["array", "mirror", "pair"]
+__all__ = ["array", "decap", "ladder", "mim", "mirror", "pair", "resistor"]
