@@ -13,7 +13,9 @@ prims: prims-$(KIT)
 # SKY130 CELLS SIGNED OFF IN signoff/prims_sky130.toml
 # The fifth array is as wide as the latch-up reach of its tap row allows. The
 # client's pair and mirror come with a pair of the other style and a mirror of
-# the other device type and ratio, as on SG13G2.
+# the other device type and ratio, as on SG13G2. Then the client's ladder, MIM
+# and decap, and the rail pair's own ladder, reference resistor and Miller
+# capacitors at the sizes of its hand model.
 prims-sky130:
 	$(PHERAIL) prim array --kit sky130 --dev pfet_01v8_hvt --fingers 40 --w 5 --l 0.15
 	$(PHERAIL) prim array --kit sky130 --dev nfet_01v8 --fingers 8 --w 2 --l 0.15
@@ -24,12 +26,17 @@ prims-sky130:
 	$(PHERAIL) prim pair --kit sky130 --dev pfet_01v8 --w 4 --l 0.5 --style interdigitated --dummies 2
 	$(PHERAIL) prim mirror --kit sky130 --dev pfet_01v8 --ratio 1:8 --l 1
 	$(PHERAIL) prim mirror --kit sky130 --dev nfet_01v8 --ratio 2:4 --l 1
+	$(PHERAIL) prim ladder --kit sky130 --dev res_xhigh_po_1p41 --segments 8 --l 20
+	$(PHERAIL) prim mim --kit sky130 --w 31.5 --l 31.5
+	$(PHERAIL) prim decap --kit sky130 --dev nfet_01v8 --fingers 8 --w 5 --l 5
+	$(PHERAIL) rail --kit sky130 --vdd 1.8 --offset 0.150 --trim 3 --parts
 
 # SG13G2 CELLS SIGNED OFF IN signoff/prims_sg13g2.toml
 # The header array, the narrowest and widest finger that the table allows for
 # each thin-oxide device, one array of each thick-oxide device, and one with as
 # many of the widest fingers as the latch-up reach of its tap row allows. Then
-# the client's pair and mirror, an interdigitated PMOS pair and a 2:4 NMOS mirror.
+# the client's pair and mirror, an interdigitated PMOS pair and a 2:4 NMOS mirror,
+# and the client's ladder, MIM and decap.
 prims-sg13g2:
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 40 --w 5 --l 0.13
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_nmos --fingers 2 --w 0.3 --l 0.13
@@ -43,6 +50,9 @@ prims-sg13g2:
 	$(PHERAIL) prim pair --kit sg13g2 --dev sg13_lv_pmos --w 4 --l 0.5 --style interdigitated --dummies 2
 	$(PHERAIL) prim mirror --kit sg13g2 --dev sg13_lv_pmos --ratio 1:8 --l 1
 	$(PHERAIL) prim mirror --kit sg13g2 --dev sg13_lv_nmos --ratio 2:4 --l 1
+	$(PHERAIL) prim ladder --kit sg13g2 --dev rhigh --segments 8 --w 0.5 --l 10
+	$(PHERAIL) prim mim --kit sg13g2 --w 36.5 --l 36.5
+	$(PHERAIL) prim decap --kit sg13g2 --dev sg13_lv_nmos --fingers 8 --w 5 --l 5
 
 prims-%:
 	@echo "make prims: no primitives are drawn for kit $* yet"; exit 2
@@ -74,6 +84,8 @@ test: setup
 	echo "== array_ron at ff on libs.tech/ngspice, standing in for the tool row"; \
 	signoff extract signoff/prims_sky130.toml > /dev/null && \
 		$(PYTHON) -m pherail.checks.array_ron --corners ff || status=1; \
+	echo "== mim_capacitance on the extracted plates, standing in for the tool row"; \
+	$(PYTHON) -m pherail.checks.mim_plates || status=1; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

@@ -1,0 +1,14 @@
+* MIM capacitance between the plates at 1 MHz
+
+* The top plate is driven and the capacitance is read from the imaginary
+* part of the AC source's current.
+vtop top 0 dc 0 ac 1
+xmim top 0 mim_cap_mim_m3_1_w31p5_l31p5
+
+.control
+ac lin 1 1meg 1meg
+let c = -imag(i(vtop)) / (2 * pi * 1e6) * 1e12
+echo "c_pf = $&c"
+.endc
+
+.end
