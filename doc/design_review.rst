@@ -125,7 +125,7 @@ Findings DR-1 to DR-11, IR-1 to IR-6 and PR-1 to PR-5 are taken from the documen
      - The decap's hand figure, gate area times Cox from the oxide thickness, reads 5% (SKY130) to 18% (SG13G2) above the model because of poly depletion and the inversion layer, so it cannot land within 5%.
      - medium
      - The decap is compared within 5% with a plain simulation of the unextracted devices. Gate area times Cox serves only as a check within a factor of 2.
-     - Not run yet. The comparison comes with piece 6 (ladder, MIM and decap).
+     - The comparison in README, section "The ladder, the MIM capacitor and the decap", run on 2026-12-21. ``signoff sim`` on the unextracted decaps at tt and 27 C gives 1.582 pF (SKY130) and 2.542 pF (SG13G2), and the extracted cells read 1.4% and 0.4% more. Gate area times Cox gives 1.665 pF and 3.083 pF, of which the model keeps 95% and 82%.
    * - PR-3
      - The SG13G2 models take fingers down to 0.15 um, but one contact column needs 0.30 um of Activ (Cnt.a plus twice Cnt.c). IHP's PCell draws a dog-bone below that and our code does not, so the narrowest array the models allow would fail Cnt.c.
      - medium
@@ -135,9 +135,9 @@ Findings DR-1 to DR-11, IR-1 to IR-6 and PR-1 to PR-5 are taken from the documen
      - Cells with no MOS and no tap port (MIMs, Miller capacitors, a resistor without a labelled body) fail Magic's resistance extraction under ``parasitics = "rc"``, which the primitive configurations set for every cell.
      - medium
      - Such cells get their own ``[[cell]]`` with ``parasitics = "c"``. Ladders keep ``"rc"`` with their body port labelled.
-     - Not written yet. The covering run, pex on every passive cell, comes with piece 6.
+     - Every MIM, the rail's two Miller capacitors among them, has its own ``[[cell]]`` with ``parasitics = "c"`` in ``signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``, and the ladders and ``rail_reference`` keep ``"rc"`` with B labelled on their tap row. pex passes on every passive cell in ``signoff run`` of both configurations (2026-12-21). A scratch run the same day with ``"rc"`` on both MIMs and on ``rail_reference`` also passed pex under signoff 1.6c, so the failure that the finding describes was not reproduced here.
    * - PR-5
      - The ladder naming rule ("``_wW`` after the device") gave ``ladder_rhigh_w0p5_s8_l10``, not the locked cell ``ladder_rhigh_s8_w0p5_l10``, so the locked row would find no layout.
      - low
      - The name puts ``_wW`` between ``_sN`` and ``_lL``.
-     - Not written yet. The covering run, the locked row ``ladder_tap_error`` finding its cell, comes with piece 6.
+     - The locked rows ``ladder_tap_error`` find ``ladder_res_xhigh_po_1p41_s8_l20`` and ``ladder_rhigh_s8_w0p5_l10`` and pass in ``signoff run`` of both configurations (2026-12-21). The names of both forms are cases in ``tests/test_passives_params.py``.

@@ -2,7 +2,7 @@
 
 PHERAIL is a Python library that draws analog layout primitives in klayout.db from a per-kit rule table, and the local power-rail pair built from them. The rail pair is a header PMOS and a footer NMOS that hold an SRAM periphery's local VDD and VSS 150 mV inside the supplies in standby, after the level-controllable local power line of *Low Voltage Circuit Design Techniques for Battery-Operated and/or Giga-Scale DRAM's* (Section III). One source serves SKY130 and IHP SG13G2.
 
-Today the SKY130 and SG13G2 rule tables, the multi-finger MOS array, the differential pair and the current mirror on both kits are built and signed off, and the rail pair on SKY130 is designed at schematic level with its three modes and its trim, sized by a hand model and measured by `signoff` on its schematic. The other primitives, the rail pair's layout and the SG13G2 rail pair are listed in `signoff/pending`.
+Today the SKY130 and SG13G2 rule tables, the multi-finger MOS array, the differential pair, the current mirror, the resistor ladder, the MIM capacitor and the MOS decap on both kits are built and signed off (apart from one SKY130 row held open by a fault in the kit's extraction rules, below), and the rail pair on SKY130 is designed at schematic level with its three modes and its trim, sized by a hand model and measured by `signoff` on its schematic. The other primitives, the rail pair's layout and the SG13G2 rail pair are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -52,7 +52,22 @@ mirror = pherail.mirror("sg13g2", "sg13_lv_pmos", "1:8", 1, w=2)
 ```
 
 ```
-pherail rail --kit sky130 --vdd 1.8 --offset 0.150 --trim 3 [--out DIR]
+pherail prim ladder --kit sky130 --dev res_xhigh_po_1p41 --segments 8 --l 20 [--body 50]
+pherail prim ladder --kit sg13g2 --dev rhigh --segments 8 --w 0.5 --l 10
+pherail prim ladder --kit sky130 --dev res_xhigh_po_1p41 --segments 44.305,22.135,11.05 --name my_ladder
+pherail prim resistor --kit sky130 --dev res_xhigh_po_0p35 --l 1589.435
+pherail prim mim --kit sg13g2 --w 36.5 --l 36.5
+pherail prim decap --kit sky130 --dev nfet_01v8 --fingers 8 --w 5 --l 5
+```
+
+```python
+ladder = pherail.ladder("sky130", "res_xhigh_po_1p41", 8, 20)     # or a list of lengths, with l left out
+mim = pherail.mim("sky130", 31.5, 31.5)
+decap = pherail.decap("sg13g2", "sg13_lv_nmos", 8, 5, 5)
+```
+
+```
+pherail rail --kit sky130 --vdd 1.8 --offset 0.150 --trim 3 [--parts] [--out DIR]
 ```
 
 ```python
@@ -60,7 +75,7 @@ cell = pherail.rail("sky130", vdd=1.8, offset=0.150, trim=3)
 cell.write("build/sky130")    # rail_pair.spice, .pins.json, .sym and .model.json (no layout yet)
 ```
 
-A cell name is built from the parameters (`array_pfet_01v8_hvt_f40_w5_l0p15`, `pair_nfet_01v8_f2_w4_l0p5_centroid_d2` and `mirror_sg13_lv_pmos_r1to8_w2_l1` above). A parameter outside the device's range in the rule table gets one line naming the parameter, the value and the range, exit status 2, and no file is written. That covers a device of the other kit (the message lists the kit's devices), a finger narrower or shorter than the table allows, a width off the kit's 5 nm grid, and a finger count or width that puts diffusion past the latch-up reach of the tap row. The pair also refuses a style other than `centroid` and `interdigitated`, negative dummies and an odd finger count in the centroid style, and the mirror a ratio that is not two whole numbers of at least 1 (`1:0`, `8`, `a:b`, `1:8:2`).
+A cell name is built from the parameters (`array_pfet_01v8_hvt_f40_w5_l0p15`, `pair_nfet_01v8_f2_w4_l0p5_centroid_d2`, `mirror_sg13_lv_pmos_r1to8_w2_l1`, `ladder_res_xhigh_po_1p41_s8_l20`, `ladder_rhigh_s8_w0p5_l10`, `mim_cap_cmim_w36p5_l36p5` and `decap_nfet_01v8_f8_w5_l5` above). A resistor whose width the kit's device sets takes no `_wW`, and a ladder of unequal segments is named by a six-digit digest of its lengths (the three lengths of the example above give `ladder_res_xhigh_po_1p41_s3_df55ac9`, which `--name` replaces). A parameter outside the device's range in the rule table gets one line naming the parameter, the value and the range, exit status 2, and no file is written. That covers a device of the other kit (the message lists the kit's devices), a finger narrower or shorter than the table allows, a width off the kit's 5 nm grid, and a finger count or width that puts diffusion past the latch-up reach of the tap row. The pair also refuses a style other than `centroid` and `interdigitated`, negative dummies and an odd finger count in the centroid style, and the mirror a ratio that is not two whole numbers of at least 1 (`1:0`, `8`, `a:b`, `1:8:2`). The ladder refuses a resistor of the other kit, one segment, a zero or negative segment length and a width on a device that sets its own, the MIM a side or area under the kit's least, and the decap a device that is no MOS of the kit.
 
 A cell name, given or built, holds letters, digits and underscore, at most 239 of them (signoff writes `NAME.schematic.spice`, and a file name stops at 255 bytes), and must differ in more than case from every cell with views in the out folder, since SPICE, netgen and some file systems fold case. `write` puts the new views in place only once all are whole, and on any failure leaves the out folder as it was, removing the folders it made.
 
@@ -73,6 +88,8 @@ The kits differ in three ways that the tables carry:
 - SKY130 contacts land on local interconnect, which reaches metal 1 through mcon. SG13G2 has no local interconnect, so its `interconnect` role is empty and contacts land on Metal1.
 - On SG13G2 an NMOS and an NWell tie take no implant, because Activ outside pSD is n+. A device names an empty implant there.
 - A device can carry its own rules in place of the kit's. The thick-oxide PMOS of SG13G2 takes NW.c1 and pSD.i1, whose values are wider than those of the thin-oxide one. A rule that only one kit has (`implant_gate_enclosure`, `marker_diff_enclosure`, `metal1_huge_width`, `metal2_huge_width`) is left out of the other kit's table and is then not applied.
+
+Resistors and the MIM capacitor have tables of their own, `[resistors.NAME]` and `[capacitors.NAME]`. A resistor names its model, its width range (one value where the device fixes it), the layers drawn exactly over each body, the cover layers drawn as one box over every body and head with their enclosures, the contact bars of a head, and its own spaces to another body and to a tap. A capacitor names its bottom metal, insulator, cut and top metal, each metal with its pin and label layers, and its own enclosures and cut sizes.
 
 `pherail/primitives/draw.py` holds the drawing helpers that every primitive shares: boxes on the grid, rows of cuts, the contact stack from diffusion or poly to metal 1, cuts to metal 2, the body tap row, implants, well and markers, and port pins.
 
@@ -144,7 +161,7 @@ The figures come from `signoff run signoff/prims_sky130.toml` and `signoff run s
 
 ### Planted checks
 
-Each bench was run once with `signoff sim ... --corner tt` on a copy of the project with a deliberate test bug from `faults/` applied, on 2026-12-21. Neither patch is in the configurations' fault lists, so CI does not run them.
+Each bench was run once with `signoff sim ... --corner tt` on a copy of the project with a deliberate test bug from `faults/` applied, on 2026-12-21. None of the patches is in the configurations' fault lists, so CI does not run them.
 
 `faults/pair_source_contacts.patch` leaves each half 1 source column with its middle contact only. The added resistance is read from the patched netlist by `pherail.checks.source_resistance`, and the expected offset is 20 uA times that resistance times the bench's own 1 + gmb/gm of half 1, positive for an NMOS pair and negative for a PMOS one. At 27 C:
 
@@ -158,6 +175,56 @@ Each bench was run once with `signoff sim ... --corner tt` on a copy of the proj
 Every measured shift lies within 0.03% of the expected one and has its sign. On SG13G2 the added resistance was also computed from the extraction rules. Magic's SG13G2 rules give a diffusion contact 17 Ohm and no diffusion resistance, and each 4 um source column holds 11 contacts, so keeping one adds 17 x 10/11 = 15.45 Ohm to a unit and 7.73 Ohm to a half of two units, against the 7.70 Ohm that the tool reads. On SKY130 the diffusion's own resistance adds to the contacts, and the tool's figure is the only one we have.
 
 `faults/mirror_open_unit.patch` leaves the first output unit's drain off the output bus. The 1:8 mirrors then read -12.51% to -12.54% on SKY130 and -12.52% to -12.60% on SG13G2 at tt over both currents and all three temperatures, against the expected -12.5%. The difference is the mirrors' own error. The 2:4 mirrors read -24.98% to -25.00%, against the expected -25%.
+
+`faults/ladder_taps_swapped.patch` trades the labels of taps T3 and T4, so the layout names the net of tap 4 T3 and the net of tap 3 T4. It was run once, on 2026-12-21, with `signoff sim signoff/prims_KIT.toml ladder --corner tt` on a copy. Both ladders missed `ladder_tap_error` with 6 of 21 values outside, T3 and T4 at each temperature, from -12.49% to 12.51% on SKY130 and -12.50% to 12.50% on SG13G2, against the expected -12.5% at T3 and 12.5% at T4.
+
+## The ladder, the MIM capacitor and the decap
+
+### Ladder
+
+A ladder is a row of straight resistor bodies at one pitch, all starting at the same height, with a dummy body at each end. A segment longer than `--body` (50 um by default) is split into equal straight bodies in series, joined on metal 1 at alternate ends, so the chain runs down the first body, up the second and so on. The chain enters at TOP on the first body's upper head, and each tap Tk is the metal-1 join between the last body of segment k and the first of segment k + 1. Both heads of each dummy are tied to the body port B, so Netgen drops the dummies as shorted devices. A tap row along the bottom of the ladder carries B, which is also the substrate net under the bodies, so the ladders keep `parasitics = "rc"`.
+
+- SKY130 (`res_xhigh_po_0p35` to `res_xhigh_po_5p73`): poly under body and heads, `poly.res` (66/13) over the body alone, whose length is the model's `l`, and one box each of npc, psdm and urpm over the whole ladder (rpm.3 to rpm.5 of the foundry table, as Magic writes them). Each head carries 0.19 um by 2.0 um contact slots (1, 1, 2, 4 or 8 by width) whose inner edge lies on the body's end. Bodies are spaced 0.35 um, set by licon.2c between the slots of neighbouring bodies, and the tap lies 0.48 um from the poly (poly.9, which only Magic checks), with its psdm merged into the ladder's.
+- SG13G2 (`rhigh`, width 0.5 to 10 um): PolyRes over the body, GatPoly under the heads alone, SalBlock over each body flush with its ends (Rhi.d fixes it at exactly 0.20 um from the contact bar), and one box each of pSD, nSD and EXTBlock over the whole ladder. The model takes `w`, and the name carries it. Where bodies differ in length, their pitch also keeps Sal.d and Sal.e from the shorter bodies' heads.
+
+Both KLayout decks leave most of these layers unchecked, and a body missing one of them extracts as another device or as none, so LVS is what holds them.
+
+### MIM capacitor
+
+The insulator (capm on SKY130, MIM on SG13G2) is `w` by `l`, and the model's `w` and `l`. The bottom plate (met3, Metal5) encloses it and runs on past its left edge as a tab that carries the BOT pin, and an array of cuts (via3, Vmim) joins the insulator to a top plate (met4, TopMetal1) that carries the TOP pin. TOP comes first in the subcircuit. The deck checks no Vmim rule on SG13G2, so Vmim is held to the TopVia1 rules. A MIM under the kit's least side (1 um, capm.1) or area (1.3 um2, MIM.f) is refused. The MIMs take `parasitics = "c"` in their own `[[cell]]`.
+
+### Decap
+
+One row of fingers on a shared diffusion. Every source and drain region is contacted and carries a metal-1 stripe down to a tap row below the diffusion, so source, drain and body are the port S. The gates meet on a poly strap above, contacted along its whole length under a metal-1 strap that is the port G. The tap keeps the space that both implants and, on SG13G2, pSD.j to the gates need.
+
+### Rail parts
+
+`pherail rail --parts`, which `make prims KIT=sky130` runs, also writes the rail pair's passive cells at the sizes that its hand model chooses: `rail_ladder` (nine segments of `res_xhigh_po_1p41`, 44.305 um down to 1353.965 um for the middle), `rail_reference` (`res_xhigh_po_0p35`, 1589.435 um in 32 bodies) and the Miller capacitors `rail_header_miller` and `rail_footer_miller` (31.475 um square). They are signed off in `signoff/prims_sky130.toml` with the other primitives. The hand model sizes each segment as one body with one pair of heads, but the drawn middle segment has 28 bodies, so it carries 27 more head pairs, about 1.3 kOhm or 0.07% of its resistance at tt. The rail's layout must take that into account.
+
+### Figures
+
+`benches/KIT/ladder.sp` puts VDD across TOP and BOT and prints `tap_error_pct` once for every tap, so that each tap is judged. `benches/KIT/mim.sp` and `benches/KIT/decap.sp` drive one port with an AC source at 1 MHz (the decap's gate at VDD) and read the capacitance from the imaginary part of that source's current.
+
+| Row | Cell | Worst | Where | Limit | Margin |
+|---|---|---|---|---|---|
+| `ladder_tap_error` | `ladder_res_xhigh_po_1p41_s8_l20` | 0.0119% | ss, 85 C | +/- 0.1% | 0.088% |
+| `mim_capacitance` | `mim_cap_mim_m3_1_w31p5_l31p5` | 2.093 pF | tt | 1.94 to 2.06 pF | open, see below |
+| `decap_capacitance` | `decap_nfet_01v8_f8_w5_l5` | 1.596 pF | ss, 85 C | at least 1.5 pF | 0.096 pF |
+| `decap_area` | `decap_nfet_01v8_f8_w5_l5` | 268.0 um2 | | at most 360 um2 | 92.0 um2 |
+| `ladder_tap_error` | `ladder_rhigh_s8_w0p5_l10` | -8.3e-5% | ff, 85 C | +/- 0.1% | 0.0999% |
+| `mim_capacitance` | `mim_cap_cmim_w36p5_l36p5` | 2.013 pF | tt | 1.94 to 2.06 pF | 0.047 pF |
+| `decap_capacitance` | `decap_sg13_lv_nmos_f8_w5_l5` | 2.443 pF | ss, 85 C | at least 2.3 pF | 0.143 pF |
+| `decap_area` | `decap_sg13_lv_nmos_f8_w5_l5` | 276.6 um2 | | at most 360 um2 | 83.4 um2 |
+
+The figures come from `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, on extracted netlists, at tt, ss and ff and at -40, 27 and 85 C where the row names them. The SKY130 ladder's error is the model's voltage coefficient. With 1.8 V across it the upper segments sit further from the grounded body than the lower ones. SG13G2's `rhigh` has almost none. The other cells' areas are 447.9 um2 (SKY130 ladder), 85.9 um2 (SG13G2 ladder), 1029 um2 and 1483 um2 (MIMs), and for the rail parts 3975 um2 (`rail_ladder`), 1313 um2 (`rail_reference`) and 1027 um2 for each Miller capacitor. Every cell passes drc, lvs and pex.
+
+The figures were compared once, on 2026-12-21, with the kit's densities and with a second simulation:
+
+- MIM, SKY130: 2.0 fF/um2 and 0.19 fF/um (the densities of the kit's device generator in `libs.tech/magic/sky130A.tcl`) give 2.008 pF for 31.5 um square. The extracted cell reads 2.093 pF, 4.2% above.
+- MIM, SG13G2: 1.5 fF/um2 and 0.04 fF/um (`cmim_core` in `libs.tech/ngspice/models/capacitors_mod.lib`) give 2.004 pF for 36.5 um square. The extracted cell reads 2.013 pF, 0.45% above.
+- Decap: `signoff sim ... decap --schematic` at tt and 27 C runs the unextracted device and gives 1.582 pF (SKY130) and 2.542 pF (SG13G2). The extracted cells read 1.603 pF and 2.551 pF, 1.4% and 0.4% above, the difference being wiring. Gate area times Cox, 200 um2 with toxe 4.148 nm (SKY130) and toxo 2.2404 nm (SG13G2), gives 1.665 pF and 3.083 pF, of which the model keeps 95% and 82%, because of poly depletion and the inversion layer.
+
+On SKY130 the row `mim_capacitance` is open in `signoff/pending` with a `tool:` reason. Magic's extraction adds 84.9 fF between TOP and BOT, which is the metal4-over-metal3 overlap rate of its tech file (84.03 aF/um2) times the top plate's area. Under the top plate lies capm, which is tied to met4 by the via3 array and sits between met4 and met3, and the device model already holds the plates' capacitance, so this coupling is counted twice. SG13G2's extraction adds 3.9 fF between the plates, at the edges of the top plate. `python3 -m pherail.checks.mim_plates`, which `make test` runs after `signoff`, stands in: it runs the same bench at tt on the extracted netlist with its wiring capacitance between the two ports left out, and reads 2.008 pF. We kept the top plate whole over the insulator rather than cut it back to shrink the miscounted area.
 
 ## The rail pair
 
