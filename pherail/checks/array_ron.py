@@ -44,31 +44,42 @@ def limits_row(config_path, row):
     return spec, root / benches[0]["deck"], corners, temps, cells
 
 
-def run_deck(deck, netlists, process, vdd, temp, folder, ngspice="ngspice", timeout=600):
-    """One ngspice run of the bench on the extracted cells; returns ron in Ohm."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set")
-    library = Path(pdk_root, "sky130A/libs.tech/ngspice/sky130.lib.spice")
-    if not library.is_file():
-        raise CheckError(f"no model library at {library}")
-    for netlist in netlists:
-        if not Path(netlist).is_file():
-            raise CheckError(f"no extracted netlist at {netlist}")
-    body = Path(deck).read_text().splitlines()[1:]
-
+def bench_deck(deck, title, models, temp, vdd, includes, folder):
+    """A bench deck's body under our own title, model library, temperature, vdd and netlists, as folder/run.sp."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run = folder / "run.sp"
     run.write_text("\n".join([
-        f"* {Path(deck).name} on libs.tech/ngspice, {process}, {temp} C",
-        f".lib {library} {process}",
+        f"* {Path(deck).name} {title}",
+        models,
         f".temp {temp}",
         f".param vdd={vdd}",
-        *[f".include {Path(netlist).resolve()}" for netlist in netlists],
-        *body,
+        *[f".include {Path(path).resolve()}" for path in includes],
+        *Path(deck).read_text().splitlines()[1:],
         "",
     ]))
+    return run
+
+
+def library(relative):
+    """A model library under $PDK_ROOT, which must exist."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CheckError("PDK_ROOT is not set")
+    path = Path(pdk_root, relative)
+    if not path.is_file():
+        raise CheckError(f"no model library at {path}")
+    return path
+
+
+def run_deck(deck, netlists, process, vdd, temp, folder, ngspice="ngspice", timeout=600):
+    """One ngspice run of the bench on the extracted cells; returns ron in Ohm."""
+    models = library("sky130A/libs.tech/ngspice/sky130.lib.spice")
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise CheckError(f"no extracted netlist at {netlist}")
+    run = bench_deck(deck, f"on libs.tech/ngspice, {process}, {temp} C", f".lib {models} {process}", temp, vdd,
+                     netlists, folder)
     try:
         return parse_ron(run_batch(run, ngspice, timeout))
     except SpiceError as error:

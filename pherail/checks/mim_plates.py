@@ -1,13 +1,12 @@
 import argparse
 import math
-import os
 from pathlib import Path
 import re
 import sys
 import tomllib
 
 from ..spice import SpiceError, run_batch
-from .array_ron import CheckError, limits_row
+from .array_ron import CheckError, bench_deck, library, limits_row
 
 FIGURE = re.compile(r"^\s*c_pf\s*=\s*(\S+)\s*$")
 CAPACITOR = re.compile(r"^\s*(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
@@ -75,25 +74,12 @@ def judge(points, low, high):
 
 
 def run_deck(deck, netlist, process, temp, vdd, folder, ngspice="ngspice", timeout=600):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set")
-    library = Path(pdk_root, "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not library.is_file():
-        raise CheckError(f"no model library at {library}")
+    models = library("sky130A/libs.tech/combined/sky130.lib.spice")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "plates.spice").write_text(netlist)
-    run = folder / "run.sp"
-    run.write_text("\n".join([
-        f"* {Path(deck).name} on the extracted plates alone, {process}, {temp} C",
-        f".lib {library} {process}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        f".include {(folder / 'plates.spice').resolve()}",
-        *Path(deck).read_text().splitlines()[1:],
-        "",
-    ]))
+    run = bench_deck(deck, f"on the extracted plates alone, {process}, {temp} C", f".lib {models} {process}", temp,
+                     vdd, [folder / "plates.spice"], folder)
     try:
         return parse_pf(run_batch(run, ngspice, timeout))
     except SpiceError as error:
