@@ -196,7 +196,7 @@ class Head:
 def _row(start, stop, size, space, grid):
     cuts = row(start, stop, size, space, grid)
     if not cuts:
-        raise KitError(f"a head of {(stop - start) / 1000:g} um takes no via")
+        raise KitError(f"a resistor head {stop - start} nm wide takes no via")
     return cuts
 
 
@@ -218,11 +218,12 @@ def _build(kit, resistor, name, maker, lengths, w, body, ports):
     bodies = [(None, actives[0][1]), *actives, (None, actives[-1][1])]
 
     # PITCH
-    # Where bodies differ in length, a body cover must also keep its space from the heads of shorter neighbours.
     cut_left, cut_right = head.cuts[0][0], head.cuts[-1][2]
     space = max(n("resistor_space"), n("resistor_contact_space") - cut_left - (w_nm - cut_right),
                 kit.nm("metal1_wide_space") - (w_nm - (head.metal[2] - head.metal[0])))
     pitch = w_nm + draw.up(space)
+
+    # Where bodies differ in length, a body cover must also keep its space from the heads of shorter neighbours.
     if len({length for _, length in bodies}) > 1 and resistor.body_cover:
         reach = max(round(cover.enclosure / kit.dbu) for cover in resistor.body_cover)
         pitch = max(pitch, draw.up(w_nm + reach + kit.nm_or_zero("resistor_body_cover_space", resistor)))
