@@ -216,7 +216,7 @@ One row of fingers on a shared diffusion. Every source and drain region is conta
 | `decap_capacitance` | `decap_sg13_lv_nmos_f8_w5_l5` | 2.443 pF | ss, 85 C | at least 2.3 pF | 0.143 pF |
 | `decap_area` | `decap_sg13_lv_nmos_f8_w5_l5` | 276.6 um2 | | at most 360 um2 | 83.4 um2 |
 
-The figures come from `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, on extracted netlists, at tt, ss and ff and at -40, 27 and 85 C where the row names them. The SKY130 ladder's error is the model's voltage coefficient. With 1.8 V across it the upper segments sit further from the grounded body than the lower ones. SG13G2's `rhigh` has almost none. The other cells' areas are 447.9 um2 (SKY130 ladder), 85.9 um2 (SG13G2 ladder), 1029 um2 and 1483 um2 (MIMs), and for the rail parts 3975 um2 (`rail_ladder`), 1313 um2 (`rail_reference`) and 1027 um2 for each Miller capacitor. Every cell passes drc, lvs and pex.
+The figures come from `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, on extracted netlists, at tt, ss and ff and at -40, 27 and 85 C where the row names them. The SKY130 ladder's error comes from its model's dependence on the voltage between a body and the substrate under it. With 1.8 V across the ladder the upper segments sit further above the grounded body port than the lower ones, so the segments differ slightly. SG13G2's `rhigh` has almost no such term. The other cells' areas are 447.9 um2 (SKY130 ladder), 85.9 um2 (SG13G2 ladder), 1029 um2 and 1483 um2 (MIMs), and for the rail parts 3975 um2 (`rail_ladder`), 1313 um2 (`rail_reference`) and 1027 um2 for each Miller capacitor. Every cell passes drc, lvs and pex.
 
 The figures were compared once, on 2026-12-21, with the kit's densities and with a second simulation:
 
