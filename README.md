@@ -224,7 +224,7 @@ The figures were compared once, on 2026-12-21, with the kit's densities and with
 - MIM, SG13G2: 1.5 fF/um2 and 0.04 fF/um (`cmim_core` in `libs.tech/ngspice/models/capacitors_mod.lib`) give 2.004 pF for 36.5 um square. The extracted cell reads 2.013 pF, 0.45% above.
 - Decap: `signoff sim ... decap --schematic` at tt and 27 C runs the unextracted device and gives 1.582 pF (SKY130) and 2.542 pF (SG13G2). The extracted cells read 1.603 pF and 2.551 pF, 1.4% and 0.4% above, the difference being wiring. Gate area times Cox, 200 um2 with toxe 4.148 nm (SKY130) and toxo 2.2404 nm (SG13G2), gives 1.665 pF and 3.083 pF, of which the model keeps 95% and 82%, because of poly depletion and the inversion layer.
 
-On SKY130 the row `mim_capacitance` is open in `signoff/pending` with a `tool:` reason. Magic's extraction adds 84.9 fF between TOP and BOT, which is the metal4-over-metal3 overlap rate of its tech file (84.03 aF/um2) times the top plate's area. Under the top plate lies capm, which is tied to met4 by the via3 array and sits between met4 and met3, and the device model already holds the plates' capacitance, so this coupling is counted twice. SG13G2's extraction adds 3.9 fF between the plates, at the edges of the top plate. `python3 -m pherail.checks.mim_plates`, which `make test` runs after `signoff`, stands in: it runs the same bench at tt on the extracted netlist with its wiring capacitance between the two ports left out, and reads 2.008 pF. We kept the top plate whole over the insulator rather than cut it back to shrink the miscounted area.
+On SKY130 the row `mim_capacitance` is open in `signoff/pending` with a `tool:` reason. Magic's extraction adds 84.9 fF between TOP and BOT. Of that, 81.4 fF is the metal4-over-metal3 overlap rate of its tech file (84.03 aF/um2) times the 969 um2 of the top plate, and the rest is fringe at its edges. Under the top plate lies capm, which is tied to met4 by the via3 array and sits between met4 and met3, and the device model already holds the plates' capacitance, so this coupling is counted twice. SG13G2's extraction adds 3.9 fF between the plates, at the edges of the top plate. `python3 -m pherail.checks.mim_plates`, which `make test` runs after `signoff`, stands in: it runs the same bench at tt on the extracted netlist with its wiring capacitance between the two ports left out, and reads 2.008 pF. We kept the top plate whole over the insulator rather than cut it back to shrink the miscounted area.
 
 ## The rail pair
 
