@@ -86,17 +86,22 @@ def run_deck(deck, netlists, process, vdd, temp, folder, ngspice="ngspice", time
         raise CheckError(str(error)) from None
 
 
-def parse_ron(text):
-    values = [match.group(1) for line in text.splitlines() if (match := FIGURE.match(line))]
+def parse_figure(text, pattern, name, what):
+    """The one positive number that a run printed as `name = VALUE`; `what` names it in messages."""
+    values = [match.group(1) for line in text.splitlines() if (match := pattern.match(line))]
     if len(values) != 1:
-        raise CheckError(f"expected one 'ron_ohm = VALUE' line, found {len(values)}")
+        raise CheckError(f"expected one '{name} = VALUE' line, found {len(values)}")
     try:
         value = float(values[0])
     except ValueError:
-        raise CheckError(f"ron_ohm is not a number: {values[0]!r}") from None
+        raise CheckError(f"{name} is not a number: {values[0]!r}") from None
     if not math.isfinite(value) or value <= 0:
-        raise CheckError(f"ron_ohm is not a positive resistance: {values[0]}")
+        raise CheckError(f"{name} is not a positive {what}: {values[0]}")
     return value
+
+
+def parse_ron(text):
+    return parse_figure(text, FIGURE, "ron_ohm", "resistance")
 
 
 def worst(points):

@@ -1,12 +1,11 @@
 import argparse
-import math
 from pathlib import Path
 import re
 import sys
 import tomllib
 
 from ..spice import SpiceError, run_batch
-from .array_ron import CheckError, bench_deck, library, limits_row
+from .array_ron import CheckError, bench_deck, library, limits_row, parse_figure
 
 FIGURE = re.compile(r"^\s*c_pf\s*=\s*(\S+)\s*$")
 CAPACITOR = re.compile(r"^\s*(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
@@ -53,16 +52,7 @@ def _farad(text):
 
 
 def parse_pf(text):
-    values = [match.group(1) for line in text.splitlines() if (match := FIGURE.match(line))]
-    if len(values) != 1:
-        raise CheckError(f"expected one 'c_pf = VALUE' line, found {len(values)}")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise CheckError(f"c_pf is not a number: {values[0]!r}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise CheckError(f"c_pf is not a positive capacitance: {values[0]}")
-    return value
+    return parse_figure(text, FIGURE, "c_pf", "capacitance")
 
 
 def judge(points, low, high):

@@ -1,7 +1,5 @@
 import math
 
-import klayout.db as db
-
 from ..cell import Cell, ParamError, check_name, size_tag
 from ..kit import load_kit
 from ..spice import subcircuit
@@ -73,10 +71,8 @@ def array(kit, dev, fingers, w, l, name=None):
     check_reach(kit, device, fingers, w, l)
     name = array_name(dev, fingers, w, l) if name is None else check_name(name)
 
-    layout = db.Layout()
-    layout.dbu = kit.dbu
-    top = layout.create_cell(name)
-    draw = Drawer(kit, layout, top)
+    draw = Drawer.new(kit, name)
+    layout = draw.layout
     pins = _draw_array(kit, draw, device, fingers, round(w / kit.dbu), round(l / kit.dbu))
 
     spice = subcircuit(name, "pherail.array", PORTS,

@@ -1,5 +1,3 @@
-import klayout.db as db
-
 from ..cell import Cell, ParamError, check_name, size_tag
 from ..kit import load_kit
 from ..spice import subcircuit
@@ -60,10 +58,8 @@ def decap(kit, dev, fingers, w, l, name=None):
     device = check_decap(kit, dev, fingers, w, l)
     name = decap_name(dev, fingers, w, l) if name is None else check_name(name)
 
-    layout = db.Layout()
-    layout.dbu = kit.dbu
-    top = layout.create_cell(name)
-    draw = Drawer(kit, layout, top)
+    draw = Drawer.new(kit, name)
+    layout = draw.layout
     ports = _draw(kit, draw, device, fingers, round(w / kit.dbu), round(l / kit.dbu))
 
     spice = subcircuit(name, "pherail.decap", PORTS,

@@ -15,6 +15,13 @@ class Drawer:
         self.cell = cell
         self.grid = round(kit.grid / kit.dbu)
 
+    @classmethod
+    def new(cls, kit, name):
+        """A drawer on a new layout in the kit's units, holding one top cell `name`."""
+        layout = db.Layout()
+        layout.dbu = kit.dbu
+        return cls(kit, layout, layout.create_cell(name))
+
     def box(self, layer, left, bottom, right, top):
         if not layer:
             raise KitError(f"kit {self.kit.name}: a drawing asked for a layer that the kit does not have")

@@ -1,8 +1,6 @@
 import hashlib
 import math
 
-import klayout.db as db
-
 from ..cell import Cell, ParamError, check_name, size_tag
 from ..kit import KitError, load_kit
 from ..spice import subcircuit
@@ -201,10 +199,8 @@ def _row(start, stop, size, space, grid):
 
 
 def _build(kit, resistor, name, maker, lengths, w, body, ports):
-    layout = db.Layout()
-    layout.dbu = kit.dbu
-    top = layout.create_cell(name)
-    draw = Drawer(kit, layout, top)
+    draw = Drawer.new(kit, name)
+    layout = draw.layout
     grid = draw.grid
     n = lambda rule: kit.nm(rule, resistor)
     metal, poly = kit.role("metal1"), kit.role("poly")

@@ -1,7 +1,5 @@
 import math
 
-import klayout.db as db
-
 from ..cell import Cell, ParamError, check_name, size_tag
 from ..kit import load_kit
 from ..spice import subcircuit
@@ -37,10 +35,8 @@ def mim(kit, w, l, name=None):
     capacitor = check_mim(kit, w, l)
     name = mim_name(capacitor.name, w, l) if name is None else check_name(name)
 
-    layout = db.Layout()
-    layout.dbu = kit.dbu
-    top = layout.create_cell(name)
-    draw = Drawer(kit, layout, top)
+    draw = Drawer.new(kit, name)
+    layout = draw.layout
     n = lambda rule: kit.nm(rule, capacitor)
     width, length = round(w / kit.dbu), round(l / kit.dbu)
 

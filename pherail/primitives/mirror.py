@@ -1,7 +1,5 @@
 import re
 
-import klayout.db as db
-
 from ..cell import Cell, ParamError, check_name, size_tag
 from ..kit import load_kit
 from ..spice import subcircuit
@@ -76,10 +74,8 @@ def mirror(kit, dev, ratio, l, w=2, name=None):
     device, inputs, outputs = check_mirror(kit, dev, ratio, l, w)
     name = mirror_name(dev, inputs, outputs, w, l) if name is None else check_name(name)
 
-    layout = db.Layout()
-    layout.dbu = kit.dbu
-    top = layout.create_cell(name)
-    draw = Drawer(kit, layout, top)
+    draw = Drawer.new(kit, name)
+    layout = draw.layout
     row = UnitRow(kit, device, oriented(order(inputs, outputs), 1), w, l, DRAINS, GATES)
     left, right = row.extent()
     out = row.draw(draw, tap_span=(left, right))

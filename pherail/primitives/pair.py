@@ -1,5 +1,3 @@
-import klayout.db as db
-
 from ..cell import Cell, ParamError, check_name, size_tag
 from ..kit import load_kit
 from ..spice import subcircuit
@@ -72,10 +70,8 @@ def pair(kit, dev, w, l, style="centroid", dummies=2, fingers=2, name=None):
     device = check_pair(kit, dev, w, l, style, dummies, fingers)
     name = pair_name(dev, fingers, w, l, style, dummies) if name is None else check_name(name)
 
-    layout = db.Layout()
-    layout.dbu = kit.dbu
-    top = layout.create_cell(name)
-    draw = Drawer(kit, layout, top)
+    draw = Drawer.new(kit, name)
+    layout = draw.layout
     labels = rows_of(style, fingers)
     rows = [UnitRow(kit, device, oriented(row, dummies), w, l, DRAINS, DRAINS) for row in labels]
     if style == "interdigitated":
