@@ -199,7 +199,7 @@ One row of fingers on a shared diffusion. Every source and drain region is conta
 
 ### Rail parts
 
-`pherail rail --parts`, which `make prims KIT=sky130` runs, also writes the rail pair's passive cells at the sizes that its hand model chooses: `rail_ladder` (nine segments of `res_xhigh_po_1p41`, 44.305 um down to 1353.965 um for the middle), `rail_reference` (`res_xhigh_po_0p35`, 1589.435 um in 32 bodies) and the Miller capacitors `rail_header_miller` and `rail_footer_miller` (31.475 um square). They are signed off in `signoff/prims_sky130.toml` with the other primitives. The hand model sizes each segment as one body with one pair of heads, but the drawn middle segment has 28 bodies, so it carries 27 more head pairs, about 1.3 kOhm or 0.07% of its resistance at tt. The rail's layout must take that into account.
+`pherail rail --parts`, which `make prims KIT=sky130` runs, also writes the rail pair's passive cells at the sizes that its hand model chooses: `rail_ladder` (nine segments of `res_xhigh_po_1p41`, 44.305 um down to 1353.965 um for the middle), `rail_reference` (`res_xhigh_po_0p35`, 1589.435 um in 32 bodies) and the Miller capacitors `rail_header_miller` and `rail_footer_miller` (31.475 um square). They are signed off in `signoff/prims_sky130.toml` with the other primitives. The hand model sizes each segment as one body with one pair of heads, but the drawn middle segment has 28 bodies, so it carries 27 more head pairs, about 1.3 kOhm or 0.07% of its resistance at tt. That figure is worked from the combined model's terms for `res_xhigh_po_1p41` (136.2 Ohm a head pair, 1477.1 Ohm/um of body and 0.0592 um taken off each body's length) and was not simulated. The rail's layout must take that into account.
 
 ### Figures
 
