@@ -18,6 +18,44 @@ class WriteError(OSError):
     """An out folder or view file that the system refuses."""
 
 
+class GdsError(ValueError):
+    """A GDS file that is missing, is no GDS or is garbled, or whose cell cannot be picked."""
+
+    def __init__(self, text, several=False):
+        super().__init__(text)
+        self.several = several      # the file has several top cells and no cell was named
+
+
+GDS_HEADER = b"\x00\x06\x00\x02"    # the HEADER record that opens every GDSII stream
+
+
+def read_gds(path, cell=None):
+    """The layout of a GDS file and its one top cell, or the cell named."""
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"{path} is missing")
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise GdsError(f"{path} is not a GDS file")
+    layout = db.Layout()
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0      # the reader's warnings would land on stdout, where a check prints its report
+    try:
+        layout.read(str(path), options)
+    except (RuntimeError, UnicodeDecodeError) as error:
+        # A garbled cell name comes back in the reader's message as bytes that are no UTF-8.
+        reason = str(error).splitlines()[0] if isinstance(error, RuntimeError) else "unreadable record"
+        raise GdsError(f"{path} is a garbled GDS file: {reason}") from None
+    tops = [top.name for top in layout.top_cells()]
+    if cell is not None:
+        if not layout.has_cell(cell):
+            raise GdsError(f"{path} has no cell {cell}: its top cells are {', '.join(tops) or 'none'}")
+        return layout, layout.cell(cell)
+    if len(tops) != 1:
+        raise GdsError(f"{path} has {len(tops)} top cells ({', '.join(tops) or 'none'})", several=True)
+    return layout, layout.cell(tops[0])
+
+
 # Letters, digits and underscore, so that the name passes unchanged through GDS, SPICE, netgen, Magic and xschem.
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 

@@ -66,6 +66,28 @@ class Resistor:
 
 
 @dataclass(frozen=True)
+class Space:
+    part: str             # the ring's layer it is measured from: one of RING_PARTS
+    layers: tuple         # layers of the ringed cell
+    value: float
+    rule: str
+    tie: str              # "" for both ties, else the one tie it holds for
+
+
+@dataclass(frozen=True)
+class Tie:
+    implant: str          # "" where the tap takes no implant
+    well: str             # "" for a tap in the substrate
+
+
+@dataclass(frozen=True)
+class Ring:
+    tap: str
+    ties: tuple           # (name, Tie) pairs
+    spaces: tuple         # Space
+
+
+@dataclass(frozen=True)
 class Capacitor:
     name: str
     model: str
@@ -130,6 +152,7 @@ class Kit:
                 raise KitError(f"rule table {path}: [{section}] must hold one table per device")
             for dev, entry in entries.items():
                 store[dev] = parse(dev, entry, path, self.layers)
+        self.guard = _ring(table["ring"], path, self.layers) if "ring" in table else None
 
     def __repr__(self):
         return f"Kit({self.name!r})"
@@ -151,6 +174,19 @@ class Kit:
         if not self.capacitors:
             raise KitError(f"kit {self.name} has no MIM capacitor in {self.path.name}")
         return next(iter(self.capacitors.values()))
+
+    def ring(self):
+        """The kit's guard ring table."""
+        if self.guard is None:
+            raise KitError(f"kit {self.name} has no [ring] table in {self.path.name}")
+        return self.guard
+
+    def port_layers(self):
+        """(metal, pin, label) layers on which a cell of the kit may have ports: metal 1 and the MIM's plates."""
+        layers = [(self.roles["metal1"], self.roles["metal1_pin"], self.roles["metal1_label"])]
+        for capacitor in self.capacitors.values():
+            layers += [capacitor.bottom, capacitor.top]
+        return list(dict.fromkeys(layers))
 
     def layer(self, name):
         if name not in self.layers:
@@ -375,3 +411,50 @@ def _capacitor(name, entry, path, layers):
     return Capacitor(name, entry["model"], _range(name, "w", entry["w"], path), _range(name, "l", entry["l"], path),
                      plates["bottom"], _layer(name, "insulator", entry["insulator"], path, layers),
                      _layer(name, "cut", entry["cut"], path, layers), plates["top"], rules)
+
+
+TIES = ("ptap", "ntap")
+# The ring's layers that a space is measured from; its interconnect and metal 1 are as wide as its tap.
+RING_PARTS = ("tap", "implant", "well", "contact", "interconnect", "metal1")
+
+
+def _ring(entry, path, layers):
+    where = f"rule table {path}: [ring]"
+    if not isinstance(entry, dict):
+        raise KitError(f"{where} is not a table")
+    unknown = sorted(set(entry) - {"tap", "space", *TIES})
+    if unknown:
+        raise KitError(f"{where} has an unknown key {unknown[0]}")
+    if not isinstance(entry.get("tap"), str) or entry["tap"] not in layers:
+        raise KitError(f"{where} tap must name a layer of [layers]")
+    ties = []
+    for tie in TIES:
+        value = entry.get(tie)
+        if not (isinstance(value, dict) and set(value) == {"implant", "well"}):
+            raise KitError(f"{where}.{tie} needs an implant and a well, each a layer or \"\" for none")
+        for key in ("implant", "well"):
+            if not isinstance(value[key], str) or (value[key] and value[key] not in layers):
+                raise KitError(f"{where}.{tie} {key} {value[key]!r} is not a layer")
+        ties.append((tie, Tie(value["implant"], value["well"])))
+    if dict(ties)["ptap"].well or not dict(ties)["ntap"].well:
+        raise KitError(f"{where}: a ptap sits in the substrate and an ntap in a well of its own")
+    spaces = []
+    for index, space in enumerate(entry.get("space", [])):
+        if not (isinstance(space, dict) and {"ring", "cell", "value", "rule"} <= set(space) <= {"ring", "cell", "value",
+                                                                                                 "rule", "tie"}):
+            raise KitError(f"{where} space {index + 1} needs ring, cell, value and rule, and may name a tie")
+        if space["ring"] not in RING_PARTS:
+            raise KitError(f"{where} space {index + 1}: ring {space['ring']!r} is not one of {', '.join(RING_PARTS)}")
+        if not (isinstance(space["cell"], list) and space["cell"]
+                and all(isinstance(layer, str) and layer in layers for layer in space["cell"])):
+            raise KitError(f"{where} space {index + 1}: cell must list layers of [layers]")
+        value = space["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+            raise KitError(f"{where} space {index + 1}: value must be a number of um, at least 0")
+        if not isinstance(space["rule"], str) or not space["rule"].strip():
+            raise KitError(f"{where} space {index + 1} needs the kit's rule name")
+        tie = space.get("tie", "")
+        if tie not in ("", *TIES):
+            raise KitError(f"{where} space {index + 1}: tie {tie!r} is not one of {', '.join(TIES)}")
+        spaces.append(Space(space["ring"], tuple(space["cell"]), float(value), space["rule"], tie))
+    return Ring(entry["tap"], tuple(ties), tuple(spaces))
