@@ -3,7 +3,8 @@ import sys
 
 from .cell import ParamError, WriteError
 from .kit import KitError, load_kit
-from .primitives import array, decap, ladder, mim, mirror, pair, resistor
+from .checks import ring as ring_check
+from .primitives import array, decap, ladder, mim, mirror, pair, resistor, ring
 from .rail.parts import parts
 from .rail.schematic import rail
 
@@ -85,6 +86,21 @@ def _parser():
     plates.add_argument("--name")
     plates.add_argument("--out", help="folder (default build/KIT)")
 
+    guard = kinds.add_parser("ring", help="tap ring closed around a cell from a GDS file")
+    guard.add_argument("--kit", required=True)
+    guard.add_argument("--around", required=True, help="GDS file of the cell to ring, with its .spice beside it")
+    guard.add_argument("--tie", required=True, help="ptap (p+ tap on the substrate) or ntap (n+ tap in an nwell ring)")
+    guard.add_argument("--cell", help="the cell to ring, where the file has several top cells")
+    guard.add_argument("--name")
+    guard.add_argument("--out", help="folder (default build/KIT)")
+
+    check = commands.add_parser("check", help="an own check of a drawn cell")
+    checks = check.add_subparsers(dest="check", required=True, parser_class=_Parser)
+    loop = checks.add_parser("ring", help="continuity of a guard ring: one closed loop a layer, and its contacts")
+    loop.add_argument("gds")
+    loop.add_argument("--cell", help="the ring cell, where the file has several top cells")
+    loop.add_argument("--kit", help="the kit, where the file's layers leave it open")
+
     pair = commands.add_parser("rail", help="the local power-rail pair, sized by its hand model")
     pair.add_argument("--kit", required=True)
     pair.add_argument("--vdd", type=float, default=1.8, help="main supply in V")
@@ -110,6 +126,10 @@ def _segments(text):
 
 def main(argv=None):
     args = _parser().parse_args(argv)
+    if args.command == "check":
+        options = [args.gds] + [f"--{key}={value}" for key in ("cell", "kit")
+                                if (value := getattr(args, key)) is not None]
+        return ring_check.main(options)
     try:
         extra = []
         if args.command == "rail":
@@ -128,6 +148,8 @@ def main(argv=None):
             cell = resistor(load_kit(args.kit), args.dev, args.l, w=args.w, body=args.body, name=args.name)
         elif args.kind == "mim":
             cell = mim(load_kit(args.kit), args.w, args.l, name=args.name)
+        elif args.kind == "ring":
+            cell = ring(load_kit(args.kit), args.around, args.tie, cell=args.cell, name=args.name)
         elif args.kind == "decap":
             cell = decap(load_kit(args.kit), args.dev, args.fingers, args.w, args.l, name=args.name)
         else:

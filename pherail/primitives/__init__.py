@@ -4,5 +4,6 @@ from .ladder import ladder, resistor
 from .mim import mim
 from .mirror import mirror
 from .pair import pair
+from .ring import ring
 
-__all__ = ["array", "decap", "ladder", "mim", "mirror", "pair", "resistor"]
+__all__ = ["array", "decap", "ladder", "mim", "mirror", "pair", "resistor", "ring"]
