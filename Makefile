@@ -15,7 +15,9 @@ prims: prims-$(KIT)
 # client's pair and mirror come with a pair of the other style and a mirror of
 # the other device type and ratio, as on SG13G2. Then the client's ladder, MIM
 # and decap, and the rail pair's own ladder, reference resistor and Miller
-# capacitors at the sizes of its hand model.
+# capacitors at the sizes of its hand model. Last, a ptap ring around the
+# client's pair and ladder and an ntap ring around the client's mirror, each
+# judged by the continuity check, which fails the build when a ring is open.
 prims-sky130:
 	$(PHERAIL) prim array --kit sky130 --dev pfet_01v8_hvt --fingers 40 --w 5 --l 0.15
 	$(PHERAIL) prim array --kit sky130 --dev nfet_01v8 --fingers 8 --w 2 --l 0.15
@@ -30,13 +32,19 @@ prims-sky130:
 	$(PHERAIL) prim mim --kit sky130 --w 31.5 --l 31.5
 	$(PHERAIL) prim decap --kit sky130 --dev nfet_01v8 --fingers 8 --w 5 --l 5
 	$(PHERAIL) rail --kit sky130 --vdd 1.8 --offset 0.150 --trim 3 --parts
+	$(PHERAIL) prim ring --kit sky130 --around build/sky130/pair_nfet_01v8_f2_w4_l0p5_centroid_d2.gds --tie ptap
+	$(PHERAIL) prim ring --kit sky130 --around build/sky130/ladder_res_xhigh_po_1p41_s8_l20.gds --tie ptap
+	$(PHERAIL) prim ring --kit sky130 --around build/sky130/mirror_pfet_01v8_r1to8_w2_l1.gds --tie ntap
+	$(PHERAIL) check ring build/sky130/ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap.gds
+	$(PHERAIL) check ring build/sky130/ring_ladder_res_xhigh_po_1p41_s8_l20_ptap.gds
+	$(PHERAIL) check ring build/sky130/ring_mirror_pfet_01v8_r1to8_w2_l1_ntap.gds
 
 # SG13G2 CELLS SIGNED OFF IN signoff/prims_sg13g2.toml
 # The header array, the narrowest and widest finger that the table allows for
 # each thin-oxide device, one array of each thick-oxide device, and one with as
 # many of the widest fingers as the latch-up reach of its tap row allows. Then
 # the client's pair and mirror, an interdigitated PMOS pair and a 2:4 NMOS mirror,
-# and the client's ladder, MIM and decap.
+# and the client's ladder, MIM and decap. Last, the rings as on SKY130.
 prims-sg13g2:
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 40 --w 5 --l 0.13
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_nmos --fingers 2 --w 0.3 --l 0.13
@@ -53,6 +61,12 @@ prims-sg13g2:
 	$(PHERAIL) prim ladder --kit sg13g2 --dev rhigh --segments 8 --w 0.5 --l 10
 	$(PHERAIL) prim mim --kit sg13g2 --w 36.5 --l 36.5
 	$(PHERAIL) prim decap --kit sg13g2 --dev sg13_lv_nmos --fingers 8 --w 5 --l 5
+	$(PHERAIL) prim ring --kit sg13g2 --around build/sg13g2/pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2.gds --tie ptap
+	$(PHERAIL) prim ring --kit sg13g2 --around build/sg13g2/ladder_rhigh_s8_w0p5_l10.gds --tie ptap
+	$(PHERAIL) prim ring --kit sg13g2 --around build/sg13g2/mirror_sg13_lv_pmos_r1to8_w2_l1.gds --tie ntap
+	$(PHERAIL) check ring build/sg13g2/ring_pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2_ptap.gds
+	$(PHERAIL) check ring build/sg13g2/ring_ladder_rhigh_s8_w0p5_l10_ptap.gds
+	$(PHERAIL) check ring build/sg13g2/ring_mirror_sg13_lv_pmos_r1to8_w2_l1_ntap.gds
 
 prims-%:
 	@echo "make prims: no primitives are drawn for kit $* yet"; exit 2

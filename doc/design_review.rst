@@ -3,7 +3,7 @@ Design review
 
 The plan of the rail pair was reviewed before any design work began, and the plan was then fixed. The table below keeps the findings. Each one gives a failing case, its severity, the fix and the test or run that covers it.
 
-Findings DR-1 to DR-11, IR-1 to IR-6 and PR-1 to PR-5 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues", PR-1 to PR-5 from its section "Review of the three primitive issues"). Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
+Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 and FR-2 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues", PR-1 to PR-5 from its section "Review of the three primitive issues", FR-1 and FR-2 from its section "Review of the ring and supply rejection issues"). Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +141,13 @@ Findings DR-1 to DR-11, IR-1 to IR-6 and PR-1 to PR-5 are taken from the documen
      - low
      - The name puts ``_wW`` between ``_sN`` and ``_lL``.
      - The locked rows ``ladder_tap_error`` find ``ladder_res_xhigh_po_1p41_s8_l20`` and ``ladder_rhigh_s8_w0p5_l10`` and pass in ``signoff run`` of both configurations (2026-12-21). The names of both forms are cases in ``tests/test_passives_params.py``.
+   * - FR-1
+     - The ``ring_open`` fault rebuilt the primitives, and ``make prims`` runs the continuity check, so in the patched copy the build itself failed. signoff counts a failed build as no catch, and both primitive configurations would end in SIGNOFF FAIL.
+     - high
+     - The ``[[fault]]`` entry has no build. Its command is ``make prims KIT=sky130`` (or ``sg13g2``), and its ``says`` is ``OPEN LOOP``, the check's fixed text for an open loop, which a closed ring never prints.
+     - The fault passes in ``signoff run`` of both primitive configurations (2026-12-21): ``make prims`` exits with 2 in the patched copy and prints ``OPEN LOOP`` with the gap at the ring's upper left corner, and passes on a clean copy. ``tests/test_ring_check.py`` holds the check's cases.
+   * - FR-2
+     - A ptap ring around a ladder was given a new port ``R``. Magic puts every p-tap outside a well on one substrate net, so ``R`` and the ladder's labelled body are one net in the layout and two ports in the schematic, and LVS fails.
+     - high
+     - A ptap ring becomes whichever port of the ringed cell already reaches the substrate, found by tracing the cell's p-taps outside every well through its contacts and metal, whatever its devices. Only a cell with no such port, and every ntap ring, gets ``R``.
+     - The ringed ladders ``ring_ladder_res_xhigh_po_1p41_s8_l20_ptap`` and ``ring_ladder_rhigh_s8_w0p5_l10_ptap`` and the ringed pairs, whose ring is the port B, pass lvs in ``signoff run`` of both primitive configurations (2026-12-21), as do the ntap rings with their port R. The port chosen for each kind of cell is a case in ``tests/test_ring.py``.

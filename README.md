@@ -2,7 +2,7 @@
 
 PHERAIL is a Python library that draws analog layout primitives in klayout.db from a per-kit rule table, and the local power-rail pair built from them. The rail pair is a header PMOS and a footer NMOS that hold an SRAM periphery's local VDD and VSS 150 mV inside the supplies in standby, after the level-controllable local power line of *Low Voltage Circuit Design Techniques for Battery-Operated and/or Giga-Scale DRAM's* (Section III). One source serves SKY130 and IHP SG13G2.
 
-Today the SKY130 and SG13G2 rule tables, the multi-finger MOS array, the differential pair, the current mirror, the resistor ladder, the MIM capacitor and the MOS decap on both kits are built and signed off (apart from one SKY130 row held open by a fault in the kit's extraction rules, below), and the rail pair on SKY130 is designed at schematic level with its three modes and its trim, sized by a hand model and measured by `signoff` on its schematic. The other primitives, the rail pair's layout and the SG13G2 rail pair are listed in `signoff/pending`.
+Today the SKY130 and SG13G2 rule tables and every primitive on both kits (the multi-finger MOS array, the differential pair, the current mirror, the resistor ladder, the MIM capacitor, the MOS decap and the guard ring with its continuity check) are built and signed off, apart from two SKY130 rows held open by faults in the kit's models and extraction rules (below). The rail pair on SKY130 is designed at schematic level with its three modes and its trim, sized by a hand model and measured by `signoff` on its schematic. The rail pair's layout, the SG13G2 rail pair and the other open items are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -67,6 +67,18 @@ decap = pherail.decap("sg13g2", "sg13_lv_nmos", 8, 5, 5)
 ```
 
 ```
+pherail prim pair --kit sg13g2 --dev sg13_lv_nmos --w 4 --l 0.5 --style centroid --dummies 2 --name ea_pair --out build
+pherail prim ring --kit sg13g2 --around build/ea_pair.gds --tie ptap        # build/sg13g2/ring_ea_pair_ptap
+pherail prim ring --kit sky130 --around build/sky130/ladder_res_xhigh_po_1p41_s8_l20.gds --tie ptap
+pherail prim ring --kit sky130 --around build/sky130/mirror_pfet_01v8_r1to8_w2_l1.gds --tie ntap [--cell NAME]
+pherail check ring build/sg13g2/ring_ea_pair_ptap.gds [--cell NAME]
+```
+
+```python
+ring = pherail.ring("sky130", mirror, "ntap")    # a Cell, or a GDS file with its .spice beside it
+```
+
+```
 pherail rail --kit sky130 --vdd 1.8 --offset 0.150 --trim 3 [--parts] [--out DIR]
 ```
 
@@ -75,7 +87,7 @@ cell = pherail.rail("sky130", vdd=1.8, offset=0.150, trim=3)
 cell.write("build/sky130")    # rail_pair.spice, .pins.json, .sym and .model.json (no layout yet)
 ```
 
-A cell name is built from the parameters (`array_pfet_01v8_hvt_f40_w5_l0p15`, `pair_nfet_01v8_f2_w4_l0p5_centroid_d2`, `mirror_sg13_lv_pmos_r1to8_w2_l1`, `ladder_res_xhigh_po_1p41_s8_l20`, `ladder_rhigh_s8_w0p5_l10`, `mim_cap_cmim_w36p5_l36p5` and `decap_nfet_01v8_f8_w5_l5` above). A resistor whose width the kit's device sets takes no `_wW`, and a ladder of unequal segments is named by a six-digit digest of its lengths (the three lengths of the example above give `ladder_res_xhigh_po_1p41_s3_df55ac9`, which `--name` replaces). A parameter outside the device's range in the rule table gets one line naming the parameter, the value and the range, exit status 2, and no file is written. That covers a device of the other kit (the message lists the kit's devices), a finger narrower or shorter than the table allows, a width off the kit's 5 nm grid, and a finger count or width that puts diffusion past the latch-up reach of the tap row. The pair also refuses a style other than `centroid` and `interdigitated`, negative dummies and an odd finger count in the centroid style, and the mirror a ratio that is not two whole numbers of at least 1 (`1:0`, `8`, `a:b`, `1:8:2`). The ladder refuses a resistor of the other kit, one segment, a zero or negative segment length and a width on a device that sets its own, the MIM a side or area under the kit's least, and the decap a device that is no MOS of the kit.
+A cell name is built from the parameters (`array_pfet_01v8_hvt_f40_w5_l0p15`, `pair_nfet_01v8_f2_w4_l0p5_centroid_d2`, `mirror_sg13_lv_pmos_r1to8_w2_l1`, `ladder_res_xhigh_po_1p41_s8_l20`, `ladder_rhigh_s8_w0p5_l10`, `mim_cap_cmim_w36p5_l36p5` and `decap_nfet_01v8_f8_w5_l5` above). A resistor whose width the kit's device sets takes no `_wW`, and a ladder of unequal segments is named by a six-digit digest of its lengths (the three lengths of the example above give `ladder_res_xhigh_po_1p41_s3_df55ac9`, which `--name` replaces). A parameter outside the device's range in the rule table gets one line naming the parameter, the value and the range, exit status 2, and no file is written. That covers a device of the other kit (the message lists the kit's devices), a finger narrower or shorter than the table allows, a width off the kit's 5 nm grid, and a finger count or width that puts diffusion past the latch-up reach of the tap row. The pair also refuses a style other than `centroid` and `interdigitated`, negative dummies and an odd finger count in the centroid style, and the mirror a ratio that is not two whole numbers of at least 1 (`1:0`, `8`, `a:b`, `1:8:2`). The ladder refuses a resistor of the other kit, one segment, a zero or negative segment length and a width on a device that sets its own, the MIM a side or area under the kit's least, and the decap a device that is no MOS of the kit. The ring refuses a missing `--around` file, a file that is not GDS, a GDS with several top cells and no `--cell`, a cell with no `.spice` beside it or no subcircuit of its name there, a cell with shapes on layers that the kit's table lacks (a cell of the other kit), and a tie other than `ptap` and `ntap`.
 
 A cell name, given or built, holds letters, digits and underscore, at most 239 of them (signoff writes `NAME.schematic.spice`, and a file name stops at 255 bytes), and must differ in more than case from every cell with views in the out folder, since SPICE, netgen and some file systems fold case. `write` puts the new views in place only once all are whole, and on any failure leaves the out folder as it was, removing the folders it made.
 
@@ -89,7 +101,7 @@ The kits differ in three ways that the tables carry:
 - On SG13G2 an NMOS and an NWell tie take no implant, because Activ outside pSD is n+. A device names an empty implant there.
 - A device can carry its own rules in place of the kit's. The thick-oxide PMOS of SG13G2 takes NW.c1 and pSD.i1, whose values are wider than those of the thin-oxide one. A rule that only one kit has (`implant_gate_enclosure`, `marker_diff_enclosure`, `metal1_huge_width`, `metal2_huge_width`) is left out of the other kit's table and is then not applied.
 
-Resistors and the MIM capacitor have tables of their own, `[resistors.NAME]` and `[capacitors.NAME]`. A resistor names its model, its width range (one value where the device fixes it), the layers drawn exactly over each body, the cover layers drawn as one box over every body and head with their enclosures, the contact bars of a head, and its own spaces to another body and to a tap. A capacitor names its bottom metal, insulator, cut and top metal, each metal with its pin and label layers, and its own enclosures and cut sizes.
+Resistors and the MIM capacitor have tables of their own, `[resistors.NAME]` and `[capacitors.NAME]`. A resistor names its model, its width range (one value where the device fixes it), the layers drawn exactly over each body, the cover layers drawn as one box over every body and head with their enclosures, the contact bars of a head, and its own spaces to another body and to a tap. A capacitor names its bottom metal, insulator, cut and top metal, each metal with its pin and label layers, and its own enclosures and cut sizes. The `[ring]` table names the tap layer, the implant and well of each tie (an ntap takes no implant on SG13G2, where Activ outside pSD is n+), and the spaces that the ring keeps from the ringed cell's shapes, each as a ring layer, the cell's layers, a value and the kit's rule name (`difftap.3`, `nwell.2a`, `poly.9`, `Act.b`, `NW.b1`, `EXTB.c`).
 
 `pherail/primitives/draw.py` holds the drawing helpers that every primitive shares: boxes on the grid, rows of cuts, the contact stack from diffusion or poly to metal 1, cuts to metal 2, the body tap row, implants, well and markers, and port pins.
 
@@ -161,7 +173,7 @@ The figures come from `signoff run signoff/prims_sky130.toml` and `signoff run s
 
 ### Planted checks
 
-Each bench was run once with `signoff sim ... --corner tt` on a copy of the project with a deliberate test bug from `faults/` applied, on 2026-12-21. None of the patches is in the configurations' fault lists, so CI does not run them.
+Each bench was run once with `signoff sim ... --corner tt` on a copy of the project with a deliberate test bug from `faults/` applied, on 2026-12-21. None of these benches' patches is in the configurations' fault lists, so CI does not run them. The ring's fault is, see "The guard ring".
 
 `faults/pair_source_contacts.patch` leaves each half 1 source column with its middle contact only. The added resistance is read from the patched netlist by `pherail.checks.source_resistance`, and the expected offset is 20 uA times that resistance times the bench's own 1 + gmb/gm of half 1, positive for an NMOS pair and negative for a PMOS one. At 27 C:
 
@@ -225,6 +237,47 @@ The figures were compared once, on 2026-12-21, with the kit's densities and with
 - Decap: `signoff sim ... decap --schematic` at tt and 27 C runs the unextracted device and gives 1.582 pF (SKY130) and 2.542 pF (SG13G2). The extracted cells read 1.603 pF and 2.551 pF, 1.4% and 0.4% above, the difference being wiring. Gate area times Cox, 200 um2 with toxe 4.148 nm (SKY130) and toxo 2.2404 nm (SG13G2), gives 1.665 pF and 3.083 pF, of which the model keeps 95% and 82%, because of poly depletion and the inversion layer.
 
 On SKY130 the row `mim_capacitance` is open in `signoff/pending` with a `tool:` reason. Magic's extraction adds 84.9 fF between TOP and BOT. Of that, 81.4 fF is the metal4-over-metal3 overlap rate of its tech file (84.03 aF/um2) times the 969 um2 of the top plate, and the rest is fringe at its edges. Under the top plate lies capm, which is tied to met4 by the via3 array and sits between met4 and met3, and the device model already holds the plates' capacitance, so this coupling is counted twice. SG13G2's extraction adds 3.9 fF between the plates, at the edges of the top plate. `python3 -m pherail.checks.mim_plates`, which `make test` runs after `signoff`, stands in: it runs the same bench at tt on the extracted netlist with its wiring capacitance between the two ports left out, and reads 2.008 pF. We kept the top plate whole over the insulator rather than cut it back to shrink the miscounted area.
+
+## The guard ring
+
+The ring is a closed tap band around a cell, with one row of contacts along its middle and local interconnect (SKY130) and metal 1 over its whole length. Each band is drawn as four sides and four corner squares, and the contacts as one cut in each corner square and rows along the sides. A ptap ring is a p+ tap on the substrate. An ntap ring is an n+ tap in an nwell ring of its own, widened where needed to the kit's least nwell width. The ringed cell becomes an instance, copied from its own GDS, and its subcircuit is read from the `.spice` beside it and written ahead of the ring's.
+
+The ring keeps every space of the kit's `[ring]` table from the ringed cell's shapes. A space holds between the bounding box of the cell's shapes on its layers and the inner edge of the ring's layer, so the hole is a rectangle. The ntap rings are the largest, because two nwells on different nets keep 1.27 um on SKY130 (nwell.2a) and 1.80 um on SG13G2 (NW.b1, which the deck checks on connectivity).
+
+| Ports | When |
+|---|---|
+| the ringed cell's ports, the ring joined to the one that reaches the substrate | ptap ring around a cell with a p-tap outside any well wired to a port (an NMOS body, a ladder's labelled body) |
+| the ringed cell's ports and a last port R | ptap ring around a cell with no such port (a PMOS mirror, a MIM), and every ntap ring |
+
+Magic extracts every p-tap outside a well on both kits into one substrate net, so a ptap ring and the port that already reaches the substrate are one net, and a separate port would fail LVS (design review FR-2). The port is found in the layout by tracing the cell's p-taps outside every well through contacts, local interconnect, metal 1 and metal 2 to a pin. A cell with two such ports is refused. The joined port's pin is on the ring, and every other port keeps its pin where the ringed cell has it, copied into the ring cell's top cell.
+
+### Continuity check
+
+`pherail check ring GDS` judges the ring's own shapes, those of the top cell that do not lie wholly inside the bounding box of its instances. It merges the tap, the local interconnect on SKY130 and metal 1, keeping apart shapes that touch only at a corner, and passes only when each is exactly one closed loop whose hole holds the instances' bounding box. Along each cut layer (contacts, and mcon on SKY130) no stretch of the ring's centre line longer than twice the layer's pitch may be bare. It prints one line a layer and a last line `CLOSED` or `FAILED`, and exits 0, 1 or, for a missing or garbled file, a missing cell or a file with no ring, 2. The kit is the one whose tap and metal 1 layers the ring uses, or `--kit`. An open loop prints `OPEN LOOP` and the bare part of a rectangular band around the loop's hull:
+
+```
+tap tap 65/44: OPEN LOOP, a gap of 0.410 x 0.410 um at (-2.585, 15.605) um
+local interconnect li 67/20: OPEN LOOP, a gap of 0.410 x 0.410 um at (-2.585, 15.605) um
+metal 1 met1 68/20: OPEN LOOP, a gap of 0.410 x 0.410 um at (-2.585, 15.605) um
+contacts licon 66/44: not judged, as tap is no closed loop
+vias mcon 67/44: not judged, as li is no closed loop
+ring ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap (sky130): FAILED
+```
+
+`make prims` draws a ptap ring around each kit's `pair_offset` and `ladder_tap_error` cells and an ntap ring around its `mirror_ratio` cell, and runs the check on each, so an open ring fails the build. The fault `ring_open` (`faults/ring_open.patch`, which leaves out the upper left corner square of every band and its cut) is planted by both primitive configurations with no build step, because signoff counts a failed build as no catch. Its command is `make prims KIT=...`, and it must print `OPEN LOOP`, which the check never prints for a closed loop (design review FR-1).
+
+### Figures
+
+| Cell | Area | Ringed cell | Added |
+|---|---|---|---|
+| `ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap` | 268.3 um2 | 203.3 um2 | 65.0 um2 (32%) |
+| `ring_ladder_res_xhigh_po_1p41_s8_l20_ptap` | 535.0 um2 | 447.9 um2 | 87.1 um2 (19%) |
+| `ring_mirror_pfet_01v8_r1to8_w2_l1_ntap` | 329.7 um2 | 210.8 um2 | 119.0 um2 (56%) |
+| `ring_pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2_ptap` | 257.2 um2 | 197.7 um2 | 59.5 um2 (30%) |
+| `ring_ladder_rhigh_s8_w0p5_l10_ptap` | 127.0 um2 | 85.9 um2 | 41.1 um2 (48%) |
+| `ring_mirror_sg13_lv_pmos_r1to8_w2_l1_ntap` | 358.9 um2 | 217.1 um2 | 141.9 um2 (65%) |
+
+The areas are the lvs figures of `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21. Every ring cell passes drc, lvs and pex there, the SG13G2 deck's LU.a included, and the `ring_open` fault is caught in both. In the check's output in `make prims` the same day, the longest bare stretch of the clean rings is 0.185 to 0.365 um, against at most 0.68 um for contacts and 0.72 um for mcon.
 
 ## The rail pair
 
