@@ -16,8 +16,9 @@ prims: prims-$(KIT)
 # the other device type and ratio, as on SG13G2. Then the client's ladder, MIM
 # and decap, and the rail pair's own ladder, reference resistor and Miller
 # capacitors at the sizes of its hand model. Last, a ptap ring around the
-# client's pair and ladder and an ntap ring around the client's mirror, each
-# judged by the continuity check, which fails the build when a ring is open.
+# client's pair and ladder and an ntap ring around the client's mirror, and a
+# ptap ring around the decap, whose joined port S carries its sources and
+# drains. The continuity check judges each and fails the build on an open ring.
 prims-sky130:
 	$(PHERAIL) prim array --kit sky130 --dev pfet_01v8_hvt --fingers 40 --w 5 --l 0.15
 	$(PHERAIL) prim array --kit sky130 --dev nfet_01v8 --fingers 8 --w 2 --l 0.15
@@ -35,9 +36,11 @@ prims-sky130:
 	$(PHERAIL) prim ring --kit sky130 --around build/sky130/pair_nfet_01v8_f2_w4_l0p5_centroid_d2.gds --tie ptap
 	$(PHERAIL) prim ring --kit sky130 --around build/sky130/ladder_res_xhigh_po_1p41_s8_l20.gds --tie ptap
 	$(PHERAIL) prim ring --kit sky130 --around build/sky130/mirror_pfet_01v8_r1to8_w2_l1.gds --tie ntap
+	$(PHERAIL) prim ring --kit sky130 --around build/sky130/decap_nfet_01v8_f8_w5_l5.gds --tie ptap
 	$(PHERAIL) check ring build/sky130/ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap.gds
 	$(PHERAIL) check ring build/sky130/ring_ladder_res_xhigh_po_1p41_s8_l20_ptap.gds
 	$(PHERAIL) check ring build/sky130/ring_mirror_pfet_01v8_r1to8_w2_l1_ntap.gds
+	$(PHERAIL) check ring build/sky130/ring_decap_nfet_01v8_f8_w5_l5_ptap.gds
 
 # SG13G2 CELLS SIGNED OFF IN signoff/prims_sg13g2.toml
 # The header array, the narrowest and widest finger that the table allows for
@@ -64,9 +67,11 @@ prims-sg13g2:
 	$(PHERAIL) prim ring --kit sg13g2 --around build/sg13g2/pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2.gds --tie ptap
 	$(PHERAIL) prim ring --kit sg13g2 --around build/sg13g2/ladder_rhigh_s8_w0p5_l10.gds --tie ptap
 	$(PHERAIL) prim ring --kit sg13g2 --around build/sg13g2/mirror_sg13_lv_pmos_r1to8_w2_l1.gds --tie ntap
+	$(PHERAIL) prim ring --kit sg13g2 --around build/sg13g2/decap_sg13_lv_nmos_f8_w5_l5.gds --tie ptap
 	$(PHERAIL) check ring build/sg13g2/ring_pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2_ptap.gds
 	$(PHERAIL) check ring build/sg13g2/ring_ladder_rhigh_s8_w0p5_l10_ptap.gds
 	$(PHERAIL) check ring build/sg13g2/ring_mirror_sg13_lv_pmos_r1to8_w2_l1_ntap.gds
+	$(PHERAIL) check ring build/sg13g2/ring_decap_sg13_lv_nmos_f8_w5_l5_ptap.gds
 
 prims-%:
 	@echo "make prims: no primitives are drawn for kit $* yet"; exit 2

@@ -101,7 +101,8 @@ class Cell:
 
     @property
     def ports(self):
-        return [pin.name for pin in self.pins]
+        """Port names in order; a port may have several pins (a ring's joined port has two)."""
+        return list(dict.fromkeys(pin.name for pin in self.pins))
 
     def pins_json(self):
         rows = [{"name": p.name, "direction": p.direction, "layer": p.layer or None, "gds": list(p.gds) or None,

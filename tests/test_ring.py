@@ -199,7 +199,39 @@ def test_written_views_keep_port_order(tmp_path, kit):
     assert subckt_ports((tmp_path / f"{cell.name}.spice").read_text().split(f"* {cell.name}:")[1]) == cell.ports
     assert symbol_pins((tmp_path / f"{cell.name}.sym").read_text()) == cell.ports
     pins = json.loads((tmp_path / f"{cell.name}.pins.json").read_text())["pins"]
-    assert [pin["name"] for pin in pins] == cell.ports
+    assert list(dict.fromkeys(pin["name"] for pin in pins)) == cell.ports
+
+
+# The decap's S carries its sources and drains. Had its pin moved onto the ring, they would reach the port only
+# through the substrate, which signoff's lvs refuses, and the ring would be tied to nothing by metal.
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("kind", ["pair", "ladder", "decap"])
+def test_joined_port_keeps_its_pin_and_gets_one_on_the_ring(tmp_path, kit, kind):
+    if kind == "decap":
+        ringed_cell = pherail.decap(kit, NMOS[kit], 8, 5, 5)
+        cell = pherail.ring(kit, ringed_cell, "ptap")
+        port = "S"
+    else:
+        ringed_cell, cell, port = inner(kit, kind), ringed(kit, kind, "ptap"), "B"
+    own = next(pin for pin in ringed_cell.pins if pin.name == port)
+
+    cell.write(tmp_path)
+
+    assert cell.ports == ringed_cell.ports
+    pins = json.loads((tmp_path / f"{cell.name}.pins.json").read_text())["pins"]
+    boxes = [tuple(pin["box"]) for pin in pins if pin["name"] == port]
+    assert len(boxes) == 2
+    assert boxes[0] == tuple(own.box)
+    inside = ringed_cell.top.dbbox()
+    ring_box = boxes[1]
+    assert ring_box[2] <= inside.left or ring_box[0] >= inside.right or ring_box[3] <= inside.bottom \
+        or ring_box[1] >= inside.top
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{cell.name}.gds"))
+    labels = [shape.text_string for shape in layout.top_cell().each_shape(
+        layout.find_layer(*pherail.load_kit(kit).layer(pherail.load_kit(kit).role("metal1_label"))))
+        if shape.is_text()]
+    assert labels.count(port) == 2
 
 
 # GEOMETRY

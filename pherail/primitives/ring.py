@@ -57,11 +57,11 @@ def ring(kit, around, tie, cell=None, name=None):
     hole = _hole(kit, table, tie, layout, inner)
     boxes = _draw_ring(draw, kit, table, tie, hole)
 
+    # The joined port keeps its own pin and gets a second one on the ring. Through the substrate alone the ring
+    # would guard nothing, so the level above must join the two with metal.
     pins = []
     for port in source.ports:
         box, layers = source.pins[port]
-        if port == joined:
-            continue
         if any(value % draw.grid for value in box):
             raise ParamError(f"pin {port} of {source.name} is off the {kit.grid:g} um grid of {kit.name}, so the "
                              f"ring cell cannot carry it")

@@ -249,7 +249,7 @@ The ring keeps every space of the kit's `[ring]` table from the ringed cell's sh
 | the ringed cell's ports, the ring joined to the one that reaches the substrate | ptap ring around a cell with a p-tap outside any well wired to a port (an NMOS body, a ladder's labelled body) |
 | the ringed cell's ports and a last port R | ptap ring around a cell with no such port (a PMOS mirror, a MIM), and every ntap ring |
 
-Magic extracts every p-tap outside a well on both kits into one substrate net, so a ptap ring and the port that already reaches the substrate are one net, and a separate port would fail LVS (design review FR-2). The port is found in the layout by tracing the cell's p-taps outside every well through contacts, local interconnect, metal 1 and metal 2 to a pin. A cell with two such ports is refused. The joined port's pin is on the ring, and every other port keeps its pin where the ringed cell has it, copied into the ring cell's top cell.
+Magic extracts every p-tap outside a well on both kits into one substrate net, so a ptap ring and the port that already reaches the substrate are one net, and a separate port would fail LVS (design review FR-2). The port is found in the layout by tracing the cell's p-taps outside every well through contacts, local interconnect, metal 1 and metal 2 to a pin. A cell with two such ports is refused. Every port keeps its pin where the ringed cell has it, copied into the ring cell's top cell, and the joined port gets a second pin on the ring. The level above must join the two with metal, because a ring tied to the port only through the substrate guards nothing. A ring around the decap showed why the first pin must stay: its port S carries the sources and drains, and with its only pin on the ring they reached it through the substrate alone, which signoff's lvs refuses.
 
 ### Continuity check
 
@@ -264,7 +264,7 @@ vias mcon 67/44: not judged, as li is no closed loop
 ring ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap (sky130): FAILED
 ```
 
-`make prims` draws a ptap ring around each kit's `pair_offset` and `ladder_tap_error` cells and an ntap ring around its `mirror_ratio` cell, and runs the check on each, so an open ring fails the build. The fault `ring_open` (`faults/ring_open.patch`, which leaves out the upper left corner square of every band and its cut) is planted by both primitive configurations with no build step, because signoff counts a failed build as no catch. Its command is `make prims KIT=...`, and it must print `OPEN LOOP`, which the check never prints for a closed loop (design review FR-1).
+`make prims` draws a ptap ring around each kit's `pair_offset` and `ladder_tap_error` cells, an ntap ring around its `mirror_ratio` cell and a ptap ring around its decap, and runs the check on each, so an open ring fails the build. The fault `ring_open` (`faults/ring_open.patch`, which leaves out the upper left corner square of every band and its cut) is planted by both primitive configurations with no build step, because signoff counts a failed build as no catch. Its command is `make prims KIT=...`, and it must print `OPEN LOOP`, which the check never prints for a closed loop (design review FR-1).
 
 ### Figures
 
@@ -273,9 +273,11 @@ ring ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap (sky130): FAILED
 | `ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap` | 268.3 um2 | 203.3 um2 | 65.0 um2 (32%) |
 | `ring_ladder_res_xhigh_po_1p41_s8_l20_ptap` | 535.0 um2 | 447.9 um2 | 87.1 um2 (19%) |
 | `ring_mirror_pfet_01v8_r1to8_w2_l1_ntap` | 329.7 um2 | 210.8 um2 | 119.0 um2 (56%) |
+| `ring_decap_nfet_01v8_f8_w5_l5_ptap` | 361.1 um2 | 268.0 um2 | 93.1 um2 (35%) |
 | `ring_pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2_ptap` | 257.2 um2 | 197.7 um2 | 59.5 um2 (30%) |
 | `ring_ladder_rhigh_s8_w0p5_l10_ptap` | 127.0 um2 | 85.9 um2 | 41.1 um2 (48%) |
 | `ring_mirror_sg13_lv_pmos_r1to8_w2_l1_ntap` | 358.9 um2 | 217.1 um2 | 141.9 um2 (65%) |
+| `ring_decap_sg13_lv_nmos_f8_w5_l5_ptap` | 361.9 um2 | 276.6 um2 | 85.3 um2 (31%) |
 
 The areas are the lvs figures of `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21. Every ring cell passes drc, lvs and pex there, the SG13G2 deck's LU.a included, and the `ring_open` fault is caught in both. In the check's output in `make prims` the same day, the longest bare stretch of the clean rings is 0.185 to 0.365 um, against at most 0.68 um for contacts and 0.72 um for mcon.
 
