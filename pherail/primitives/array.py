@@ -91,6 +91,21 @@ def _region_widths(kit):
     return inner, outer
 
 
+def finger_spans(kit, fingers, l):
+    """Source and drain regions and gates along a diffusion of `fingers` gates l nm long, and its length, in nm."""
+    inner, outer = _region_widths(kit)
+    regions, gates = [], []
+    x = 0
+    for index in range(fingers + 1):
+        width = outer if index in (0, fingers) else inner
+        regions.append((x, x + width))
+        x += width
+        if index < fingers:
+            gates.append((x, x + l))
+            x += l
+    return regions, gates, x
+
+
 def _lower_rows(kit, length):
     """Drain bus bottom and top, and tap row top, in nm below the gates of an array `length` nm long."""
     grid = round(kit.grid / kit.dbu)
@@ -127,17 +142,7 @@ def _draw_array(kit, draw, device, fingers, w, l):
 
     # SOURCE AND DRAIN REGIONS
     # One contact column per stripe, because a second column saved too little resistance for its area.
-    inner, outer = _region_widths(kit)
-    regions, gates = [], []
-    x = 0
-    for index in range(fingers + 1):
-        width = outer if index in (0, fingers) else inner
-        regions.append((x, x + width))
-        x += width
-        if index < fingers:
-            gates.append((x, x + l))
-            x += l
-    length = x
+    regions, gates, length = finger_spans(kit, fingers, l)
     diffusion = draw.box(device.diffusion, 0, 0, length, w)
 
     rows = draw.row(draw.up(end_enclosure), w - end_enclosure, cut, cut_space)

@@ -2,7 +2,7 @@ from ..cell import Cell, ParamError, check_name, size_tag
 from ..kit import load_kit
 from ..spice import subcircuit
 from ..views.symbol import subcircuit_symbol
-from .array import _region_widths, check_params
+from .array import check_params, finger_spans
 from .draw import Drawer, Stack, tap_row, up, well_and_implants
 from .units import latchup_limit, reach_words
 
@@ -79,17 +79,7 @@ def _draw(kit, draw, device, fingers, w, l):
     poly_end = n("contact_poly_enclosure_end")
 
     # DIFFUSION AND GATES
-    inner, outer = _region_widths(kit)
-    regions, gates = [], []
-    x = 0
-    for index in range(fingers + 1):
-        width = outer if index in (0, fingers) else inner
-        regions.append((x, x + width))
-        x += width
-        if index < fingers:
-            gates.append((x, x + l))
-            x += l
-    length = x
+    regions, gates, length = finger_spans(kit, fingers, l)
     diffusion = draw.box(device.diffusion, 0, 0, length, w)
 
     rows = draw.row(draw.up(end_enclosure), w - end_enclosure, cut, stack.cut_space)
