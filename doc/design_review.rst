@@ -3,7 +3,7 @@ Design review
 
 The plan of the rail pair was reviewed before any design work began, and the plan was then fixed. The table below keeps the findings. Each one gives a failing case, its severity, the fix and the test or run that covers it.
 
-Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 and FR-2 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues", PR-1 to PR-5 from its section "Review of the three primitive issues", FR-1 and FR-2 from its section "Review of the ring and supply rejection issues"). Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
+Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues", PR-1 to PR-5 from its section "Review of the three primitive issues", FR-1 to FR-5 from its section "Review of the ring and supply rejection issues"). The row SR-1 is our own, for the supply rejection study. Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,23 @@ Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 and FR-2 are taken f
      - high
      - A ptap ring becomes whichever port of the ringed cell already reaches the substrate, found by tracing the cell's p-taps outside every well through its contacts and metal, whatever its devices. Only a cell with no such port, and every ntap ring, gets ``R``.
      - The ringed ladders ``ring_ladder_res_xhigh_po_1p41_s8_l20_ptap`` and ``ring_ladder_rhigh_s8_w0p5_l10_ptap`` and the ringed pairs, whose ring is the port B, pass lvs in ``signoff run`` of both primitive configurations (2026-12-21), as do the ntap rings with their port R. The port chosen for each kind of cell is a case in ``tests/test_ring.py``.
+   * - FR-3
+     - The study offered line capacitance as a route without costing its phase margin. With 180 pF on each line of the loop bench (ff, 100 nA, -40 C) the header's margin fell from 64.2 to 28.1 deg and the footer's from 71.5 to 41.3 deg, and recovery would reach about 18 ns.
+     - high
+     - The hand model costs every route in phase margin at the lightest load and in recovery, and sizes each attempt as it sizes the design: the input current for its phase-margin aim with the line's capacitance in the loop, and Q1 for its recovery aim with the same line.
+     - The ``line_decap`` attempt (203 pF on VDDL, Q1 at 64 fingers, input current 1.44 nA) run with ``signoff run signoff/rail_sky130.toml`` on a copy (2026-12-21): ``pm_header`` 62.8 deg at ff, 100 nA and -40 C, ``pm_header_bleeder`` 60.3 deg and ``recovery_vddl`` 4.09 ns, all within 90% of the design's margins. The price shows in the sleep-exit rows (``doc/rail_study_sky130.md``, section "Supply rejection at 1 MHz").
+   * - FR-4
+     - The rule for keeping an attempt ("margin within 10% of its window") had no meaning for the one-sided rows (phase margin, recovery, controller, leakage ratio).
+     - medium
+     - An attempt is kept only if every row keeps at least 90% of its present margin against its bound. A row missed in the design must not get worse, and a row with fewer values than in the design's run is lost.
+     - ``python3 -m pherail.rail.margins BASE ATTEMPT``, with its cases in ``tests/test_margins.py``, judged each attempt's run against the design's. All three lost the sleep-exit rows, so none is kept.
+   * - FR-5
+     - Two named routes contradict the design. Loop gain at 1 MHz would copy the ladder tap's ripple (0.917 of VDD's, by design) onto VDDL, and a fixed path that cancels the domain's term at ff and 85 C (43 uA per volt) overshoots where the domain leaks 3 uA per volt.
+     - medium
+     - Both are ruled out in the study in a sentence each. The attempts are a gate-to-VDD MIM, line capacitance with the loop resized, and the two combined.
+     - ``doc/rail_study_sky130.md``, section "What 20 dB needs". ``tests/test_model.py`` checks that the model's line follows the tap at 1 Hz.
+   * - SR-1
+     - ``psrr_1mhz`` is missed on the schematic: 3.72 dB at ff and 85 C, 15.4 dB at tt and 85 C and 17.3 dB at ff and 27 C, against at least 20 dB. Q1's gm and the leakage of the domain's off PMOS, whose gate and body follow VDD, each carry VDD ripple into VDDL.
+     - medium (stretch row)
+     - None kept. 20 dB at ff and 85 C needs 178 pF of line. The two attempts that add it reach 20.55 and 20.46 dB at every corner, but the loop at the lightest load then needs an eight- to thirteenfold lower OTA current, and the gate's slew out of sleep takes over 1 ms against the 180 us of ``sleep_exit_standby``.
+     - The hand model's rejection within 2 dB of the bench at ff and 85 C and at tt and 27 C, with a case for each path left out (``tests/test_model.py``), and the three attempts run with ``signoff run`` on 2026-12-21 (``doc/rail_study_sky130.md``). The row stays in ``signoff/pending`` as ``study:psrr_1mhz``.

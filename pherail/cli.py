@@ -108,6 +108,7 @@ def _parser():
     pair.add_argument("--trim", type=int, default=3, help="trim code, 0 to 7")
     pair.add_argument("--parts", action="store_true",
                       help="also draw its ladder, reference resistor and Miller capacitors as cells")
+    pair.add_argument("--attempt", help="write a supply-rejection attempt of the rail study in place of the design")
     pair.add_argument("--out", help="folder (default build/KIT)")
     return parser
 
@@ -133,7 +134,7 @@ def main(argv=None):
     try:
         extra = []
         if args.command == "rail":
-            cell = rail(args.kit, vdd=args.vdd, offset=args.offset, trim=args.trim)
+            cell = rail(args.kit, vdd=args.vdd, offset=args.offset, trim=args.trim, attempt=args.attempt)
             if args.parts:
                 extra = parts(cell.params["design"])
         elif args.kind == "pair":

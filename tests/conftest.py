@@ -75,8 +75,8 @@ def designing_once(model):
 
     built = module.Model
 
-    def build(kit="sky130", data=None):
-        return model if kit == "sky130" and data is None else built(kit, data)
+    def build(kit="sky130", data=None, choices=None):
+        return model if kit == "sky130" and data is None and choices is None else built(kit, data, choices)
 
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(module, "Model", build)

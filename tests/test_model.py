@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 import tomllib
 
@@ -6,7 +7,7 @@ import pytest
 
 from pherail.rail import kitdata
 from pherail.rail.kitdata import KitDataError
-from pherail.rail.model import KITS, Condition, Model, ModelError, _loop, _nearest_vds, aim, main, worst
+from pherail.rail.model import KITS, Condition, Model, ModelError, _loop, _nearest_vds, _ripples, aim, attempt_choices, main, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -321,3 +322,120 @@ def test_pull_drive_by_hand(model, design, monkeypatch):
     assert needed == pytest.approx(chosen * time / aim_time, rel=1e-9)
     monkeypatch.setitem(model.choices["pulls"], "footer_active", (device, length, needed))
     assert model.pull_time(design)["vssl"] == pytest.approx(aim_time, rel=1e-6)
+
+
+# SUPPLY REJECTION
+# psrr_1mhz of `signoff run signoff/rail_sky130.toml` on the schematic of 4267743, 2026-12-21
+
+BENCH_REJECTION = {("ff", 85): 3.71669, ("tt", 27): 21.3373}
+JW = 2j * math.pi * 1e6
+
+
+@pytest.fixture(scope="module")
+def rejection_parts(rail_model):
+    design = rail_model.design()
+    return {point: rail_model.rejection_parts(design, Condition(*point)) for point in BENCH_REJECTION}
+
+
+def test_rejection_within_2_db_of_bench(rejection_parts):
+    for point, bench in BENCH_REJECTION.items():
+        assert Model.rejection_db(rejection_parts[point]) == pytest.approx(bench, abs=2)
+
+
+# Each path alone must miss the bench by more than 2 dB somewhere, or the test above could not see it go.
+@pytest.mark.parametrize("kept", ["pass", "domain"])
+def test_rejection_misses_bench_with_a_path_left_out(rejection_parts, kept):
+    errors = [abs(Model.rejection_db(parts, (kept,)) - BENCH_REJECTION[point]) for point, parts in rejection_parts.items()]
+    assert max(errors) > 2
+
+
+def test_rejection_refuses_unknown_path(rejection_parts):
+    with pytest.raises(ModelError, match="ladder"):
+        Model.rejection_db(rejection_parts["ff", 85], ("pass", "ladder"))
+
+
+# With nothing on the gate but the Miller capacitor, the gate rides on the line, and the line
+# divides (gm + gds + ggb) by (gm + gds + gs + gbl + jw CL).
+def test_line_ripple_by_hand_with_gate_on_line():
+    gm, gds, gs, ggb, gbl, line = 47e-6, 7e-6, 59e-6, 58e-6, 0.1e-6, 20e-12
+    gate, ripple = _ripples(JW, 2e-12, 0, 0, 0, 0, 0, 0.917, line, gm, gds, gs, ggb, gbl)
+
+    assert complex(ripple) == pytest.approx((gm + gds + ggb) / (gm + gds + gs + gbl + JW * line), rel=1e-9)
+    assert complex(gate) == pytest.approx(complex(ripple), rel=1e-9)
+
+
+# A gate held at VDD takes Q1's gm out, and the Miller capacitor then feeds the line from VDD.
+def test_line_ripple_by_hand_with_gate_on_supply():
+    gm, gds, gs, ggb, gbl, line, miller = 47e-6, 7e-6, 59e-6, 58e-6, 0.1e-6, 20e-12, 2e-12
+    gate, ripple = _ripples(JW, miller, 0, 1e-3, 0, 0, 0, 0.917, line, gm, gds, gs, ggb, gbl)
+
+    expected = (gds + ggb + JW * miller) / (gds + gs + gbl + JW * (line + miller))
+    assert complex(ripple) == pytest.approx(expected, rel=1e-6)
+    assert complex(gate) == pytest.approx(1, rel=1e-6)
+
+
+# Where the loop still has gain, it copies the ladder tap's share of the ripple onto the line
+# rather than rejecting it: at 1 Hz the line follows the tap.
+def test_loop_gain_copies_the_tap_at_low_frequency():
+    tap = 0.917
+    gate, ripple = _ripples(2j * math.pi, 2e-12, 0.1e-12, 0, 0, 1e-12, 0.3e-6, tap, 20e-12, 47e-6, 7e-6, 59e-6, 58e-6,
+                            0.1e-6)
+    assert complex(ripple) == pytest.approx(tap, abs=1e-3)
+
+
+def test_line_cap_for_gives_the_aim(rail_model, rejection_parts):
+    parts = rejection_parts["ff", 85]
+    for held in (False, True):
+        line = rail_model.line_cap_for(parts, 20, held)
+        gate = 1e-6 if held else None
+        assert Model.rejection_db(parts, line_cap=line, gate_supply_cap=gate) == pytest.approx(20, abs=1e-6)
+        assert Model.rejection_db(parts, line_cap=0.99 * line, gate_supply_cap=gate) < 20
+    assert rail_model.line_cap_for(parts, 20, True) < rail_model.line_cap_for(parts, 20, False)
+
+
+def test_line_cap_for_refuses_an_aim_out_of_reach(rail_model, rejection_parts):
+    with pytest.raises(ModelError):
+        rail_model.line_cap_for(rejection_parts["ff", 85], 200)
+
+
+# The domain's leakage path against the psrr bench's own reading of the domain's VDDL source at
+# ff and 85 C (domain_ripple_ua_per_v 43.336, `signoff sim ... psrr --schematic`, 2026-12-21).
+def test_domain_path_against_bench(rejection_parts):
+    assert abs(Model.domain_ripple_current(rejection_parts["ff", 85])) * 1e6 == pytest.approx(43.336, rel=0.1)
+
+
+def test_domain_choice_matches_bench_load():
+    text = (ROOT / "benches" / "sky130" / "domain.sp").read_text()
+    body = text.split(".subckt domain vdd")[1].split(".ends")[0]
+    count = len(re.findall(r"^x\S+ .* domain_inv_high$", body, re.MULTILINE))
+    high = text.split(".subckt domain_inv_high")[1].split(".ends")[0]
+    pmos = re.search(r"^xp \S+ \S+ vddl vdd sky130_fd_pr__(\S+) w=(\S+) l=(\S+)$", high, re.MULTILINE)
+
+    assert pmos is not None
+    assert KITS["sky130"]["domain"] == {"device": pmos[1], "w": float(pmos[2]), "l": float(pmos[3]), "count": count}
+    assert count == 75
+
+
+# ATTEMPTS OF THE RAIL STUDY
+
+def test_attempt_changes_a_copy():
+    choices = attempt_choices("sky130", "combined")
+    assert choices["line_decap"]["tiles"] == 14 and choices["gate_supply_mims"] == 4
+    assert KITS["sky130"]["line_decap"]["tiles"] == 0 and KITS["sky130"]["gate_supply_mims"] == 0
+    assert choices["pulls"]["header_active"][2] == 36.0 and KITS["sky130"]["pulls"]["header_active"][2] == 8.0
+
+
+def test_unknown_attempt_refused():
+    with pytest.raises(ModelError, match="gate_mim"):
+        attempt_choices("sky130", "nothing")
+
+
+def test_line_capacitance_of_tiles(rail_model):
+    choices = attempt_choices("sky130", "line_decap")
+    model = Model("sky130", rail_model.data, choices)
+    mim = rail_model.data.mim("tt")
+    side = choices["line_decap"]["mim_side"]
+    tile = (mim.c_area * side * side + mim.c_perimeter * 4 * side) * 1e-15 + 7.91e-15 * 32 * 25
+    assert model.line_capacitance("vddl") == pytest.approx(20e-12 + 22 * tile, rel=1e-9)
+    assert model.line_capacitance("vssl") == 20e-12
+    assert rail_model.line_capacitance("vddl") == 20e-12

@@ -289,3 +289,41 @@ def test_rail_at_code_5_keeps_default_taps(cell, trimmed, rail_model):
     assert rail_model.ladder_taps(other, 5) == pytest.approx((1.8 - 0.170, 0.170), abs=1e-9)
     for code in range(8):
         assert rail_model.ladder_taps(other, code) == pytest.approx(rail_model.ladder_taps(default, code), abs=0.5e-3)
+
+
+# ATTEMPTS OF THE RAIL STUDY
+# Each writes the design's netlist with its own parts added; the design itself has none of them.
+
+ATTEMPT_PARTS = {"gate_mim": {"XCG"}, "line_decap": {"XCD", "XMD"}, "combined": {"XCG", "XCD", "XMD"}}
+ROUTE_PARTS = {"XCG": ("G1", "VDD"), "XCD": ("VDDL", "VSS"), "XMD": ("VSS", "VDDL", "VSS", "VSS")}
+
+
+def instance_names(cell):
+    return {line.split()[0] for line in subcircuit_body(cell.spice)}
+
+
+def test_design_has_no_route_parts(cell):
+    assert instance_names(cell) & set(ROUTE_PARTS) == set()
+    assert cell.params["attempt"] is None
+
+
+@pytest.mark.parametrize("attempt", ATTEMPT_PARTS)
+def test_attempt_adds_its_parts(cell, attempt):
+    trial = pherail.rail("sky130", attempt=attempt)
+
+    assert instance_names(trial) - instance_names(cell) == ATTEMPT_PARTS[attempt]
+    for line in subcircuit_body(trial.spice):
+        name = line.split()[0]
+        if name in ROUTE_PARTS:
+            assert tuple(terminals(line)) == ROUTE_PARTS[name]
+    assert f"attempt {attempt}" in trial.spice.splitlines()[0]
+
+
+def test_cli_refuses_unknown_attempt(tmp_path, run_here):
+    out = tmp_path / "out"
+
+    result = run_here(out, DEFAULTS + ["--attempt", "nothing"])
+
+    message = one_line_refusal(result)
+    assert "nothing" in message and "gate_mim" in message
+    assert list(tmp_path.iterdir()) == []

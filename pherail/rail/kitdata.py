@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 Weak = namedtuple("Weak", "vgs gm_over_id gds_over_id cgg_per_um2")
 Resistor = namedtuple("Resistor", "r_sq r_end")
 Mim = namedtuple("Mim", "c_area c_perimeter")
+Standby = namedtuple("Standby", "current_per_um gm_over_id gmbs_over_id gds_over_id")
 
 
 class Pass(namedtuple("Pass", "vgs gm_over_id")):
@@ -132,6 +133,27 @@ class KitData:
         curve = self._curve("off", [device, _tag("l", l)], corner, temp)
         index = self._pick(section.get("vds"), vds, "off vds")
         return self._column(curve, _tag("w", w), f"off {device} L {l}", index)
+
+    def standby(self, device, l, corner, temp, drop):
+        if not isinstance(self.table.get("standby"), dict):
+            raise KitDataError(f"device table {self.path}: no [standby] section")
+        curve = self._curve("standby", [device, _tag("l", l)], corner, temp)
+        where = f"standby {device} L {l:g} {corner} {temp} C drop"
+        drops = self.table["standby"].get("drop")
+        if not (isinstance(drops, list) and len(drops) >= 2 and _numbers(drops) and len(set(drops)) == len(drops)):
+            raise KitDataError(f"device table {self.path.name}: {where} list must hold distinct numbers")
+        point = Standby(*_interpolate_columns(drops, [curve.get(key) for key in Standby._fields], drop, where))
+
+        # The channel current falls exponentially with the drop, so between two positive points its log
+        # is interpolated. Where the source junction leaks more the current is negative and kept linear.
+        below = max((value, index) for index, value in enumerate(drops) if value <= drop)[1]
+        above = min((value, index) for index, value in enumerate(drops) if value >= drop)[1]
+        currents = curve["current_per_um"]
+        if below != above and currents[below] > 0 and currents[above] > 0:
+            logs = [math.log(currents[below]), math.log(currents[above])]
+            current = math.exp(_interpolate([drops[below], drops[above]], logs, drop, where))
+            point = point._replace(current_per_um=current)
+        return point
 
     def avt(self, device):
         entry = self._get(self.table["mismatch"], device, "mismatch")
@@ -289,7 +311,7 @@ RON_EDGE = 4.999  # W 5 um sits on a model bin edge, and ngspice picks the upper
 
 PASS_DEVICES = {"pfet_01v8_hvt": (7.5, 3), "nfet_01v8": (2,)}
 PASS_L = 0.15
-PASS_CURRENTS = _grid(1e-9, 33) + [3e-3]  # A/um
+PASS_CURRENTS = _grid(1e-11, 43) + [3e-3]  # A/um, low enough for a header many times wider at the bleeder alone
 
 WEAK_DEVICES = {"nfet_01v8": (1, 2, 4, 8), "pfet_01v8": (1, 2, 4, 8), "pfet_01v8_hvt": (1, 4)}
 WEAK_W = 4
@@ -302,6 +324,8 @@ OFF_DEVICES = {"nfet_01v8": OFF_LENGTHS, "pfet_01v8": OFF_LENGTHS, "pfet_01v8_hv
                "nfet_01v8_lvt": (0.35,), "pfet_01v8_lvt": (0.35,)}
 OFF_WIDTHS = (1, 4)
 OFF_VDS = (0.15, 1.65, 1.8)
+
+STANDBY_DEVICES = {"pfet_01v8_lvt": (2, (0.35,)), "nfet_01v8_lvt": (1, (0.35,))}  # W, lengths of the domain load
 
 MISMATCH_DEVICES = ("nfet_01v8", "pfet_01v8")
 MISMATCH_SIZES = ((4, 4), (8, 4), (4, 8), (8, 8), (2, 8), (16, 4))
@@ -333,13 +357,18 @@ def _sweep_tag(kind, device, w, l, bias=None):
 
 # DECK PIECES
 
-def _mos(tag, device, w, l, drain, gate, source, body, params=()):
+def _mos(tag, device, w, l, drain, gate, source, body, params=(), meter="drain"):
     area, perimeter = w * DIFFUSION, 2 * (w + DIFFUSION)
     inner = f"@m.x{tag}.msky130_fd_pr__{device}"
-    lines = [f"vm_{tag} {drain} d_{tag} 0",
-             f"x{tag} d_{tag} {gate} {source} {body} sky130_fd_pr__{device} w={w:g} l={l:g} "
-             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
-             f".save vm_{tag}#branch"]
+    if meter == "drain":
+        lines = [f"vm_{tag} {drain} d_{tag} 0"]
+        drain = f"d_{tag}"
+    else:
+        lines = [f"vm_{tag} {source} s_{tag} 0"]
+        source = f"s_{tag}"
+    lines += [f"x{tag} {drain} {gate} {source} {body} sky130_fd_pr__{device} w={w:g} l={l:g} "
+              f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
+              f".save vm_{tag}#branch"]
     lines += [f".save {inner}[{param}]" for param in params]
     return lines
 
@@ -350,11 +379,15 @@ def _terminals(device, drain, gate_n, gate_p):
     return f"{drain}_p", gate_p, "vdd", "vdd"
 
 
-def _current(data, tag, run):
+def _branch(data, tag, run):
     key = f"i(vm_{tag})"
     if key not in data:
         raise KitDataError(f"run {run}: no current for {tag} in the raw file")
-    return [abs(value) for value in data[key]]
+    return data[key]
+
+
+def _current(data, tag, run):
+    return [abs(value) for value in _branch(data, tag, run)]
 
 
 def _param(data, tag, device, param, run):
@@ -385,6 +418,11 @@ def _sweep_index(scale, value, run):
         if abs(point - value) < 1e-6:
             return index
     raise KitDataError(f"run {run}: the sweep has no point at {value}")
+
+
+def _drops(params):
+    count = round(params["drop_max"] / params["drop_step"]) + 1
+    return [round(step * params["drop_step"], 6) for step in range(count)]
 
 
 def _stdev(values):
@@ -553,6 +591,48 @@ class Off(Bench):
                     drain = _current(data, tag, self.name)
                     result[device, l, w] = [_check(drain[index] / w, self.name, f"off current of {tag}")
                                             for index in indices]
+        return result
+
+
+class StandbyBench(Bench):
+    deck = "standby"
+    raws = ("standby.raw",)
+    inner = ("gm", "gmbs", "gds")
+
+    def devices(self):
+        lines = []
+        for device, (w, lengths) in STANDBY_DEVICES.items():
+            for l in lengths:
+                tag = f"{_short(device)}_{_tag('w', w)}_{_tag('l', l)}"
+                if _polarity(device) == "n":
+                    terminals = ("vdd", "0", "vssl", "0")
+                else:
+                    terminals = ("0", "vdd", "vddl", "vdd")
+                lines += _mos(tag, device, w, l, *terminals, params=self.inner, meter="source")
+        return lines
+
+    def measure(self, raws):
+        data = raws["standby.raw"]
+        indices = [_sweep_index(data["scale"], drop, self.name) for drop in _drops(self.params)]
+        result = {}
+        for device, (w, lengths) in STANDBY_DEVICES.items():
+            for l in lengths:
+                tag = f"{_short(device)}_{_tag('w', w)}_{_tag('l', l)}"
+
+                # Keep the sign, taking the channel's direction as positive: into the PMOS source and out
+                # of the NMOS source. The source junction, with ngspice's gmin across it, leaks the other way
+                # and wins at large drops.
+                sign = 1 if _polarity(device) == "p" else -1
+                branch = _branch(data, tag, self.name)
+                source = [sign * branch[index] for index in indices]
+                curve = {"current_per_um": [_check(current / w, self.name, f"source current of {tag}")
+                                            for current in source]}
+                for param in self.inner:
+                    values = _param(data, tag, device, param, self.name)
+                    curve[f"{param}_over_id"] = [
+                        _check(values[index] / current if current else math.inf, self.name, f"{param}/Id of {tag}")
+                        for index, current in zip(indices, source)]
+                result[device, l] = curve
         return result
 
 
@@ -787,7 +867,7 @@ def _benches():
                for corner in CORNERS for temp in TEMPS]
     benches += [Mismatch("tt", 27, section="tt_mm", seed=MISMATCH_SEED + 1, label="_seed2"),
                 Mismatch("tt", 27, section="tt_mm", seed=MISMATCH_SEED, label="_repeat")]
-    for kind in (Off, Ron, Sweep, Passive):
+    for kind in (Off, Ron, Sweep, Passive, StandbyBench):
         benches += [kind(corner, temp) for corner in CORNERS for temp in TEMPS]
     return benches
 
@@ -825,6 +905,9 @@ def _assemble(results, params):
     table["ladder_resistor"] = {"device": LADDER_DEVICE, "w": LADDER_W, "squares": list(RES_SQUARES),
                                 "vbias": params["passive"]["vres"]}
     table["mim"] = {"device": "cap_mim_m3_1", "sizes": [list(size) for size in MIM_SIZES]}
+    table["standby"] = {"drop": _drops(params["standby"])}
+    for device, (w, lengths) in STANDBY_DEVICES.items():
+        table["standby"][device] = {"w": w, "l": list(lengths)}
 
     widths, bodies = {}, {}
     for (name, corner, temp), result in results.items():
@@ -851,6 +934,9 @@ def _assemble(results, params):
         elif name == "off":
             for (device, l, w), values in result.items():
                 _nest(table["off"], [device, _tag("l", l), corner, key, _tag("w", w)], values)
+        elif name == "standby":
+            for (device, l), curve in result.items():
+                _nest(table["standby"], [device, _tag("l", l), corner, key], curve)
         elif name == "mismatch":
             for device in MISMATCH_DEVICES:
                 sigmas = [result["sigma_mv"][device, w, l] for w, l in MISMATCH_SIZES]
@@ -996,6 +1082,8 @@ def generate(kit, jobs=MAX_JOBS, out=None, build=BUILD):
               "# cgg_per_um2 is the intrinsic BSIM4 gate capacitance without overlap, r_end covers both heads.",
               "# cgg_per_um of the pass devices is the BSIM4 cgg plus the cgso, cgdo and cgbo overlaps.",
               "# Weak curves under vsbN have the body reverse biased N V from the source, the others have vsb 0.",
+              "# Standby curves have the source a drop inside the rail, the gate and body on the rail, and Id the source current.",
+              "# That current is positive along the channel and negative where the source junction leaks more.",
               ""]
     text = _toml(table, header)
     staged = out.with_suffix(".toml.new")

@@ -1,4 +1,5 @@
 import argparse
+import copy
 import dataclasses
 import math
 import sys
@@ -89,12 +90,51 @@ SKY130 = {
     },
     "trim_bits": 3,
     "pull_aim": 1.0e-9,
+    # Supply-rejection routes, none of them in the design: MIMs from Q1's gate to VDD, and tiles
+    # of MIM over MOS decap on VDDL. A tile is one MIM over the gate of four 8-finger decaps.
+    "gate_supply_mims": 0,          # each the size of a Miller capacitor
+    "line_decap": {"tiles": 0, "mim_side": 31.475, "mos": ("nfet_01v8", 5.0, 5.0, 32),
+                   "mos_ff_per_um2": 7.91},   # 1.582 pF of an unextracted 200 um2 decap, tt, 27 C
+    "rejection_frequency": 1e6,
+    # The bench's load: 75 inverters whose input is high leave their off PMOS between VDDL and VDD.
+    "domain": {"device": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "count": 75},
     "junction_ff_per_um": 0.55,  # drain junction and overlap, from the model cards' cjs and cgdo
     "diffusion": 0.29,          # um of source or drain beyond a gate, for the netlist's junctions
     "overlap_ff_per_um": 0.3,
 }
 
 KITS = {"sky130": SKY130}
+
+# SUPPLY-REJECTION ATTEMPTS
+# Each is the design's choices with these changes, sized by the model as the design is: the input
+# current for the phase-margin aim and Q1 for the recovery aim. The header pull is widened where the
+# model's pull-drive table asks for it, and the decap attempt takes a slower recovery aim, since the
+# header cascode leaves saturation at ff and 85 C with more than 64 of Q1's fingers. None of them
+# is the design.
+ATTEMPTS = {
+    "sky130": {
+        "gate_mim": {"gate_supply_mims": 4, ("pulls", "header_active"): ("nfet_01v8", 0.15, 36.0)},
+        "line_decap": {("line_decap", "tiles"): 22, "recovery_aim": 2.8e-9},
+        "combined": {"gate_supply_mims": 4, ("pulls", "header_active"): ("nfet_01v8", 0.15, 36.0),
+                     ("line_decap", "tiles"): 14},
+    },
+}
+
+
+def attempt_choices(kit, name):
+    """The design's choices with one attempt's changes, as a copy."""
+    attempts = ATTEMPTS.get(kit, {})
+    if name not in attempts:
+        known = ", ".join(sorted(attempts)) or "none"
+        raise ModelError(f"no supply-rejection attempt {name!r} for kit {kit}: the attempts are {known}")
+    choices = copy.deepcopy(KITS[kit])
+    for key, value in attempts[name].items():
+        *path, last = key if isinstance(key, tuple) else (key,)
+        node = choices
+        for part in path:
+            node = node[part]
+        node[last] = value
+    return choices
 
 
 def _thermal(temp):
@@ -114,6 +154,23 @@ line_node = sp.Eq(-gm2 * v_g, v_o * (1 / r2 + s * cl) + (v_o - v_g) * s * cc)
 _solved = sp.solve([gate_node, line_node], [v_g, v_o], dict=True)[0]
 LOOP_GAIN = sp.simplify(-_solved[v_o] / v_in)
 _loop = sp.lambdify((s, gm_ota, h_ota, r1, c1, cc, gm2, r2, cl), LOOP_GAIN, "numpy")
+
+# Supply rejection of VDDL at one frequency, VDD carrying a unit ripple. The gate node holds the Miller
+# capacitor to the line, Q1's gate and any gate-to-VDD capacitor to VDD, junctions to VSS and the OTA,
+# which sees the line against a tap that follows VDD. The line node holds Q1's gm and gds, the domain's
+# off PMOS (source on VDDL, gate and body on VDD), the bleeder and the line capacitance.
+gm_p, gds_p, g_src, g_gb, g_bl, g_o = sp.symbols("g_m_pass g_ds_pass g_src g_gb g_bl g_o", positive=True)
+c_q, c_gv, c_g0, c_line = sp.symbols("C_q C_gv C_g0 C_line", positive=True)
+i_ota, k_tap = sp.symbols("Y_ota k_tap")
+v_l = sp.Symbol("v_l")
+rejection_gate = sp.Eq(s * cc * (v_g - v_l) + s * (c_q + c_gv) * (v_g - 1) + (s * c_g0 + g_o) * v_g,
+                       i_ota * (v_l - k_tap))
+rejection_line = sp.Eq(s * c_line * v_l + s * cc * (v_l - v_g) + g_src * v_l + g_bl * v_l,
+                       gm_p * (1 - v_g) + gds_p * (1 - v_l) + g_gb)
+_rejection = sp.solve([rejection_gate, rejection_line], [v_g, v_l], dict=True)[0]
+GATE_RIPPLE, LINE_RIPPLE = _rejection[v_g], _rejection[v_l]
+_ripples = sp.lambdify((s, cc, c_q, c_gv, c_g0, g_o, i_ota, k_tap, c_line, gm_p, gds_p, g_src, g_gb, g_bl),
+                       (GATE_RIPPLE, LINE_RIPPLE), "numpy")
 
 # Ladder: a fixed segment F and the trim segments' weight W(c) at each end, the middle M between the taps.
 # A trim segment is shorted by its switch while its bit is 0, so W(c) holds the switch resistances too.
@@ -158,11 +215,11 @@ class Design:
 
 
 class Model:
-    def __init__(self, kit="sky130", data=None):
+    def __init__(self, kit="sky130", data=None, choices=None):
         if kit not in KITS:
             raise ModelError(f"the hand model has no design for kit {kit}: it has {', '.join(sorted(KITS))}")
         self.kit = kit
-        self.choices = KITS[kit]
+        self.choices = KITS[kit] if choices is None else choices
         self.data = data if data is not None else kitdata.load(kit)
 
     # SIZING
@@ -198,7 +255,8 @@ class Model:
         for role in ("header", "footer"):
             part = choices[role]
             ron_w = max(self.data.ron_w(part["device"], "ss", temp, part["finger_w"]) for temp in TEMPS)
-            width = math.log(0.150 / (0.02 * vdd)) * ron_w * choices["line_cap"] / choices["recovery_aim"]
+            line = self.line_capacitance("vddl" if role == "header" else "vssl", "ss")
+            width = math.log(0.150 / (0.02 * vdd)) * ron_w * line / choices["recovery_aim"]
             fingers = part["multiple"] * math.ceil(width / part["finger_w"] / part["multiple"])
             sizes[role] = {"device": part["device"], "w": part["finger_w"], "l": part["l"], "m": fingers}
 
@@ -207,6 +265,15 @@ class Model:
         side = _square_side(choices["miller"]["c"], mim.c_area * 1e-15, mim.c_perimeter * 1e-15)
         for role in ("header_miller", "footer_miller"):
             sizes[role] = {"device": choices["miller"]["device"], "w": side, "l": side, "m": 1}
+        if choices["gate_supply_mims"] > 0:
+            sizes["gate_supply"] = {"device": choices["miller"]["device"], "w": side, "l": side,
+                                    "m": choices["gate_supply_mims"]}
+        decap = choices["line_decap"]
+        if decap["tiles"] > 0:
+            device, w, l, fingers = decap["mos"]
+            sizes["line_decap_mim"] = {"device": choices["miller"]["device"], "w": decap["mim_side"],
+                                       "l": decap["mim_side"], "m": decap["tiles"]}
+            sizes["line_decap_mos"] = {"device": device, "w": w, "l": l, "m": decap["tiles"] * fingers}
 
         # Input-device current: the largest that keeps the phase-margin aim at the bleeder alone
         design.input_current = self._largest_current(design)
@@ -532,8 +599,26 @@ class Model:
 
     # LOOP
 
-    def phase_margin(self, design, condition, load, loop):
-        """Phase margin (deg), crossover (Hz) and DC loop gain (dB) of one loop at one load."""
+    def line_capacitance(self, line, corner="tt"):
+        """Capacitance of a local line: the domain's own and, on VDDL, the decap tiles of a rejection route."""
+        choices = self.choices
+        if line == "vssl":
+            return choices["line_cap"]
+        decap = choices["line_decap"]
+        if decap["tiles"] == 0:
+            return choices["line_cap"]
+        mim = self.data.mim(corner)
+        side = decap["mim_side"]
+        mim_c = (mim.c_area * side * side + mim.c_perimeter * 4 * side) * 1e-15
+        _, w, l, fingers = decap["mos"]
+        mos_c = decap["mos_ff_per_um2"] * w * l * fingers * 1e-15
+        return choices["line_cap"] + decap["tiles"] * (mim_c + mos_c)
+
+    def gate_supply_capacitance(self, line):
+        return self.choices["gate_supply_mims"] * self.choices["miller"]["c"] if line == "vddl" else 0.0
+
+    def loop_parts(self, design, condition, load, loop):
+        """Small-signal parts of one loop: the OTA, its output node, the pass device and the line."""
         _, amps = self.nodes(design, condition, load)
         choices, sizes = self.choices, design.sizes
         junction, overlap = choices["junction_ff_per_um"] * 1e-15, choices["overlap_ff_per_um"] * 1e-15
@@ -544,7 +629,6 @@ class Model:
             gate = point.cgg_per_um2 * 1e-15 * size["w"] * size["l"] * size["m"] + 2 * overlap * size["w"] * size["m"]
             return point, amps_role * point.gm_over_id, gate, size["w"] * size["m"] * junction
 
-        miller = choices["miller"]["c"]
         if loop == "header":
             input_point, gm_input, _, input_drain = part("header_input", amps["header_input"])
             _, gm_cascode, cascode_gate, cascode_drain = part("header_cascode", amps["header_cascode"])
@@ -570,16 +654,32 @@ class Model:
             pass_size = sizes["footer"]
 
         width = pass_size["w"] * pass_size["m"]
-        gm_pass = line * pass_point.gm_over_id
         bleeder_point = self.weak(design, "bleeder", condition, amps["bleeder"])
-        load_conductance = line * pass_point.gds_over_id + amps["bleeder"] * bleeder_point.gds_over_id
-        gate_cap = pass_point.cgg_per_um * 1e-15 * width + junction * 4
+        line_name = "vddl" if loop == "header" else "vssl"
+        return {
+            "gm_ota": gm_input, "poles": poles, "output_conductance": output_conductance,
+            "pass_gate_cap": pass_point.cgg_per_um * 1e-15 * width, "gate_junctions": junction * 4,
+            "gate_supply_cap": self.gate_supply_capacitance(line_name),
+            "line_current": line, "gm_pass": line * pass_point.gm_over_id, "gds_pass": line * pass_point.gds_over_id,
+            "load_conductance": line * pass_point.gds_over_id + amps["bleeder"] * bleeder_point.gds_over_id,
+            "miller": choices["miller"]["c"], "line_cap": self.line_capacitance(line_name, condition.corner),
+        }
+
+    @staticmethod
+    def ota_response(parts, jw):
+        """The OTA's transconductance over its own poles, averaged over its two current paths."""
+        return 0.5 * sum(np.prod([1 / (1 + jw / pole) for pole in path], axis=0) for path in parts["poles"])
+
+    def phase_margin(self, design, condition, load, loop):
+        """Phase margin (deg), crossover (Hz) and DC loop gain (dB) of one loop at one load."""
+        parts = self.loop_parts(design, condition, load, loop)
+        gate_cap = parts["pass_gate_cap"] + parts["gate_junctions"] + parts["gate_supply_cap"]
 
         omega = np.logspace(0, 10, 1201)
         jw = 1j * omega
-        h = 0.5 * sum(np.prod([1 / (1 + jw / pole) for pole in path], axis=0) for path in poles)
-        t = _loop(jw, gm_input, h, 1 / output_conductance, gate_cap, miller, gm_pass, 1 / load_conductance,
-                  choices["line_cap"])
+        h = self.ota_response(parts, jw)
+        t = _loop(jw, parts["gm_ota"], h, 1 / parts["output_conductance"], gate_cap, parts["miller"], parts["gm_pass"],
+                  1 / parts["load_conductance"], parts["line_cap"])
         magnitude = np.abs(t)
         phase = np.unwrap(np.angle(t)) * 180 / math.pi
         phase -= 360 * round(phase[0] / 360)
@@ -591,6 +691,89 @@ class Model:
         crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
         crossover = omega[index] * (omega[index + 1] / omega[index]) ** fraction
         return 180 + crossing_phase, crossover / (2 * math.pi), 20 * math.log10(magnitude[0])
+
+    # SUPPLY REJECTION
+
+    def domain_standby(self, design, condition):
+        """Current of the domain's off PMOS out of VDDL in standby, and its conductances to the source and to gate and body."""
+        domain = self.choices["domain"]
+        drop = self.systematic(design, condition)["vddl"]
+        point = self.data.standby(domain["device"], domain["l"], condition.corner, condition.temp, drop)
+        current = point.current_per_um * domain["w"] * domain["count"]
+        gate_body = current * (point.gm_over_id + point.gmbs_over_id)
+        return current, current * (point.gm_over_id + point.gmbs_over_id + point.gds_over_id), gate_body
+
+    def bleeder_current(self, design, condition):
+        """The bleeder's current with its drain at VDDL, far above its diode's, which the sizing leaves out."""
+        nodes, amps = self.nodes(design, condition)
+        point = self.weak(design, "bleeder", condition, amps["bleeder"])
+        drain = design.vdd - 2 * design.offset - nodes["bleeder_gate"]
+        return amps["bleeder"] * (1 + point.gds_over_id * drain)
+
+    def rejection_parts(self, design, condition):
+        """The small-signal parts of the gate and line nodes at the rejection frequency, in standby."""
+        _, amps = self.nodes(design, condition)
+        domain, domain_source, domain_gate_body = self.domain_standby(design, condition)
+        extra = domain + self.bleeder_current(design, condition) - amps["bleeder"]
+        parts = self.loop_parts(design, condition, extra, "header")
+        jw = 2j * math.pi * self.choices["rejection_frequency"]
+        parts.update(jw=jw, ota=parts["gm_ota"] * complex(self.ota_response(parts, jw)), domain_current=domain,
+                     domain_source=domain_source, domain_gate_body=domain_gate_body,
+                     tap=design.ladder["tap_top"] / design.vdd)
+        return parts
+
+    @staticmethod
+    def ripples(parts, paths=("pass", "domain"), line_cap=None, gate_supply_cap=None):
+        """Gate and line ripple per volt of VDD ripple from `rejection_parts`, keeping the named paths.
+
+        The paths are Q1's gm with its gate held to the line by the Miller capacitor, and the domain's
+        leakage, which moves with gate and body. `line_cap` and `gate_supply_cap` replace the design's own.
+        """
+        unknown = set(paths) - {"pass", "domain"}
+        if unknown:
+            raise ModelError(f"no supply path {', '.join(sorted(unknown))}: the paths are pass and domain")
+        domain = "domain" in paths
+        gate, line = _ripples(
+            parts["jw"], parts["miller"], parts["pass_gate_cap"],
+            parts["gate_supply_cap"] if gate_supply_cap is None else gate_supply_cap,
+            parts["gate_junctions"], parts["output_conductance"], parts["ota"], parts["tap"],
+            parts["line_cap"] if line_cap is None else line_cap,
+            parts["gm_pass"] if "pass" in paths else 0.0, parts["gds_pass"],
+            parts["domain_source"] if domain else 0.0, parts["domain_gate_body"] if domain else 0.0,
+            parts["load_conductance"] - parts["gds_pass"])
+        return complex(gate), complex(line)
+
+    @classmethod
+    def rejection_db(cls, parts, paths=("pass", "domain"), line_cap=None, gate_supply_cap=None):
+        """VDD ripple over VDDL ripple in dB, as `ripples` takes its arguments."""
+        return -20 * math.log10(abs(cls.ripples(parts, paths, line_cap, gate_supply_cap)[1]))
+
+    @classmethod
+    def domain_ripple_current(cls, parts):
+        """Leakage current the domain drives into VDDL per volt of VDD ripple, its line capacitance left out."""
+        _, line = cls.ripples(parts)
+        return parts["domain_gate_body"] - parts["domain_source"] * line
+
+    def supply_rejection(self, design, condition, paths=("pass", "domain")):
+        """VDD ripple over VDDL ripple in dB in standby, and the parts behind it."""
+        parts = self.rejection_parts(design, condition)
+        return self.rejection_db(parts, paths), parts
+
+    def line_cap_for(self, parts, aim_db, gate_held=False):
+        """Line capacitance that gives `aim_db` of rejection, with the design's gate or with it held at VDD."""
+        gate = 1e-6 if gate_held else None
+        low, high = 1e-13, 1e-8
+        if self.rejection_db(parts, line_cap=low, gate_supply_cap=gate) >= aim_db:
+            return low
+        if self.rejection_db(parts, line_cap=high, gate_supply_cap=gate) < aim_db:
+            raise ModelError(f"no line capacitance up to {high:g} F gives {aim_db:g} dB")
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if self.rejection_db(parts, line_cap=middle, gate_supply_cap=gate) < aim_db:
+                low = middle
+            else:
+                high = middle
+        return high
 
     # MISMATCH
 
@@ -715,7 +898,7 @@ class Model:
             width = size["w"] * size["m"]
             ohms = self.data.ron_w(size["device"], condition.corner, condition.temp, size["w"]) / width
             on_150 = 0.150 / (self.data.ron_w(size["device"], condition.corner, condition.temp, size["w"], vds=0.15) / width)
-            values = {cl: choices["line_cap"], cc: choices["miller"]["c"], swing_s: swings[line]}
+            values = {cl: self.line_capacitance(line, condition.corner), cc: choices["miller"]["c"], swing_s: swings[line]}
             values[dv_s] = design.offset + float(KICK.subs(values))
             values.update({ron_s: ohms, band_s: band, ion_s: on_150})
             result[line] = (float(RECOVERY_RC.subs(values)), float(RECOVERY_CDV.subs(values)))
@@ -757,7 +940,7 @@ class Model:
         """
         nodes, amps = self.nodes(design, condition)
         miller = self.choices["miller"]["c"]
-        header = miller * (design.vdd - nodes["header_gate"]) / amps["header_source"]
+        header = (miller + self.gate_supply_capacitance("vddl")) * (design.vdd - nodes["header_gate"]) / amps["header_source"]
         footer = miller * nodes["footer_gate"] / amps["footer_tail"]
         return {"vddl": header, "vssl": footer}
 
@@ -773,6 +956,7 @@ class Model:
             ohms = self.data.ron_w(device, condition.corner, condition.temp, min(w, 10), vds=0.15) / w
             size = sizes[pass_role]
             gate = self.gate_voltage(design, pass_role, condition, 1e-6).cgg_per_um * 1e-15 * size["w"] * size["m"]
+            gate += self.gate_supply_capacitance(line)
             result[line] = ohms * (miller + gate) * math.log(swing / 0.05)
         return result
 
@@ -943,7 +1127,49 @@ class Model:
             out.append(f"| {role} | {self.choices['pulls'][role][0]} | {width:.2f} | {self.choices['pulls'][role][2]:g} | {where} |")
         bound = self.sleep_exit_bound(design)
         out += ["", f"Bound of the sleep-to-standby row: twice the worst gate slew, rounded up to 10 us: {bound * 1e6:g} us.", ""]
+        out += self._rejection_report(design, conditions)
         return "\n".join(out)
+
+    def _rejection_report(self, design, conditions):
+        frequency = self.choices["rejection_frequency"]
+        out = [f"## Supply rejection at {frequency / 1e6:g} MHz in standby", "",
+               "Q1 carries the bleeder and the domain's standby current. The domain's figures are those of its "
+               f"{self.choices['domain']['count']} off PMOS on VDDL, whose gate and body follow VDD. Each path alone "
+               "leaves the other out.", "",
+               "| Corner | Q1 current (uA) | Q1 gm (uS) | Q1 gds (uS) | Domain current (nA) | Domain gm + gmbs (uS) "
+               "| Rejection (dB) | Q1 path alone (dB) | Domain path alone (dB) | Line for 20 dB (pF) "
+               "| Line for 20 dB, gate held at VDD (pF) |",
+               "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for condition in conditions:
+            both, parts = self.supply_rejection(design, condition)
+            alone = [self.rejection_db(parts, (path,)) for path in ("pass", "domain")]
+            needed = [self.line_cap_for(parts, 20, held) for held in (False, True)]
+            out.append(f"| {condition} | {parts['line_current'] * 1e6:.3f} | {parts['gm_pass'] * 1e6:.2f} | "
+                       f"{parts['gds_pass'] * 1e6:.2f} | {parts['domain_current'] * 1e9:.4g} | "
+                       f"{parts['domain_gate_body'] * 1e6:.2f} | {both:.2f} | {alone[0]:.2f} | {alone[1]:.2f} | "
+                       f"{needed[0] * 1e12:.1f} | {needed[1] * 1e12:.1f} |")
+
+        out += ["", "The study's attempts, each sized by this model as the design is:", "",
+                "| Attempt | Worst rejection (dB) | Where | Phase margin, bleeder alone (deg) | Input current (nA) "
+                "| Q1 fingers | Recovery and pull, VDDL (ns) | Gate slew out of sleep (us) | Off over drive | "
+                "Controller current (uA) | Reference resistor (um) |",
+                "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for name in ["design", *ATTEMPTS.get(self.kit, {})]:
+            model = self if name == "design" else Model(self.kit, self.data, attempt_choices(self.kit, name))
+            trial = design if name == "design" else model.design(design.vdd, design.offset, design.trim)
+            rejection, where = min((model.supply_rejection(trial, condition)[0], str(condition)) for condition in conditions)
+            margin = min(model.phase_margin(trial, condition, 0.0, loop)[0] for condition in conditions
+                         for loop in ("header", "footer"))
+            recovery = max((model.recovery(trial, condition)["vddl"][0] + model.pull_time(trial, condition)["vddl"]) * 1e9
+                           for condition in conditions)
+            slew = max(max(model.gate_slew(trial, condition).values()) for condition in conditions) * 1e6
+            leak = max(leak / drive for _, drive, leak, _ in model.leakage_budget(trial))
+            current = max(model.controller_current(trial, condition)[0] for condition in conditions) * 1e6
+            out.append(f"| {name} | {rejection:.2f} | {where} | {margin:.1f} | {trial.input_current * 1e9:.2f} | "
+                       f"{trial.sizes['header']['m']} | {recovery:.2f} | {slew:.0f} | {leak:.3f} | {current:.3f} | "
+                       f"{trial.reference_length:g} |")
+        out.append("")
+        return out
 
     def figures(self, design):
         """The model's figures that benches print beside their own, by corner and temperature."""

@@ -110,11 +110,11 @@ LADDER = (
 )
 
 
-def rail(kit="sky130", vdd=1.8, offset=0.150, trim=3, model=None):
-    """The rail pair's core at schematic level, sized by the hand model."""
+def rail(kit="sky130", vdd=1.8, offset=0.150, trim=3, model=None, attempt=None):
+    """The rail pair's core at schematic level, sized by the hand model, or one attempt of the rail study."""
     # The model loads numpy, sympy and the device table, so it is imported only when a rail is built.
     from .kitdata import KitDataError
-    from .model import KITS, Model, ModelError
+    from .model import KITS, Model, ModelError, attempt_choices
 
     kit = _check_kit(kit, KITS)
     choices = KITS[kit]
@@ -127,6 +127,10 @@ def rail(kit="sky130", vdd=1.8, offset=0.150, trim=3, model=None):
         raise ParamError(f"trim {trim!r} is out of range: a whole code from 0 to 7")
 
     try:
+        if attempt is not None:
+            if model is not None:
+                raise ParamError("give a model or an attempt, not both")
+            model = Model(kit, choices=attempt_choices(kit, attempt))
         model = model or Model(kit)
         design = model.design(vdd, offset, trim)
     except ModelError as error:
@@ -137,17 +141,17 @@ def rail(kit="sky130", vdd=1.8, offset=0.150, trim=3, model=None):
         figures = json.dumps(model.figures(design), indent=1, sort_keys=True) + "\n"
     except (ModelError, KitDataError) as error:
         raise KitError(str(error)) from None
-    return Cell(NAME, None, netlist(design), [Pin(port, "", (), (), direction) for port, direction in PORTS],
+    return Cell(NAME, None, netlist(design, attempt), [Pin(port, "", (), (), direction) for port, direction in PORTS],
                 subcircuit_symbol(NAME, [port for port, _ in PORTS], label=f"{kit} {vdd:g} V, {offset * 1000:g} mV at code {trim}"),
-                {"kit": kit, "vdd": vdd, "offset": offset, "trim": trim, "design": design},
+                {"kit": kit, "vdd": vdd, "offset": offset, "trim": trim, "design": design, "attempt": attempt},
                 {".model.json": figures})
 
 
-def netlist(design):
+def netlist(design, attempt=None):
     prefix = PREFIX[design.kit]
     choices, sizes, ladder = design.choices, design.sizes, design.ladder
     lines = [f"* {NAME}: written by pherail.rail from the hand model, {design.kit}, vdd {design.vdd:g} V, "
-             f"offset {design.offset:g} V at trim code {design.trim}",
+             f"offset {design.offset:g} V at trim code {design.trim}" + (f", attempt {attempt}" if attempt else ""),
              f".subckt {NAME} {' '.join(port for port, _ in PORTS)}"]
 
     # MOS
@@ -165,6 +169,18 @@ def netlist(design):
     for name, role, top, bottom in (("XCH", "header_miller", "G1", "VDDL"), ("XCF", "footer_miller", "G2", "VSSL")):
         size = sizes[role]
         lines.append(f"{name} {top} {bottom} {prefix}{size['device']} w={_um(size['w'])} l={_um(size['l'])}")
+
+    # SUPPLY-REJECTION ROUTES
+    # Written only where the hand model's choices ask for them, and neither is in the design.
+    if "gate_supply" in sizes:
+        size = sizes["gate_supply"]
+        lines.append(f"XCG G1 VDD {prefix}{size['device']} w={_um(size['w'])} l={_um(size['l'])} m={size['m']}")
+    if "line_decap_mim" in sizes:
+        mim, mos = sizes["line_decap_mim"], sizes["line_decap_mos"]
+        lines.append(f"XCD VDDL VSS {prefix}{mim['device']} w={_um(mim['w'])} l={_um(mim['l'])} m={mim['m']}")
+        area, perimeter = mos["w"] * extension, 2 * (mos["w"] + extension)
+        lines.append(f"XMD VSS VDDL VSS VSS {prefix}{mos['device']} w={_um(mos['w'])} l={_um(mos['l'])} m={mos['m']} "
+                     f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}")
 
     # LADDER AND REFERENCE RESISTOR
     ladder_device = prefix + choices["ladder"]["device"]

@@ -47,3 +47,26 @@ cgg_per_um2 = [3.6, 3.2]
 [mismatch]
 [resistor]
 [mim]
+
+[standby]
+drop = [0.2, 0.1, 0.0]
+
+[standby.pfet_01v8_lvt]
+w = 2
+l = [0.35]
+
+[standby.pfet_01v8_lvt.l0p35.tt.27]
+current_per_um = [1e-10, 1e-9, 1e-8]
+gm_over_id = [20.0, 18.0, 14.0]
+gmbs_over_id = [4.5, 4.0, 3.0]
+gds_over_id = [0.7, 0.6, 0.5]
+
+[standby.nfet_01v8_lvt]
+w = 1
+l = [0.35]
+
+[standby.nfet_01v8_lvt.l0p35.tt.27]
+current_per_um = [-3e-13, -1e-13, 4e-12]
+gm_over_id = [-10.0, -90.0, 24.0]
+gmbs_over_id = [-2.0, -20.0, 5.0]
+gds_over_id = [-0.4, -3.0, 0.2]

@@ -90,3 +90,26 @@ r_end = -60.0
 [mim.tt]
 c_area = 2.0
 c_perimeter = 0.15
+
+[standby]
+drop = [0.0, 0.1, 0.2]
+
+[standby.pfet_01v8_lvt]
+w = 2
+l = [0.35]
+
+[standby.pfet_01v8_lvt.l0p35.tt.27]
+current_per_um = [1e-8, 1e-9, 1e-10]
+gm_over_id = [14.0, 18.0, 20.0]
+gmbs_over_id = [3.0, 4.0, 4.5]
+gds_over_id = [0.5, 0.6, 0.7]
+
+[standby.nfet_01v8_lvt]
+w = 1
+l = [0.35]
+
+[standby.nfet_01v8_lvt.l0p35.tt.27]
+current_per_um = [4e-12, -1e-13, -3e-13]
+gm_over_id = [24.0, -90.0, -10.0]
+gmbs_over_id = [5.0, -20.0, -2.0]
+gds_over_id = [0.2, -3.0, -0.4]

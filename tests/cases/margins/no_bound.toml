@@ -1,0 +1,6 @@
+include = "tests/cases/margins/rail.limits.toml"
+
+[[spec]]
+name = "trim_codes"
+figure = "trim.step_error_mv"
+unit = "mV"

@@ -79,7 +79,7 @@ ring = pherail.ring("sky130", mirror, "ntap")    # a Cell, or a GDS file with it
 ```
 
 ```
-pherail rail --kit sky130 --vdd 1.8 --offset 0.150 --trim 3 [--parts] [--out DIR]
+pherail rail --kit sky130 --vdd 1.8 --offset 0.150 --trim 3 [--parts] [--attempt NAME] [--out DIR]
 ```
 
 ```python
@@ -294,6 +294,8 @@ The rail pair holds VDDL 150 mV below VDD and VSSL 150 mV above VSS in standby, 
 TRIM[2:0] moves both offsets by 10 mV a code, and code 3 gives the offset asked for. The design, the hand model against simulation and the worst figure of each row are in `doc/rail_study_sky130.md`, and the hand model's own tables in `doc/rail_model_sky130.md`, which `make model-doc` rewrites.
 
 `signoff/rail_sky130.toml` holds `rail_pair` with no layout, so `signoff` judges each row on the schematic as the item `ROW/schematic`. Every binding and own row passes there and gates CI. The rows themselves stay open in `signoff/pending` until the layout exists. `pherail rail` also writes the hand model's recovery and controller figures for each corner (`rail_pair.model.json`), which the recovery and controller benches print beside their own.
+
+The stretch row `psrr_1mhz` is missed at ff and 85 C (3.72 dB against 20 dB). At 1 MHz VDD ripple reaches VDDL through Q1's gm, with the gate held to the line by the Miller capacitor, and through the leakage of the domain's off PMOS, whose gate and body follow VDD. The hand model holds both paths and agrees with the bench within 1.1 dB at every corner (`signoff run signoff/rail_sky130.toml`, 2026-12-21). The supply rejection study in `doc/rail_study_sky130.md` records three attempts at the row, which `pherail rail --attempt gate_mim` (MIMs from Q1's gate to VDD), `--attempt line_decap` (MIM over MOS decap on VDDL) and `--attempt combined` write in place of the design. In their runs of the same day the two with line capacitance meet 20 dB at every corner, but the loop at the lightest load then needs a far smaller OTA current, and the gate takes over 1 ms to leave sleep against the 180 us of `sleep_exit_standby`, so the design keeps none of them. `python3 -m pherail.rail.margins BASE ATTEMPT` compares two `signoff run` folders and says which rows keep less than 90% of their margin.
 
 While designing, `signoff sim signoff/rail_sky130.toml standby --schematic` (or `loop` with `--at iload=0`, `recovery`, `sleep_exit`, `controller`, `leakage`, `psrr`, `trim`, `gate_leakage`) runs one bench. `python3 -m pherail.rail.leakage_sum RUN_DIR` sums the domain's device currents at the standby line voltages of a leakage run, as a second simulation of the domain leakage. The device table behind the hand model is rewritten by `python3 -m pherail.rail.kitdata sky130`, in about 5 minutes.
 

@@ -236,3 +236,28 @@ Active pulls against a 1 ns aim at each corner's slowest case:
 
 Bound of the sleep-to-standby row: twice the worst gate slew, rounded up to 10 us: 180 us.
 
+## Supply rejection at 1 MHz in standby
+
+Q1 carries the bleeder and the domain's standby current. The domain's figures are those of its 75 off PMOS on VDDL, whose gate and body follow VDD. Each path alone leaves the other out.
+
+| Corner | Q1 current (uA) | Q1 gm (uS) | Q1 gds (uS) | Domain current (nA) | Domain gm + gmbs (uS) | Rejection (dB) | Q1 path alone (dB) | Domain path alone (dB) | Line for 20 dB (pF) | Line for 20 dB, gate held at VDD (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 0.453 | 9.10 | 1.10 | -0.001795 | 0.00 | 22.11 | 22.11 | 41.07 | 15.6 | 18.1 |
+| tt 27 C | 0.478 | 9.10 | 1.02 | 6.821 | 0.21 | 21.97 | 22.16 | 40.18 | 15.9 | 18.1 |
+| tt 85 C | 0.754 | 13.44 | 1.46 | 265 | 6.71 | 15.59 | 18.82 | 23.81 | 33.6 | 21.8 |
+| ss -40 C | 0.391 | 7.95 | 0.79 | -0.0109 | 0.00 | 23.43 | 23.43 | 43.68 | 13.4 | 18.0 |
+| ss 27 C | 0.408 | 8.02 | 0.72 | 0.367 | 0.01 | 23.40 | 23.42 | 44.30 | 13.5 | 18.0 |
+| ss 85 C | 0.447 | 8.56 | 0.73 | 24.57 | 0.65 | 22.28 | 22.88 | 39.16 | 15.3 | 18.1 |
+| ff -40 C | 0.537 | 10.59 | 1.56 | 0.3878 | 0.02 | 20.61 | 20.62 | 38.18 | 18.6 | 18.2 |
+| ff 27 C | 0.678 | 12.09 | 1.71 | 120.2 | 3.61 | 17.46 | 19.50 | 27.57 | 26.9 | 19.7 |
+| ff 85 C | 3.165 | 47.53 | 7.08 | 2588 | 59.50 | 3.56 | 8.19 | 6.66 | 178.4 | 105.3 |
+
+The study's attempts, each sized by this model as the design is:
+
+| Attempt | Worst rejection (dB) | Where | Phase margin, bleeder alone (deg) | Input current (nA) | Q1 fingers | Recovery and pull, VDDL (ns) | Gate slew out of sleep (us) | Off over drive | Controller current (uA) | Reference resistor (um) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| design | 3.56 | ff 85 C | 63.6 | 11.76 | 8 | 4.02 | 89 | 0.041 | 1.901 | 1589.43 |
+| gate_mim | 6.15 | ff 85 C | 62.7 | 5.13 | 8 | 4.10 | 1026 | 0.397 | 1.678 | 3734.01 |
+| line_decap | 20.40 | ff 85 C | 62.1 | 1.44 | 64 | 3.86 | 654 | 0.332 | 1.555 | 13774.6 |
+| combined | 20.51 | ff 85 C | 62.1 | 0.87 | 48 | 3.62 | 5483 | 2.319 | 1.537 | 22989.9 |
+

@@ -131,9 +131,118 @@ From the same run. All corners are tt, ss and ff with the resistor and capacitor
 
 Over all samples and corners the lines stay within 140.2 to 153.2 mV (VDDL) and 140.2 to 156.9 mV (VSSL) at mean +/- 3 sigma, inside the design window of 135 to 165 mV. Every phase margin is at least 55 deg, the design aim. The hand model's worst figures for the same rows are 4.02 ns of recovery (VDDL, ss, 85 C), 1.90 uA in standby and 2.31 nA in sleep (ff, 85 C).
 
-The PSRR row is a stretch row and is missed at three points: 15.4 dB at tt and 85 C, 17.3 dB at ff and 27 C and 3.72 dB at ff and 85 C. Our reading, from the circuit and not from a separate run, is that at 1 MHz the loop has long run out of gain and the Miller capacitor holds Q1's gate to VDDL. VDD ripple then appears across Q1's gate and source, and Q1's gm into the 20 pF line sets the ripple on VDDL. At ff and 85 C the domain draws 2.5 uA in standby, which raises Q1's current, and with it its gm, about sixfold over the bleeder's 0.52 uA (hand model). No attempt to meet the row has been made.
-
 In sleep the lines settle at 1.28 to 1.42 V (VDDL) and 0.11 to 0.12 V (VSSL) at 85 C, where the domain's leakage meets that of Q1 and Q2.
+
+The PSRR row is a stretch row. It is missed at three points and studied in the next section, which keeps the design as it is.
+
+## Supply rejection at 1 MHz
+
+At 1 MHz the loop has no gain left, and VDD ripple reaches VDDL by two paths in the same sense:
+
+- The Miller capacitor holds Q1's gate to VDDL, so the ripple that VDDL does not follow appears across Q1's gate and source, and Q1's gm drives it into the line.
+- The domain's off PMOS on VDDL (75 of them, W 2 um, L 0.35 um, in `benches/sky130/domain.sp`) have gate and body on VDD through the stage before. VDD ripple moves gate and body together against a source on VDDL and changes their leakage out of the line by (gm + gmbs) times the ripple.
+
+Both grow with the standby current, which is why ff and 85 C is the worst point. There the domain draws 2.52 uA from VDDL in the psrr bench, and Q1 carries 3.17 uA in the model.
+
+### Hand model
+
+`Model.rejection_parts` and `Model.rejection_db` in `pherail/rail/model.py` solve the gate node and the line node at 1 MHz. The gate node holds the Miller capacitor to the line, Q1's gate capacitance to VDD, the gate's junctions and the OTA, which sees the line against the ladder tap. The line node holds Q1's gm and gds, the domain's conductances, the bleeder and the line capacitance. Q1's gm and gds come from the device table's pass curves at the line current, which is the bleeder's current plus the domain's. The bleeder's current is taken with its drain at VDDL, 1.1 V above its diode's (0.471 uA against 0.424 uA at tt and 27 C). The sizing keeps the diode's ratio, which reads the phase margin cautiously, but here the lower current would read the rejection high. The domain's current and conductances come from a new section of the device table, `[standby]`, which `python3 -m pherail.rail.kitdata sky130` measures on a single `pfet_01v8_lvt` of W 2 um, L 0.35 um with its source a swept drop below VDD and gate and body on VDD (`benches/sky130/kit_standby.sp`). The model's tables are in `doc/rail_model_sky130.md`, section "Supply rejection at 1 MHz in standby".
+
+The domain's transconductance is of the order of I_leak / Ut, about 0.7 of it. At ff and 85 C gm / I is 18.9 /V and gmbs / I is 4.1 /V, against 1 / Ut of 32.4 /V, so the 75 devices at 2.59 uA give 59.5 uS rather than 84 uS. At tt and 85 C the ratio is 0.78.
+
+| Corner | Bench (dB) | Model (dB) | Difference (dB) | Q1 path alone (dB) | Domain path alone (dB) |
+|---|---|---|---|---|---|
+| tt, -40 C | 21.31 | 22.11 | 0.80 | 22.11 | 41.07 |
+| tt, 27 C | 21.34 | 21.97 | 0.63 | 22.16 | 40.18 |
+| tt, 85 C | 15.41 | 15.59 | 0.18 | 18.82 | 23.81 |
+| ss, -40 C | 22.37 | 23.43 | 1.06 | 23.43 | 43.68 |
+| ss, 27 C | 22.52 | 23.40 | 0.88 | 23.42 | 44.30 |
+| ss, 85 C | 21.54 | 22.28 | 0.74 | 22.88 | 39.16 |
+| ff, -40 C | 20.07 | 20.61 | 0.54 | 20.62 | 38.18 |
+| ff, 27 C | 17.29 | 17.46 | 0.17 | 19.50 | 27.57 |
+| ff, 85 C | 3.72 | 3.56 | -0.16 | 8.19 | 6.66 |
+
+The bench figures are `psrr_1mhz` of `signoff run signoff/rail_sky130.toml` on the schematic of 4267743 (2026-12-21), whose every row equals the table above. The model reads up to 1.1 dB high at cold corners, where Q1 carries little more than the bleeder, and the model's bleeder current is still about 11% below the 0.53 uA of the controller deck's operating point (section "Hand model against simulation"). `tests/test_model.py` holds the model within 2 dB of the bench at ff and 85 C and at tt and 27 C, and checks that with either path left out the model misses the bench by more than 2 dB at one of the two points (8.19 and 6.66 dB against 3.72 dB at ff and 85 C).
+
+The psrr bench now also reads the domain's own share through a zero-volt source in its VDDL connection, less the current of its 20 pF. At ff and 85 C it gives 43.3 uA per volt of VDD ripple and a standby current of 2.519 uA, against 44.0 uA/V and 2.588 uA in the model (`signoff sim signoff/rail_sky130.toml psrr --schematic --corner ff --at temp=85`, 2026-12-21). Q1's gm there is 47.5 uS in the model.
+
+### What 20 dB needs
+
+The model gives the line capacitance that reaches 20 dB at each corner. At ff and 85 C that is 178 pF with the design's gate, or 105 pF with Q1's gate held at VDD, which leaves the domain's path and Q1's gds. The other corners need at most 34 pF (tt and 85 C) and 27 pF (ff and 27 C), and the 20 pF line is enough at the rest. Holding the gate at VDD with the 20 pF line reaches only 7.1 dB at ff and 85 C.
+
+Every route that adds line capacitance pays in four places:
+
+- Recovery is about 1.43 Ron C, so Q1 must widen with the line to hold it, 8 times for 200 pF.
+- The line is the loop's second pole, gm(Q1) / C_line, and at the lightest load Q1 carries the bleeder alone. The crossover gm(OTA) / Cc must fall with the pole, so either the OTA's current falls or Cc grows. A gate-to-VDD capacitor also lowers the pole, because it loads the gate node that the Miller capacitor splits from the line.
+- The gate's slew out of sleep is Cc times its swing over the OTA's current. It grows by the same factor as the crossover falls, whichever of the two is changed, and `sleep_exit_standby` allows 180 us.
+- MIM over MOS decap takes about 8.3 pF per 1,072 um2 tile, so 160 pF is about 20,500 um2 of footprint against the 15,000 um2 area row. The controller current falls slightly, with the OTA and reference currents.
+
+Two routes are closed by the design itself:
+
+- More loop gain at 1 MHz would copy the ladder tap's ripple onto VDDL, and the tap follows VDD by design (0.917 of its ripple), so it would give about 0.8 dB.
+- Cancelling the domain's term would need a path sized for the client's load, which is a bench part. Sized for ff and 85 C (44 uA/V in the model), it would overshoot by 40 uA/V at ff and 27 C, where the domain gives 3.6 uA/V.
+
+### Attempts
+
+Each attempt is the design with a few choices changed, sized by the hand model as the design is: the input-device current for its phase-margin aim at the bleeder alone, and Q1 for its recovery aim. `pherail rail --kit sky130 --attempt NAME` writes its netlist, and each was run with `signoff run signoff/rail_sky130.toml` on a copy of the project on 2026-12-21, at the code of this change.
+
+| Attempt | Changes | Input current | Q1 | Parts added (signed-off cell areas) |
+|---|---|---|---|---|
+| `gate_mim` | four 2 pF MIMs from Q1's gate to VDD, header active pull 36 um | 5.13 nA | 8 fingers | 4 x `rail_header_miller`, 4,108 um2 |
+| `line_decap` | 22 tiles on VDDL (a 2 pF MIM over four 8-finger 5/5 `nfet_01v8` decaps each, 203 pF of line in all), recovery aim 2.8 ns | 1.44 nA | 64 fingers | 22 x (`rail_header_miller` + 4 x `decap_nfet_01v8_f8_w5_l5`), 46,178 um2, or 23,584 um2 with each MIM over its decaps |
+| `combined` | both, with 14 tiles (137 pF of line) | 0.87 nA | 48 fingers | 4,108 um2 and 29,386 um2, or 19,116 um2 stacked |
+
+The decap attempt keeps Q1 at 64 fingers, because with 72 the header cascode leaves saturation at ff and 85 C in the model. Lower input currents also lengthen the reference resistor, from 1,589 um to 3,734 um, 13,775 um and 22,990 um of `res_xhigh_po_0p35`, against 1,313 um2 for today's `rail_reference`. None of these areas counts towards the rail pair's `area` row, which has no layout yet.
+
+Supply rejection at every corner and temperature (bench, then the model's figure for the same netlist):
+
+| Corner | Design | `gate_mim` | `line_decap` | `combined` |
+|---|---|---|---|---|
+| tt, -40 C | 21.31 | 22.24 (22.27) | 42.30 (42.04) | 39.18 (38.32) |
+| tt, 27 C | 21.34 | 22.18 (22.24) | 41.43 (41.38) | 38.85 (38.24) |
+| tt, 85 C | 15.41 | 19.29 (19.29) | 35.16 (35.19) | 35.60 (35.11) |
+| ss, -40 C | 22.37 | 21.45 (22.38) | 43.61 (43.46) | 38.13 (38.64) |
+| ss, 27 C | 22.52 | 21.43 (22.39) | 42.95 (43.08) | 37.87 (38.63) |
+| ss, 85 C | 21.54 | 21.28 (22.22) | 42.26 (42.43) | 37.61 (38.47) |
+| ff, -40 C | 20.07 | 22.93 (22.09) | 40.85 (40.50) | 40.28 (37.93) |
+| ff, 27 C | 17.29 | 21.27 (20.63) | 36.82 (36.61) | 38.25 (36.27) |
+| ff, 85 C | 3.72 | 6.28 (6.15) | 20.55 (20.40) | 20.46 (20.51) |
+
+Worst figure of every row in the same runs, with the row's corner. A row marked lost keeps less than 90% of the design's margin against its bound, as `python3 -m pherail.rail.margins` judges it from the two runs' `report.json` and `spec/values.csv`.
+
+| Row | Bound | Design | `gate_mim` | `line_decap` | `combined` |
+|---|---|---|---|---|---|
+| standby_vddl_nominal | 120 to 180 mV | 146.4 (tt) | 145.6 (ss) | 144.9 (tt) | 140.8 (ss), lost |
+| standby_vssl_nominal | 120 to 180 mV | 147.1 (ff) | 146.6 (ff) | 145.2 (ff) | 144.1 (ff), lost |
+| standby_vddl_drop_cold | 120 to 180 mV | 142.3 (tt) | 142.8 (tt) | 142.6 (tt) | 141.6 (tt) |
+| standby_vddl_drop_room | 120 to 180 mV | 141.2 (tt) | 141.6 (tt) | 140.9 (tt) | 139.6 (tt) |
+| standby_vddl_drop_hot | 120 to 180 mV | 140.2 (tt) | 139.7 (ss) | 138.6 (ss) | 133.2 (ss), lost |
+| standby_vssl_rise_cold | 120 to 180 mV | 141.1 (ff) | 140.5 (ff) | 140.0 (ff) | 140.5 (ff) |
+| standby_vssl_rise_room | 120 to 180 mV | 140.5 (ff) | 140.3 (ff) | 140.3 (ff) | 140.9 (ff) |
+| standby_vssl_rise_hot | 120 to 180 mV | 140.2 (ff) | 139.7 (ff) | 138.2 (ff) | 137.5 (ff), lost |
+| pm_header | at least 45 deg | 64.2 (ff, 100 nA, -40 C) | 67.6 | 62.8 | 67.3 |
+| pm_footer | at least 45 deg | 69.1 (ff, 100 nA, 85 C) | 74.2 | 78.0 | 78.9 |
+| recovery_vddl | at most 10 ns | 4.46 (ss, 85 C) | 4.61 | 4.09 | 3.86 |
+| recovery_vssl | at most 10 ns | 4.23 (ss, 85 C) | 4.24 | 4.26 | 4.28 |
+| standby_leakage_ratio | at least 5 | 18.97 (ff, 85 C) | 18.70 | 19.19 | 18.23 |
+| controller_standby | at most 5 uA | 2.06 (ff, 85 C) | 1.81 | 1.68 | 1.67 |
+| controller_sleep | at most 20 nA | 1.04 (ff, 85 C) | 1.13 | 1.11 | 1.23 |
+| psrr_1mhz (stretch) | at least 20 dB | 3.72 (ff, 85 C) | 6.28 | 20.55 | 20.46 |
+| sleep_leakage_ratio (stretch) | at least 100 | 3363 (ss, 85 C) | 3444 | 2347, lost | 2590, lost |
+| pm_header_bleeder | at least 45 deg | 61.7 (ff, -40 C) | 65.1 | 60.3 | 64.7 |
+| pm_footer_bleeder | at least 45 deg | 67.9 (ff, 85 C) | 73.5 | 77.8 | 78.8 |
+| trim_codes | -5 to 5 mV | -2.37 (ff, 85 C) | -2.40 | -2.38 | -2.46 |
+| sleep_exit_active | at most 10 ns | 6.37 (ss, 85 C) | no value, lost | no value, lost | no value, lost |
+| sleep_exit_standby | at most 180 us | 115.9 (ss, -40 C) | no value, lost | no value, lost | no value, lost |
+| gate_off_current | at most 0.1 | 0.0061 (ff, 85 C) | 0.0137 | 0.0471, lost | 0.0770, lost |
+
+In all three attempts every run of the sleep-exit bench failed, because a line was still outside its band at the end of the 420 us standby leg (VDDL in 25 of the 27 runs, VSSL in 2), so neither sleep-exit row got a value. Scratch copies of the ss and -40 C run folders with a 12 ms standby leg and a 1 us step bound, run with ngspice outside signoff and not kept, settle into standby after 1,082 us (`gate_mim`) and 1,493 us (`line_decap`). `combined` settled within the 12 ms, but after more than half of it. Into active these copies give 4.77 and 3.42 ns, within the 10 ns row. The model's gate slew (1,026, 654 and 5,483 us) reads the decap attempt 2.3 times low. It counts the charge of the gate node alone, and our reading, not checked by a run, is that the loop must also bring the 203 pF line into its band.
+
+### Decision
+
+`line_decap` and `combined` meet 20 dB at every corner and temperature, with 20.55 and 20.46 dB at ff and 85 C. Neither is kept, and neither is `gate_mim`. Each loses the sleep-exit rows, and `combined` also loses four standby rows. The decap attempts also lose margin on `gate_off_current`, because the OTA current falls eight- to thirteenfold, and on the sleep leakage ratio, because the wider Q1 leaks more in sleep. Each decap attempt also adds more area than the 15,000 um2 row allows for the whole rail pair. The design therefore stays as it is, and `psrr_1mhz` stays open in `signoff/pending` with 3.72 dB at ff and 85 C.
+
+The rule that sinks every line-capacitance route is the phase margin at the lightest load. Its second pole falls with the line, so the OTA's crossover and, with it, the gate's slew out of sleep must follow. A route that keeps the slew needs something this study did not try: a faster start of the gate on leaving sleep, or a larger bleeder in standby. The bleeder is 0.4 uA, and eight times more for 200 pF of line would add about 3.5 uA with its diode to the 2.06 uA of `controller_standby` at ff and 85 C, past the row's 5 uA.
 
 ## Trim faults
 
@@ -171,6 +280,6 @@ These come from the same run at ff and 85 C. The hand model budgets 0.596 nA on 
 - `benches/sky130/sleep_exit.sp`: the same measure from the SLEEP fall, into active (200 ns) and into standby (420 us), over both lines. A run whose transient after the figure is shorter than the figure fails.
 - `benches/sky130/controller.sp`: the current into the block's VDD pin less the current out of its VDDL pin, each through a zero-volt source, in standby and in sleep.
 - `benches/sky130/leakage.sp`: the currents into the domain from VDDL and from main VDD, each through a zero-volt source, in active, standby and sleep, and their ratios.
-- `benches/sky130/psrr.sp`: an AC source on VDD at 1 MHz in standby, with the logic inputs that are high tied to VDD.
+- `benches/sky130/psrr.sp`: an AC source on VDD at 1 MHz in standby, with the logic inputs that are high tied to VDD. A zero-volt source in the domain's VDDL connection gives the domain's standby current and its own share of the ripple current, less that of its line capacitance.
 - `benches/sky130/trim.sp`: all eight codes without mismatch, printing each code's drop and rise and the step error of each line.
 - `benches/sky130/gate_leakage.sp`: see above. It reads devices by their schematic names, so it needs a new reading once the layout is extracted.
