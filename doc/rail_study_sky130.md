@@ -184,7 +184,7 @@ Two routes are closed by the design itself:
 
 ### Attempts
 
-Each attempt is the design with a few choices changed, sized by the hand model as the design is: the input-device current for its phase-margin aim at the bleeder alone, and Q1 for its recovery aim. `pherail rail --kit sky130 --attempt NAME` writes its netlist, and each was run with `signoff run signoff/rail_sky130.toml` on a copy of the project on 2026-12-21, at the code of this change.
+Each attempt is the design with a few choices changed, sized by the hand model as the design is: the input-device current for its phase-margin aim at the bleeder alone, and Q1 for its recovery aim. `pherail rail --kit sky130 --attempt NAME` writes its netlist, and each was run with `signoff run signoff/rail_sky130.toml` on 2026-12-21, on a copy of the project holding the netlist that this code writes. The `line_decap` copy still had the psrr bench without its zero-volt source in the domain's VDDL connection, which changes no figure.
 
 | Attempt | Changes | Input current | Q1 | Parts added (signed-off cell areas) |
 |---|---|---|---|---|
@@ -192,7 +192,7 @@ Each attempt is the design with a few choices changed, sized by the hand model a
 | `line_decap` | 22 tiles on VDDL (a 2 pF MIM over four 8-finger 5/5 `nfet_01v8` decaps each, 203 pF of line in all), recovery aim 2.8 ns | 1.44 nA | 64 fingers | 22 x (`rail_header_miller` + 4 x `decap_nfet_01v8_f8_w5_l5`), 46,178 um2, or 23,584 um2 with each MIM over its decaps |
 | `combined` | both, with 14 tiles (137 pF of line) | 0.87 nA | 48 fingers | 4,108 um2 and 29,386 um2, or 19,116 um2 stacked |
 
-The decap attempt keeps Q1 at 64 fingers, because with 72 the header cascode leaves saturation at ff and 85 C in the model. Lower input currents also lengthen the reference resistor, from 1,589 um to 3,734 um, 13,775 um and 22,990 um of `res_xhigh_po_0p35`, against 1,313 um2 for today's `rail_reference`. None of these areas counts towards the rail pair's `area` row, which has no layout yet.
+The decap attempt keeps Q1 at 64 fingers, because with 72 the header cascode leaves saturation at ff and 85 C in the model. Lower input currents also lengthen the reference resistor, from 1,589 um to 3,734 um, 13,775 um and 22,990 um of `res_xhigh_po_0p35`, against 1,313 um2 for today's `rail_reference`. None of these areas counts towards the rail pair's `area` row, which has no layout yet. The model keeps one input-device current for both amplifiers, so the footer's current falls with the header's in every attempt, although only VDDL gains capacitance. We did not separate the two, because VDDL alone already voids the sleep-exit runs (25 of the 27).
 
 Supply rejection at every corner and temperature (bench, then the model's figure for the same netlist):
 
