@@ -131,6 +131,7 @@ def test_bad_input_exits_2(capsys, attempt, config):
 
 
 # REAL BASE RUN
+# report.json and spec/values.csv of `signoff run signoff/rail_sky130.toml` in a clean clone of a3012a9
 
 def test_real_base_run_keeps_every_margin_against_itself(tmp_path):
     shutil.copytree(REAL_BASE, tmp_path / "attempt")

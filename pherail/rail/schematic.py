@@ -157,12 +157,15 @@ def netlist(design, attempt=None):
     # MOS
     # Each finger gets its own source and drain junctions, as drawn with one contact row beyond the gate.
     extension = choices["diffusion"]
-    for name, role, drain, gate, source, body in MOS:
-        size = sizes[role]
+
+    def mos(name, drain, gate, source, body, size):
         area, perimeter = size["w"] * extension, 2 * (size["w"] + extension)
-        lines.append(f"{name} {drain} {gate} {source} {body} {prefix}{size['device']} "
-                     f"w={_um(size['w'])} l={_um(size['l'])} m={size['m']} "
-                     f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}")
+        return (f"{name} {drain} {gate} {source} {body} {prefix}{size['device']} "
+                f"w={_um(size['w'])} l={_um(size['l'])} m={size['m']} "
+                f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}")
+
+    for name, role, drain, gate, source, body in MOS:
+        lines.append(mos(name, drain, gate, source, body, sizes[role]))
 
     # MILLER CAPACITORS
     # The MIM's top plate goes on the gate, so the bottom plate's parasitic sits on the low-impedance line.
@@ -176,11 +179,9 @@ def netlist(design, attempt=None):
         size = sizes["gate_supply"]
         lines.append(f"XCG G1 VDD {prefix}{size['device']} w={_um(size['w'])} l={_um(size['l'])} m={size['m']}")
     if "line_decap_mim" in sizes:
-        mim, mos = sizes["line_decap_mim"], sizes["line_decap_mos"]
+        mim = sizes["line_decap_mim"]
         lines.append(f"XCD VDDL VSS {prefix}{mim['device']} w={_um(mim['w'])} l={_um(mim['l'])} m={mim['m']}")
-        area, perimeter = mos["w"] * extension, 2 * (mos["w"] + extension)
-        lines.append(f"XMD VSS VDDL VSS VSS {prefix}{mos['device']} w={_um(mos['w'])} l={_um(mos['l'])} m={mos['m']} "
-                     f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}")
+        lines.append(mos("XMD", "VSS", "VDDL", "VSS", "VSS", sizes["line_decap_mos"]))
 
     # LADDER AND REFERENCE RESISTOR
     ladder_device = prefix + choices["ladder"]["device"]
