@@ -47,7 +47,10 @@ prims-sky130:
 # each thin-oxide device, one array of each thick-oxide device, and one with as
 # many of the widest fingers as the latch-up reach of its tap row allows. Then
 # the client's pair and mirror, an interdigitated PMOS pair and a 2:4 NMOS mirror,
-# and the client's ladder, MIM and decap. Last, the rings as on SKY130.
+# a mirror and an interdigitated pair at the narrowest finger, whose source
+# stripes are the cells' smallest metal 1 islands, a thick-oxide NMOS decap at
+# the narrowest finger, whose tap keeps pSD.j1 from the gates, and the client's
+# ladder, MIM and decap. Last, the rings as on SKY130.
 prims-sg13g2:
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_pmos --fingers 40 --w 5 --l 0.13
 	$(PHERAIL) prim array --kit sg13g2 --dev sg13_lv_nmos --fingers 2 --w 0.3 --l 0.13
@@ -61,6 +64,9 @@ prims-sg13g2:
 	$(PHERAIL) prim pair --kit sg13g2 --dev sg13_lv_pmos --w 4 --l 0.5 --style interdigitated --dummies 2
 	$(PHERAIL) prim mirror --kit sg13g2 --dev sg13_lv_pmos --ratio 1:8 --l 1
 	$(PHERAIL) prim mirror --kit sg13g2 --dev sg13_lv_nmos --ratio 2:4 --l 1
+	$(PHERAIL) prim mirror --kit sg13g2 --dev sg13_lv_nmos --ratio 1:8 --l 1 --w 0.3
+	$(PHERAIL) prim pair --kit sg13g2 --dev sg13_lv_pmos --w 0.3 --l 0.5 --style interdigitated --dummies 1
+	$(PHERAIL) prim decap --kit sg13g2 --dev sg13_hv_nmos --fingers 4 --w 0.3 --l 0.45
 	$(PHERAIL) prim ladder --kit sg13g2 --dev rhigh --segments 8 --w 0.5 --l 10
 	$(PHERAIL) prim mim --kit sg13g2 --w 36.5 --l 36.5
 	$(PHERAIL) prim decap --kit sg13g2 --dev sg13_lv_nmos --fingers 8 --w 5 --l 5

@@ -3,7 +3,7 @@ Design review
 
 The plan of the rail pair was reviewed before any design work began, and the plan was then fixed. The table below keeps the findings. Each one gives a failing case, its severity, the fix and the test or run that covers it.
 
-Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues", PR-1 to PR-5 from its section "Review of the three primitive issues", FR-1 to FR-5 from its section "Review of the ring and supply rejection issues"). The row SR-1 is our own, for the supply rejection study. Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
+Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues", PR-1 to PR-5 from its section "Review of the three primitive issues", FR-1 to FR-5 from its section "Review of the ring and supply rejection issues"). The row SR-1 is our own, for the supply rejection study. Rows RR-1 to RR-4 are the repairs that the review of the primitives on 2026-12-21 asked for (*PHERAIL architecture*, section "Order of work"), RR-2 being a fault that our own sweep for RR-1 found. Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +171,23 @@ Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken fr
      - medium (stretch row)
      - None kept. 20 dB at ff and 85 C needs 178 pF of line. The two attempts that add it reach 20.55 and 20.46 dB at every corner, but the loop at the lightest load then needs an eight- to thirteenfold lower OTA current, and the gate's slew out of sleep takes over 1 ms against the 180 us of ``sleep_exit_standby``.
      - The hand model's rejection within 2 dB of the bench at ff and 85 C and at tt and 27 C, with a case for each path left out (``tests/test_model.py``), and the three attempts run with ``signoff run`` on 2026-12-21 (``doc/rail_study_sky130.md``). The row stays in ``signoff/pending`` as ``study:psrr_1mhz``.
+   * - RR-1
+     - On SG13G2, mirrors and interdigitated pairs with fingers of 0.3 and 0.5 um failed M1.d (``mirror --ratio 1:8 --w 0.5`` of ``sg13_lv_nmos``, 9 markers). Each source stripe meets the others through metal 2 only, and at 0.5 um it is 0.21 by 0.29 um, 0.061 um2 against 0.09.
+     - high
+     - A source stripe shorter than metal 1's least area allows at its width is drawn out along the finger to that area.
+     - The narrow mirror ``mirror_sg13_lv_nmos_r1to8_w0p3_l1`` and pair ``pair_sg13_lv_pmos_f2_w0p3_l0p5_interdigitated_d1`` are signed-off cells of ``signoff/prims_sg13g2.toml``, and the sweep of every primitive at the narrowest finger and below 1 um on both kits passed drc and lvs (README, section "SG13G2" of the array).
+   * - RR-2
+     - Every decap of ``sg13_hv_nmos`` failed pSD.j1: the tap's pSD lay 0.30 um from the thick-oxide gates, against 0.40 um.
+     - high
+     - A rule ``tap_implant_gate_space`` in the table, pSD.j (0.30 um) for the kit and pSD.j1 (0.40 um) for ``sg13_hv_nmos``, sets the decap's tap gap.
+     - ``decap_sg13_hv_nmos_f4_w0p3_l0p45`` is a signed-off cell of ``signoff/prims_sg13g2.toml``, and the sweep's four ``sg13_hv_nmos`` decaps pass drc.
+   * - RR-3
+     - ``pherail prim ladder --segments 100000`` and ``pherail prim decap --fingers 100000`` were drawn, for minutes and some 500 MB each.
+     - medium
+     - Decap fingers are bounded at 256, ladder segments at 128 and the straight bodies of a resistor or ladder at 512, each named in the refusal and in the README, section "Bounds".
+     - A case at each bound and one past it in ``tests/test_passives_params.py``.
+   * - RR-4
+     - The rail's schematic benches took most of CI's time, and ``sleep_exit`` the largest share: 8,400 steps in its standby leg at 50 ns and 8,000 in its active leg at 25 ps.
+     - medium
+     - Each transient and AC bench takes its step from a convergence table in the hand model's document (recovery 100 ps, sleep exit 100 ps and 500 ns, loop 20 points a decade). Every bench deck also sets ``num_threads`` to 1, because ngspice otherwise runs two OpenMP threads, whatever ``OMP_NUM_THREADS`` says.
+     - The table is made by ``python3 -m pherail.rail.steps``, with its cases in ``tests/test_steps.py``, and every rail figure of ``signoff run signoff/rail_sky130.toml`` equals the one before within those tolerances (2026-12-21, worst 0.0065 ns for ``sleep_exit_active``). The run took 1,101 CPU seconds against 1,916, and its ``sleep_exit`` runs 114 s against 784 s (README, section "The rail pair").

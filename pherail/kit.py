@@ -10,8 +10,8 @@ ROLES = ("poly", "contact", "interconnect", "interconnect_via", "metal1", "metal
 REQUIRED_ROLES = ("poly", "contact", "metal1", "metal1_label", "metal1_pin")
 
 # Rules that only some kits have. Where a table leaves one out, the drawing code treats it as absent.
-OPTIONAL_RULES = ("implant_gate_enclosure", "marker_diff_enclosure", "metal1_huge_width", "metal2_huge_width",
-                  "resistor_body_cover_space")
+OPTIONAL_RULES = ("implant_gate_enclosure", "tap_implant_gate_space", "marker_diff_enclosure", "metal1_huge_width",
+                  "metal2_huge_width", "resistor_body_cover_space")
 
 
 class KitError(Exception):

@@ -86,6 +86,20 @@ REFUSED = {
     "decap_zero_fingers": ("decap", {**DECAP, "fingers": "0"}, "fingers", "0", ("1",)),
     "decap_l_off_grid": ("decap", {**DECAP, "l": "1.002"}, "l", "1.002", ("0.005",)),
     "decap_unknown_kit": ("decap", {**DECAP, "kit": "nokit"}, "kit", "nokit", KITS),
+
+    # One past each count bound (README, Bounds)
+    "decap_fingers_past_bound": ("decap", {**DECAP, "fingers": "257"}, "fingers", "257", ("256",)),
+    "decap_sg13g2_fingers_past_bound": ("decap", {**DECAP_SG13G2, "fingers": "257"}, "fingers", "257", ("256",)),
+    "ladder_segments_past_bound": ("ladder", {**LADDER, "segments": "129", "l": "0.5"}, "segments", "129",
+                                   ("128",)),
+    "ladder_list_past_bound": ("ladder", {**without(LADDER, "l"), "segments": ",".join(["0.5"] * 129)},
+                               "segments", "129", ("128",)),
+    "ladder_bodies_past_bound": ("ladder", {**without(LADDER, "l"), "segments": "128,128.5", "body": "0.5"},
+                                 "bodies", "513", ("512",)),
+    "resistor_bodies_past_bound": ("resistor", {**RESISTOR, "dev": "res_xhigh_po_0p35", "l": "256.5", "body": "0.5"},
+                                   "bodies", "513", ("512",)),
+    "resistor_sg13g2_bodies_past_bound": ("resistor", {**RESISTOR_SG13G2, "l": "256.5", "body": "0.5"},
+                                          "bodies", "513", ("512",)),
 }
 
 # GARBLED NUMBERS
@@ -122,6 +136,16 @@ ACCEPTED = {
     "mim_sg13g2_least_area": ("mim", {**MIM_SG13G2, "w": "1.14", "l": "1.145"}, "mim_cap_cmim_w1p14_l1p145"),
     "decap": ("decap", DECAP, "decap_nfet_01v8_f4_w1_l1"),
     "decap_sg13g2": ("decap", DECAP_SG13G2, "decap_sg13_lv_pmos_f2_w1_l0p5"),
+
+    # At each count bound (README, Bounds)
+    "decap_fingers_at_bound": ("decap", {**DECAP, "fingers": "256", "w": "0.42", "l": "0.15"},
+                               "decap_nfet_01v8_f256_w0p42_l0p15"),
+    "ladder_segments_at_bound": ("ladder", {**LADDER, "segments": "128", "l": "0.5"},
+                                 "ladder_res_xhigh_po_1p41_s128_l0p5"),
+    "ladder_bodies_at_bound": ("ladder", {**without(LADDER, "l"), "segments": "128,128", "body": "0.5"},
+                               "ladder_res_xhigh_po_1p41_s2_l128"),
+    "resistor_bodies_at_bound": ("resistor", {**RESISTOR, "dev": "res_xhigh_po_0p35", "l": "256", "body": "0.5"},
+                                 "resistor_res_xhigh_po_0p35_l256"),
 }
 
 

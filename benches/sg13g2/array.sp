@@ -27,6 +27,8 @@ vhv_p_drain hpd 0 {vdd - vsd}
 xhv_p hpd g s b array_sg13_hv_pmos_f4_w2_l0p4
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 op
 let ron = (v(s) - v(d)) / i(vdrain)
 let narrow_n = v(nnd) / -i(vnarrow_n_drain)

@@ -21,6 +21,8 @@ XMhvn dhvn ghvn 0 0 sg13_hv_nmos w={wf*1e-6} l=0.45u ng=1
 XMhvp dhvp ghvp 0 0 sg13_hv_pmos w={wf*1e-6} l=0.40u ng=1
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 * RON TIMES WIDTH
 foreach drive 1.2 3.3
   alterparam vghv = $drive

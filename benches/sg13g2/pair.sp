@@ -17,6 +17,8 @@ vsupply vd 0 {vdd}
 vpsource ps 0 {vdd}
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 op
 let offset = 1000 * (v(g1) - v(g2))
 let pmos_offset = 1000 * (v(pg1) - v(pg2))

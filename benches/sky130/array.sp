@@ -25,6 +25,8 @@ vwide_drain wd 0 {vdd - vsd}
 xwide wd g s b array_pfet_01v8_f4_w13p48_l0p15
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 op
 let ron = (v(s) - v(d)) / i(vdrain)
 let footer = v(fd) / -i(vfooter_drain)

@@ -22,6 +22,8 @@ xload vdd vddl 0 vssl domain
 .option noopiter
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 op
 let standby = (i(vpin_vdd) - i(vpin_vddl)) * 1e6
 echo "standby_ua = $&standby"

@@ -6,6 +6,8 @@ vgate g 0 dc {vdd} ac 1
 xdecap g 0 decap_nfet_01v8_f8_w5_l5
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 ac lin 1 1meg 1meg
 let c = -imag(i(vgate)) / (2 * pi * 1e6) * 1e12
 echo "c_pf = $&c"

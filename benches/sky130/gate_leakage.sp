@@ -18,6 +18,8 @@ xload vdd vddl 0 vssl domain
 .option noopiter
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 op
 let drop = (v(vdd) - v(vddl)) * 1000
 let rise = v(vssl) * 1000

@@ -22,6 +22,8 @@ vres res 0 {vres}
 {{devices}}
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 dc vgate_n 0 $&vgs_max $&vgs_step
 set filetype=ascii
 write mismatch.raw

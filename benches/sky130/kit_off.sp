@@ -17,6 +17,8 @@ edrain_p drain_p 0 vdd drain_n 1
 {{devices}}
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 dc vdrain_n $&vds_min $&vdd $&vds_step
 set filetype=ascii
 write off.raw

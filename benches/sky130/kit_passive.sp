@@ -13,6 +13,8 @@ vcap cap 0 dc 0 ac 1
 {{devices}}
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 op
 set filetype=ascii
 write passive_op.raw

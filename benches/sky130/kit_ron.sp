@@ -18,6 +18,8 @@ edrain_p drain_p 0 vdd drain_n 1
 {{devices}}
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 dc vdrain_n $&vds_low $&vds_high $&vds_span
 set filetype=ascii
 write ron.raw

@@ -17,6 +17,8 @@ evddl vddl 0 vdd vssl 1
 {{devices}}
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 dc vvssl 0 $&drop_max $&drop_step
 set filetype=ascii
 write standby.raw

@@ -27,6 +27,8 @@ vbody_p_high body_p_high vdd {vsb_high}
 {{devices}}
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 dc vgate_n 0 $&vdd $&vgs_step
 set filetype=ascii
 write sweep.raw

@@ -23,6 +23,8 @@ xload load_vdd load_vddl 0 vssl domain
 .option noopiter
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 * Each operating point is a plot of its own, so the figures are carried in variables.
 op
 let active = i(vdomain_vdd) + i(vdomain_vddl)

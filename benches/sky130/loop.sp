@@ -35,6 +35,10 @@ dclamp vssl vddl dclamp
 .option noopiter
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
+* Points a decade as chosen in "Time steps of the transient and AC benches" of the rail's hand model document.
+set points = 20
 op
 let drop = (v(vdd) - v(vddl)) * 1000
 let rise = v(vssl) * 1000
@@ -46,16 +50,16 @@ echo "header_gate_v = $&header_gate"
 echo "footer_gate_v = $&footer_gate"
 
 alter @vprobe_header[acmag] = 1
-ac dec 40 1 1g
+ac dec $points 1 1g
 alter @vprobe_header[acmag] = 0
 alter @iprobe_header[acmag] = 1
-ac dec 40 1 1g
+ac dec $points 1 1g
 alter @iprobe_header[acmag] = 0
 alter @vprobe_footer[acmag] = 1
-ac dec 40 1 1g
+ac dec $points 1 1g
 alter @vprobe_footer[acmag] = 0
 alter @iprobe_footer[acmag] = 1
-ac dec 40 1 1g
+ac dec $points 1 1g
 
 * LOOP GAINS
 * T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv from the voltage run and Ti from the current run.

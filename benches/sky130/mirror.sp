@@ -18,6 +18,8 @@ enhold nheld 0 nin 0 1
 xnmos nin nout 0 0 mirror_nfet_01v8_r2to4_w2_l1
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 op
 let ratio = 100 * (i(vsense) / (8 * i(vfeed)) - 1)
 let nmos_ratio = 100 * (-i(vnsense) / (2 * i(vnfeed)) - 1)

@@ -24,6 +24,8 @@ xload vdd load_vddl 0 vssl domain
 .option noopiter
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 op
 let standby_na = i(vdomain) * 1e9
 echo "domain_standby_na = $&standby_na"

@@ -8,6 +8,8 @@ vdrain d 0 1.65
 xq1 d g s s sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 m=12
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 let cline = 20e-12
 
 * GATE SWEEP

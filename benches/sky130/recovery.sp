@@ -20,8 +20,12 @@ xload vdd vddl 0 vssl domain
 .option noopiter
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 * Each line is judged by its distance from its own rail.
-tran 25p 50n
+* Steps as chosen in "Time steps of the transient and AC benches" of the rail's hand model document.
+set steps = ( 100p )
+tran $steps[1] 50n
 let high = 0.02 * v(vdd)[0]
 let low = -high
 let k = vector(length(time))

@@ -21,11 +21,14 @@ xload vdd vddl 0 vssl domain
 .option noopiter
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
+* Steps as chosen in "Time steps of the transient and AC benches" of the rail's hand model document.
 * Each line is judged by its distance from its own rail. A figure counts only if the
 * transient runs on for at least twice as long after it.
 set figures = ( active_ns standby_us )
 set stops = ( 200n 420u )
-set steps = ( 25p 50n )
+set steps = ( 100p 500n )
 set scales = ( 1e9 1e6 )
 let mode = 0
 foreach figure $figures

@@ -19,6 +19,8 @@ xload vdd vddl 0 vssl domain
 .option noopiter
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 * One run per sample keeps the mismatch draw across the three temperatures.
 foreach celsius -40 27 85
   option temp=$celsius

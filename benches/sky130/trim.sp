@@ -19,6 +19,8 @@ xload vdd vddl 0 vssl domain
 .option noopiter
 
 .control
+* ngspice otherwise runs two OpenMP threads, whatever OMP_NUM_THREADS holds
+set num_threads = 1
 let drop = vector(8)
 let rise = vector(8)
 let code = 0

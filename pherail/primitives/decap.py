@@ -7,6 +7,7 @@ from .draw import Drawer, Stack, tap_row, up, well_and_implants
 from .units import latchup_limit, reach_words
 
 PORTS = ("G", "S")
+MOST_FINGERS = 256     # README, "Bounds"
 
 
 def decap_name(dev, fingers, w, l):
@@ -27,7 +28,9 @@ class Plan:
         implant = n("implant_diff_enclosure")
         self.tap_height = cut + 2 * n("contact_tap_enclosure_end")
         self.tap_gap = up(max(n("difftap_space"), n("poly_endcap") + n("poly_diff_space"), 2 * implant,
-                              implant + kit.nm_or_zero("implant_gate_enclosure", device)), grid)
+                              implant + kit.nm_or_zero("implant_gate_enclosure", device),
+                              implant + (kit.nm_or_zero("tap_implant_gate_space", device) if device.tap_implant else 0)),
+                          grid)
 
         contact_space = n("poly_contact_pdiff_space" if device.polarity == "p" else "poly_contact_diff_space")
         self.strap_gap = up(max(n("poly_diff_space"), contact_space - poly_end), grid)
@@ -42,6 +45,9 @@ def reach(kit, device, w):
 
 def check_decap(kit, dev, fingers, w, l):
     device = check_params(kit, dev, fingers, w, l)
+    if fingers > MOST_FINGERS:
+        raise ParamError(f"fingers {fingers} is out of range for a decap: 1 to {MOST_FINGERS}, pherail's bound on a "
+                         f"decap's fingers (README, Bounds); tile a larger decap from several cells")
     if reach(kit, device, w) > latchup_limit(kit):
         grid = round(kit.grid / kit.dbu)
         widest = latchup_limit(kit) - reach(kit, device, 0)

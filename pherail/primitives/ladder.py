@@ -9,6 +9,10 @@ from .draw import Drawer, Stack, row, tap_row
 
 BODY = 50.0     # longest straight body in um
 
+# Count bounds (README, "Bounds")
+MOST_SEGMENTS = 128
+MOST_BODIES = 512
+
 
 def ladder_name(dev, lengths, w=None):
     width = f"_w{size_tag(w)}" if w is not None else ""
@@ -59,6 +63,9 @@ def check_ladder(kit, dev, segments, l, w, body):
         if segments < 2:
             raise ParamError(f"segments {segments} is out of range: a ladder has at least 2 segments, with a tap "
                              f"between each two")
+        if segments > MOST_SEGMENTS:
+            raise ParamError(f"segments {segments} is out of range: a ladder has 2 to {MOST_SEGMENTS} segments, "
+                             f"pherail's bound on a ladder's segments (README, Bounds)")
         if l is None:
             raise ParamError("l is missing: segments as a count takes the length of each segment in um")
         lengths = [_length(kit, resistor, "l", l)] * segments
@@ -68,6 +75,9 @@ def check_ladder(kit, dev, segments, l, w, body):
         if len(segments) < 2:
             raise ParamError(f"segments {list(segments)} is out of range: a ladder has at least 2 segments, with a "
                              f"tap between each two")
+        if len(segments) > MOST_SEGMENTS:
+            raise ParamError(f"segments of {len(segments)} lengths is out of range: a ladder has 2 to "
+                             f"{MOST_SEGMENTS} segments, pherail's bound on a ladder's segments (README, Bounds)")
         lengths = []
         for index, value in enumerate(segments):
             if isinstance(value, (int, float)) and not isinstance(value, bool) and value <= 0:
@@ -76,7 +86,20 @@ def check_ladder(kit, dev, segments, l, w, body):
             lengths.append(_length(kit, resistor, f"segment {index + 1} length", value))
     else:
         raise ParamError(f"segments {segments!r} is not a count of at least 2 or a list of lengths")
-    return resistor, lengths, *check_width(kit, resistor, w), _body(kit, resistor, body)
+    width = check_width(kit, resistor, w)
+    body = _body(kit, resistor, body)
+    check_bodies(kit, lengths, body)
+    return resistor, lengths, *width, body
+
+
+def check_bodies(kit, lengths, body):
+    """Refuse a resistor or ladder of more straight bodies than MOST_BODIES, counted as _build splits them."""
+    count = sum(-(-round(length / kit.dbu) // round(body / kit.dbu)) for length in lengths)
+    if count > MOST_BODIES:
+        what = f"l {lengths[0]:g} um" if len(lengths) == 1 else f"{len(lengths)} segments of {sum(lengths):g} um in all"
+        raise ParamError(f"bodies {count} is out of range: {what} at a longest body of {body:g} um takes {count} "
+                         f"straight bodies, and a cell holds 1 to {MOST_BODIES}, pherail's bound on a resistor's "
+                         f"bodies (README, Bounds); take a longer body or fewer um")
 
 
 def _body(kit, resistor, body):
@@ -111,6 +134,7 @@ def resistor(kit, dev, l, w=None, body=BODY, name=None):
     length = _length(kit, device, "l", l)
     w, w_tag = check_width(kit, device, w)
     body = _body(kit, device, body)
+    check_bodies(kit, [length], body)
     name = resistor_name(dev, length, w_tag) if name is None else check_name(name)
     ports = ["TOP", "BOT", "B"]
     cell = _build(kit, device, name, "pherail.resistor", [length], w, body, ports)

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from ..cell import ParamError
@@ -147,6 +148,13 @@ class UnitRow:
         middle = self.w // 2
         self.source_bottom = min(self.stripe_bottom, self._down(middle - via_height // 2))
         self.source_top = max(self.stripe_top, self.source_bottom + via_height)
+        # A source stripe meets the others only through metal 2, so on a narrow finger it is a metal 1 island,
+        # which is drawn out along the finger to the layer's least area.
+        least = up(math.ceil(kit.um("metal1_area") / kit.dbu ** 2 / up(self.source_width, self.grid)), self.grid)
+        short = least - (self.source_top - self.source_bottom)
+        if short > 0:
+            self.source_bottom -= up(short // 2, self.grid)
+            self.source_top = self.source_bottom + least
 
         # SIDE STACK
         stack_up = SideStack(kit, device, self.length)

@@ -3,6 +3,7 @@ import copy
 import dataclasses
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 import sympy as sp
@@ -1242,6 +1243,16 @@ def _nearest_vds(vds, levels=(0.15, 1.65, 1.8)):
     return min(above)
 
 
+STEPS_SECTION = """## Time steps of the transient and AC benches
+
+The recovery and sleep-exit benches take their time steps, and the loop bench its points a decade, from this table. \
+Each of their decks that `signoff run signoff/rail_{kit}.toml` writes at tt, ss and ff and at -40 and 85 C (and at \
+every load current of the loop bench) is run again at a quarter of its step, or at four times its points. A step is kept only where every figure the deck prints \
+moves by less than 0.01 ns (the recovery and the exit from sleep into active), 0.1 deg (phase margin) or 0.2 % \
+(every other figure). The table gives the largest move of each figure against its tolerance, and the CPU time of the \
+runs on one thread each."""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pherail.rail.model", description="The rail pair's hand model and its tables.")
     parser.add_argument("--kit", default="sky130")
@@ -1258,6 +1269,12 @@ def main(argv=None):
               f"--trim {args.trim}` from the device table `pherail/rail/data/{args.kit}.toml`.")
         print()
         print(model.report(design))
+        steps = Path(__file__).with_name("data") / f"steps_{args.kit}.md"
+        if steps.exists():
+            print()
+            print(STEPS_SECTION.format(kit=args.kit))
+            print()
+            print(steps.read_text().rstrip("\n"))
     except (ModelError, kitdata.KitDataError) as error:
         print(f"pherail.rail.model: {error}", file=sys.stderr)
         return 2

@@ -89,6 +89,18 @@ cell.write("build/sky130")    # rail_pair.spice, .pins.json, .sym and .model.jso
 
 A cell name is built from the parameters (`array_pfet_01v8_hvt_f40_w5_l0p15`, `pair_nfet_01v8_f2_w4_l0p5_centroid_d2`, `mirror_sg13_lv_pmos_r1to8_w2_l1`, `ladder_res_xhigh_po_1p41_s8_l20`, `ladder_rhigh_s8_w0p5_l10`, `mim_cap_cmim_w36p5_l36p5` and `decap_nfet_01v8_f8_w5_l5` above). A resistor whose width the kit's device sets takes no `_wW`, and a ladder of unequal segments is named by a six-digit digest of its lengths (the three lengths of the example above give `ladder_res_xhigh_po_1p41_s3_df55ac9`, which `--name` replaces). A parameter outside the device's range in the rule table gets one line naming the parameter, the value and the range, exit status 2, and no file is written. That covers a device of the other kit (the message lists the kit's devices), a finger narrower or shorter than the table allows, a width off the kit's 5 nm grid, and a finger count or width that puts diffusion past the latch-up reach of the tap row. The pair also refuses a style other than `centroid` and `interdigitated`, negative dummies and an odd finger count in the centroid style, and the mirror a ratio that is not two whole numbers of at least 1 (`1:0`, `8`, `a:b`, `1:8:2`). The ladder refuses a resistor of the other kit, one segment, a zero or negative segment length and a width on a device that sets its own, the MIM a side or area under the kit's least, and the decap a device that is no MOS of the kit. The ring refuses a missing `--around` file, a file that is not GDS, a GDS with several top cells and no `--cell`, a cell with no `.spice` beside it or no subcircuit of its name there, a cell with shapes on layers that the kit's table lacks (a cell of the other kit), and a tie other than `ptap` and `ntap`.
 
+### Bounds
+
+Every count has an upper bound, so that a typed extra zero gets the one-line refusal above and not a file that fills a disk. The finger and unit counts of the array, the pair and the mirror, and the pair's dummies, are bounded by the latch-up reach of the tap row, and the refusal names the largest count that fits. The others have bounds of their own, which the refusal names:
+
+| Count | Bound |
+|---|---|
+| decap fingers | 256 |
+| ladder segments, as a count or as a list of lengths | 128 |
+| straight bodies of a resistor, or of a ladder in all (each segment split at `--body`) | 512 |
+
+A larger decap is tiled from several cells. On this machine on 2026-12-21 every cell at a bound was drawn in under 1 s, of which 0.4 s is the start of Python and the kit table (0.93 s for 256 fingers of 5 um by 5 um `nfet_01v8`, 0.79 s for a ladder of 512 bodies), and the largest file was 2.2 MB.
+
 A cell name, given or built, holds letters, digits and underscore, at most 239 of them (signoff writes `NAME.schematic.spice`, and a file name stops at 255 bytes), and must differ in more than case from every cell with views in the out folder, since SPICE, netgen and some file systems fold case. `write` puts the new views in place only once all are whole, and on any failure leaves the out folder as it was, removing the folders it made.
 
 ## Rule tables
@@ -99,7 +111,7 @@ The kits differ in three ways that the tables carry:
 
 - SKY130 contacts land on local interconnect, which reaches metal 1 through mcon. SG13G2 has no local interconnect, so its `interconnect` role is empty and contacts land on Metal1.
 - On SG13G2 an NMOS and an NWell tie take no implant, because Activ outside pSD is n+. A device names an empty implant there.
-- A device can carry its own rules in place of the kit's. The thick-oxide PMOS of SG13G2 takes NW.c1 and pSD.i1, whose values are wider than those of the thin-oxide one. A rule that only one kit has (`implant_gate_enclosure`, `marker_diff_enclosure`, `metal1_huge_width`, `metal2_huge_width`) is left out of the other kit's table and is then not applied.
+- A device can carry its own rules in place of the kit's. The thick-oxide PMOS of SG13G2 takes NW.c1 and pSD.i1, and the thick-oxide NMOS pSD.j1, whose values are wider than those of the thin-oxide ones. A rule that only one kit has (`implant_gate_enclosure`, `tap_implant_gate_space`, `marker_diff_enclosure`, `metal1_huge_width`, `metal2_huge_width`) is left out of the other kit's table and is then not applied.
 
 Resistors and the MIM capacitor have tables of their own, `[resistors.NAME]` and `[capacitors.NAME]`. A resistor names its model, its width range (one value where the device fixes it), the layers drawn exactly over each body, the cover layers drawn as one box over every body and head with their enclosures, the contact bars of a head, and its own spaces to another body and to a tap. A capacitor names its bottom metal, insulator, cut and top metal, each metal with its pin and label layers, and its own enclosures and cut sizes. The `[ring]` table names the tap layer, the implant and well of each tie (an ntap takes no implant on SG13G2, where Activ outside pSD is n+), and the spaces that the ring keeps from the ringed cell's shapes, each as a ring layer, the cell's layers, a value and the kit's rule name (`difftap.3`, `nwell.2a`, `poly.9`, `Act.b`, `NW.b1`, `EXTB.c`).
 
@@ -129,7 +141,9 @@ At ff the kit's `libs.tech/combined` models, which `signoff` simulates, give `pf
 
 The figures come from `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, at VDD 1.2 V on the netlist extracted with wiring resistance. The limit is 30 Ohm, so the least margin is 16.7 Ohm (ss, 85 C). `benches/sg13g2/run_kit_width.sh` runs one finger of each SG13G2 device on the models that `signoff` loads and prints on-resistance times width against finger width (0.3 to 10 um) at every corner and temperature. In its run on 2026-12-21 none of the devices shows a bump like the SKY130 one, and one 5 um finger of `sg13_lv_pmos` gives 2.081 kOhm um at tt and 27 C, which is 10.41 Ohm for 200 um. The extracted array reads 10.81 Ohm there, so about 0.4 Ohm is wiring. Magic's SG13G2 extraction rules give a diffusion contact 17 Ohm (`libs.tech/magic/ihp-sg13g2-extract.tech`), against 585 Ohm on SKY130.
 
-The other SG13G2 cells are the narrowest finger that the table allows (0.30 um, one contact column, 2 fingers) and the widest (10 um, 4 fingers) of `sg13_lv_nmos` and `sg13_lv_pmos`, and 4 fingers of 2 um of `sg13_hv_nmos` (L 0.45 um) and `sg13_hv_pmos` (L 0.4 um), the thick-oxide devices of the controller's cut-off switches. The last cell, 142 fingers of 10 um of `sg13_lv_pmos`, is as long as the latch-up reach of its tap row allows at that width, so that KLayout's LU.a guards the table's reach in CI. In a scratch run on 2026-12-21, an array of 300 fingers at the widest finger allowed (9.105 um) passed LU.a, and the same array 0.3 um wider, drawn with the refusal switched off, failed it. The deck flagged no LU.b fault on an NMOS array well past the reach, so LU.b is held by the table alone. Every cell passes drc, lvs and pex.
+The other SG13G2 cells are the narrowest finger that the table allows (0.30 um, one contact column, 2 fingers) and the widest (10 um, 4 fingers) of `sg13_lv_nmos` and `sg13_lv_pmos`, and 4 fingers of 2 um of `sg13_hv_nmos` (L 0.45 um) and `sg13_hv_pmos` (L 0.4 um), the thick-oxide devices of the controller's cut-off switches. The last cell, 142 fingers of 10 um of `sg13_lv_pmos`, is as long as the latch-up reach of its tap row allows at that width, so that KLayout's LU.a guards the table's reach in CI. In a scratch run on 2026-12-21, an array of 300 fingers at the widest finger allowed (9.105 um) passed LU.a, and the same array 0.3 um wider, drawn with the refusal switched off, failed it. The deck flagged no LU.b fault on an NMOS array well past the reach, so LU.b is held by the table alone. Three more cells are at the narrowest finger, where the smallest islands are: a 1:8 mirror of `sg13_lv_nmos` (L 1 um), an interdigitated pair of `sg13_lv_pmos` (L 0.5 um, one dummy) and a decap of `sg13_hv_nmos` (L 0.45 um). Every cell passes drc, lvs and pex.
+
+In a scratch run on 2026-12-21 (`signoff run --only drc,lvs` on two configurations of our own), every primitive was drawn at the narrowest finger of its table and at one width below 1 um (0.6 um on SKY130, 0.5 um on SG13G2), each at the shortest gate and at L 1 um: arrays of 2 fingers, both pair styles, 1:8 and 2:4 mirrors and decaps of 4 fingers of every MOS device, ladders and resistors of every resistor at its narrowest body and at 0.8 um where the device allows it, the smallest MIMs, and rings around the narrow mirrors and interdigitated pairs. 152 SKY130 cells and 118 SG13G2 cells passed drc and lvs. Before the source stripes were drawn out, a 1:8 `sg13_lv_nmos` mirror at 0.5 um and an interdigitated `sg13_lv_pmos` pair at 0.3 um failed M1.d (9 and 2 markers). With the stripes mended, the first sweep failed pSD.j1 on all four `sg13_hv_nmos` decaps, which the decap's tap now keeps.
 
 ## The differential pair and the current mirror
 
@@ -144,7 +158,7 @@ Both cells are rows of units, drawn by `pherail/primitives/units.py`. A unit is 
 
 ### Wiring
 
-- Sources: every source column carries a metal-1 stripe with a column of vias up to a metal-2 plate over its row. The units face the middle of the row with their sources, and a metal-1 bridge between the two middle sources carries the S pin at the row's centre (in a mirror of an odd unit count, the middle unit's source stripe carries it). In the centroid pair a metal-2 strap at the centre joins the two plates. The source network is the same seen from either half, because the row is its own mirror image with the halves exchanged.
+- Sources: every source column carries a metal-1 stripe with a column of vias up to a metal-2 plate over its row. A stripe meets the others through metal 2 only, so on a narrow finger it is drawn out along the finger to metal 1's least area (M1.d, 0.09 um2 on SG13G2). The units face the middle of the row with their sources, and a metal-1 bridge between the two middle sources carries the S pin at the row's centre (in a mirror of an odd unit count, the middle unit's source stripe carries it). In the centroid pair a metal-2 strap at the centre joins the two plates. The source network is the same seen from either half, because the row is its own mirror image with the halves exchanged.
 - Drains and gates: half 1 (the mirror's input) runs its drains to a metal-1 bus above the row and its gates to a poly strap there, with a metal-1 gate pad on the left. Half 2 (the mirror's output) does the same below the row, with its pad on the right. The lower side is the upper side turned half a turn, so within a row both halves have drain and gate wiring of the same length with the same contacts.
 - Centroid pair: metal-2 runners join the rows, half 1 on the left and half 2 on the right, each as long as the other. A body tap lies above and below the cell, joined by metal-1 strips at both sides, and a metal-1 bar from each side strip ties the dummies there. The dummies can't reach the taps directly, because the buses to the runners cross their path.
 - Mirror: the input bus runs on over the gate pad, and a riser ties the gates to it.
@@ -207,7 +221,7 @@ The insulator (capm on SKY130, MIM on SG13G2) is `w` by `l`, and the model's `w`
 
 ### Decap
 
-One row of fingers on a shared diffusion. Every source and drain region is contacted and carries a metal-1 stripe down to a tap row below the diffusion, so source, drain and body are the port S. The gates meet on a poly strap above, contacted along its whole length under a metal-1 strap that is the port G. The tap keeps the space that both implants and, on SG13G2, pSD.j to the gates need.
+One row of fingers on a shared diffusion. Every source and drain region is contacted and carries a metal-1 stripe down to a tap row below the diffusion, so source, drain and body are the port S. The gates meet on a poly strap above, contacted along its whole length under a metal-1 strap that is the port G. The tap keeps the space that both implants and, on SG13G2, pSD.j to the gates need (0.30 um, and 0.40 um from a thick-oxide NMOS gate by pSD.j1).
 
 ### Rail parts
 
@@ -298,6 +312,8 @@ TRIM[2:0] moves both offsets by 10 mV a code, and code 3 gives the offset asked 
 The stretch row `psrr_1mhz` is missed at ff and 85 C (3.72 dB against 20 dB). At 1 MHz VDD ripple reaches VDDL through Q1's gm, with the gate held to the line by the Miller capacitor, and through the leakage of the domain's off PMOS, whose gate and body follow VDD. The hand model holds both paths and agrees with the bench within 1.1 dB at every corner (`signoff run signoff/rail_sky130.toml`, 2026-12-21). The supply rejection study in `doc/rail_study_sky130.md` records three attempts at the row, which `pherail rail --attempt gate_mim` (MIMs from Q1's gate to VDD), `--attempt line_decap` (MIM over MOS decap on VDDL) and `--attempt combined` write in place of the design. In their runs of the same day the two with line capacitance meet 20 dB at every corner, but the loop at the lightest load then needs a far smaller OTA current, and the gate takes over 1 ms to leave sleep against the 180 us of `sleep_exit_standby`, so the design keeps none of them. `python3 -m pherail.rail.margins BASE ATTEMPT` compares two `signoff run` folders and says which rows keep less than 90% of their margin.
 
 While designing, `signoff sim signoff/rail_sky130.toml standby --schematic` (or `loop` with `--at iload=0`, `recovery`, `sleep_exit`, `controller`, `leakage`, `psrr`, `trim`, `gate_leakage`) runs one bench. `python3 -m pherail.rail.leakage_sum RUN_DIR` sums the domain's device currents at the standby line voltages of a leakage run, as a second simulation of the domain leakage. The device table behind the hand model is rewritten by `python3 -m pherail.rail.kitdata sky130`, in about 5 minutes.
+
+The recovery and sleep-exit benches take their time steps, and the loop bench its points a decade, from a convergence table in `doc/rail_model_sky130.md`, section "Time steps of the transient and AC benches". `python3 -m pherail.rail.steps build/signoff/rail_sky130/spec build/steps --jobs 8` makes it after a `signoff run` (about 2 minutes on eight cores): it runs each of those decks again at a quarter of its step and exits 1 where a figure moves by 0.01 ns (recovery, exit into active), 0.1 deg (phase margin) or 0.2% (the rest) or more. `pherail/rail/data/steps_sky130.md` holds its output, which `make model-doc` copies into the document. Every bench deck sets ngspice's `num_threads` to 1, because ngspice otherwise runs two OpenMP threads whatever `OMP_NUM_THREADS` holds. With both, `signoff run signoff/rail_sky130.toml` took 1,101 CPU seconds against 1,916 before, and its nine `sleep_exit` runs 114 s against 784 s (2026-12-21, the same machine idle for both, each ngspice run timed).
 
 ## Layout of the repository
 
