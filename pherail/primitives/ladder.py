@@ -94,7 +94,8 @@ def check_ladder(kit, dev, segments, l, w, body):
 
 def check_bodies(kit, lengths, body):
     """Refuse a resistor or ladder of more straight bodies than MOST_BODIES, counted as _build splits them."""
-    count = sum(-(-round(length / kit.dbu) // round(body / kit.dbu)) for length in lengths)
+    grid = round(kit.grid / kit.dbu)
+    count = sum(len(split(round(length / kit.dbu), round(body / kit.dbu), grid)) for length in lengths)
     if count > MOST_BODIES:
         what = f"l {lengths[0]:g} um" if len(lengths) == 1 else f"{len(lengths)} segments of {sum(lengths):g} um in all"
         raise ParamError(f"bodies {count} is out of range: {what} at a longest body of {body:g} um takes {count} "

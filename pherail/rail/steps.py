@@ -1,12 +1,14 @@
 import argparse
 import datetime
-import os
 import re
+import resource
 import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
+from itertools import repeat
 from pathlib import Path
+
+from ..spice import SpiceError, run_batch
 
 # Figures judged by how far they move in their own unit; every other figure by its share of the quarter-step value.
 ABSOLUTE = {"vddl_ns": 0.01, "vssl_ns": 0.01, "active_ns": 0.01, "pm_header_deg": 0.1, "pm_footer_deg": 0.1}
@@ -32,19 +34,23 @@ def spice_number(text):
     return float(match[1]) * SUFFIX.get(match[2], 1.0)
 
 
-def step_words(deck):
-    """The deck's steps as written, or its points a decade."""
+def step_lines(deck):
+    """The deck's one 'set steps' or 'set points' line, as regular-expression matches."""
     steps, points = STEPS.findall(deck), POINTS.findall(deck)
     if len(steps) + len(points) != 1:
         raise StepError("the deck must hold exactly one 'set steps = ( ... )' or 'set points = N' line")
+    return steps, points
+
+
+def step_words(deck):
+    """The deck's steps as written, or its points a decade."""
+    steps, points = step_lines(deck)
     return " ".join(steps[0][1].split()) if steps else f"{points[0][1]} a decade"
 
 
 def quarter(deck):
     """The deck at a quarter of its time steps, or at four times its AC points a decade."""
-    steps, points = STEPS.findall(deck), POINTS.findall(deck)
-    if len(steps) + len(points) != 1:
-        raise StepError("the deck must hold exactly one 'set steps = ( ... )' or 'set points = N' line")
+    steps, points = step_lines(deck)
     if steps:
         values = [f"{spice_number(word) / 4:.6g}" for word in steps[0][1].split()]
         if not values:
@@ -112,17 +118,12 @@ def selected(spec, benches, corners=CORNERS, temps=TEMPS):
 
 
 def ngspice(deck):
-    """Run a deck in its own folder on one thread; returns its output and CPU seconds."""
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    with open(deck.with_suffix(".log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = deck.with_suffix(".log").read_text(errors="replace")
-    if process.returncode:
-        raise StepError(f"ngspice exited with {process.returncode} on {deck}")
-    return text, usage.ru_utime + usage.ru_stime
+    """Output and CPU seconds of one run. Each worker process runs one deck at a time, so the growth of its
+    children's usage is that run's."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = run_batch(deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return text, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
 
 def run_pair(bench, source, out):
@@ -175,9 +176,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         runs = selected(args.spec, args.benches)
-        with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-            results = list(pool.map(lambda run: run_pair(run[0], run[1], args.out), runs))
-    except (StepError, OSError) as error:
+        with ProcessPoolExecutor(max(1, args.jobs)) as pool:
+            results = list(pool.map(run_pair, [bench for bench, _ in runs], [source for _, source in runs],
+                                    repeat(args.out)))
+    except (StepError, SpiceError, OSError) as error:
         print(f"pherail.rail.steps: {error}", file=sys.stderr)
         return 2
     rows, cpu = [], {}
