@@ -3,7 +3,7 @@ Design review
 
 The plan of the rail pair was reviewed before any design work began, and the plan was then fixed. The table below keeps the findings. Each one gives a failing case, its severity, the fix and the test or run that covers it.
 
-Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues", PR-1 to PR-5 from its section "Review of the three primitive issues", FR-1 to FR-5 from its section "Review of the ring and supply rejection issues"). The row SR-1 is our own, for the supply rejection study. Rows RR-1 to RR-4 are the repairs that the review of the primitives on 2026-12-21 asked for (*PHERAIL architecture*, section "Order of work"), RR-2 being a fault that our own sweep for RR-1 found. Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
+Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken from the document *Design review of the rail pair plan*, under the same numbers (IR-1 to IR-6 from its section "Review of the two rail issues", PR-1 to PR-5 from its section "Review of the three primitive issues", FR-1 to FR-5 from its section "Review of the ring and supply rejection issues"). The row SR-1 is our own, for the supply rejection study. Rows RR-1 to RR-4 are the repairs that the review of the primitives on 2026-12-21 asked for (*PHERAIL architecture*, section "Order of work"), RR-2 being a fault that our own sweep for RR-1 found. Rows OR-1 to OR-5 are taken from the same document, section "Review of the repairs and the OTA and bias layout issues (fifth review)". Their cases rest on the runs and arithmetic of that review, and none of them was rerun for this table. That document gives no severity for IR-1 to IR-6, so the severities in those rows are our own rating. Findings R2-1 to R2-3 come from a second review, which worked its cases from the plan and simulated nothing. Of all these cases, the premise of R2-1 was simulated here (``benches/sky130/run_q1_gm.sh``, run on 2026-12-20), and the premise of IR-6 was read from our device table (``pherail/rail/data/sky130.toml``): at 3 nA per square, L 4 um, tt and -40 C, Vgs of ``nfet_01v8`` at 1.0 V of source-body bias is 0.657 V and Vsg of ``pfet_01v8`` is 0.970 V, so the pair would need 0.15 + 0.657 - 0.970 = -0.16 V. Where a covering test or run does not exist yet, the row names the piece of work that brings it, numbered as in *PHERAIL architecture*, section "Order of work".
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +191,28 @@ Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken fr
      - medium
      - Each transient and AC bench takes its step from a convergence table in the hand model's document (recovery 100 ps, sleep exit 100 ps and 500 ns, loop 20 points a decade). Every bench deck also sets ``num_threads`` to 1, because ngspice otherwise runs two OpenMP threads, whatever ``OMP_NUM_THREADS`` says.
      - The table is made by ``python3 -m pherail.rail.steps``, with its cases in ``tests/test_steps.py``, and every rail figure of ``signoff run signoff/rail_sky130.toml`` equals the one before within those tolerances (2026-12-21, worst 0.0065 ns for ``sleep_exit_active``). The run took 1,101 CPU seconds against 1,916, and its ``sleep_exit`` runs 114 s against 784 s (README, section "The rail pair").
+   * - OR-1
+     - A device split as ``w=FINGER m=N`` gets sqrt(N) too much mismatch in the combined SKY130 models, which draw one value an instance and scale it by 1/sqrt(l w mult) with ``mult`` at 1 (sigma of Vgs 0.62 mV for one 4/8 device, 0.94 mV for a 2/8 device at m=2, in the review's run).
+     - high
+     - The schematic writes one instance a finger and never ``m``. Nominal rows are compared with the flat schematic, and mismatch rows by sigma with the hand model.
+     - ``tests/test_rail.py`` (no ``m=`` in the design's netlist, fingers adding up to the model's width), and the before-and-after table in ``doc/rail_study_sky130.md``, section "Hierarchy and one instance a finger" (2026-12-21): VDDL's sigma 1.890 mV and VSSL's 2.375 mV at tt and 27 C against the model's 1.939 and 2.433 mV.
+   * - OR-2
+     - ``bias_leakage_ratio`` on the extracted bias cell can't be measured, because each enable shares its node and supply with the device it guards.
+     - high
+     - The row is dropped, and the bias nodes stay with ``gate_off_current`` on the rail's schematic.
+     - ``gate_off_current`` passes on the schematic in cells (0.0075 at ff and 85 C, 2026-12-21). The bias cell's own rows come with its layout (``cell:rail_bias`` in ``signoff/pending``).
+   * - OR-3
+     - The gm row's bound comes from the phase margin at the lightest load, which bounds gm from above only, so a planted half-width tail would pass.
+     - high
+     - The planted patch triples the tail, and a half-width run checks the bench's sense.
+     - Not built yet. It comes with the OTA cells and their rows (``cell:rail_header_ota`` in ``signoff/pending``).
+   * - OR-4
+     - ``benches/sky130/gate_leakage.sp`` read device currents by flat paths, which the hierarchy and the split fingers break.
+     - medium
+     - The probes read each device by its path in the cells and sum its fingers.
+     - ``gate_off_current`` runs on the schematic in cells. Its reference branch, whose current no split changes, reads 145.53 nA against 145.70 nA flat. The other branches moved with their splits, each traced in ``doc/rail_study_sky130.md``.
+   * - OR-5
+     - Mismatch rows of the OTAs at every corner would cost 720 runs, and the repairs' saving had to be set against ``sleep_exit`` alone.
+     - medium
+     - One deck holds both OTAs with temperature swept inside each run and mismatch at tt only (41 runs). The repairs gate on ``sleep_exit`` at least 60% and the rail configuration at least 25% lower.
+     - The repairs: ``sleep_exit`` 85% and the rail configuration 43% lower (RR-4). The OTAs' deck comes with their rows (not built yet).

@@ -10,7 +10,7 @@ import pytest
 from conftest import ROOT, checkout_environment, designing_once
 import pherail
 from pherail.cli import main
-from pherail.rail.schematic import rail
+from pherail.rail.schematic import CELLS, rail
 from pherail.views.symbol import symbol_pins
 from test_params import check_message
 
@@ -76,6 +76,21 @@ def one_line_refusal(result):
 
 def snapshot(folder):
     return {path.name: path.read_bytes() for path in sorted(folder.iterdir())}
+
+
+def subcircuit_bodies(text):
+    """Element lines of each subcircuit by name."""
+    bodies, name = {}, None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.lower().startswith(".subckt"):
+            name = stripped.split()[1]
+            bodies[name] = []
+        elif stripped.lower().startswith(".ends"):
+            name = None
+        elif name and stripped and not stripped.startswith(("*", ".", "+")):
+            bodies[name].append(stripped)
+    return bodies
 
 
 def subcircuit_body(text):
@@ -185,7 +200,7 @@ def test_subckt_port_order(written):
     _, out = written
     heads = [line.split() for line in (out / "rail_pair.spice").read_text().splitlines()
              if line.lower().startswith(".subckt")]
-    assert heads == [[".subckt", "rail_pair", *PORTS]]
+    assert heads == [[".subckt", name, *ports] for name, (ports, _) in CELLS.items()] + [[".subckt", "rail_pair", *PORTS]]
 
 
 def test_pins_json_order(written):
@@ -209,7 +224,42 @@ def test_netlist_holds_kit_devices_only(written):
 
     for line in body:
         assert line[0] == "X", f"not a kit subcircuit: {line}"
-        assert device(line).startswith(PREFIX), f"not a kit device: {line}"
+        assert device(line).startswith(PREFIX) or device(line) in CELLS, f"not a kit device or a cell: {line}"
+
+
+def test_cell_instances_match_their_ports(written):
+    _, out = written
+    top = subcircuit_bodies((out / "rail_pair.spice").read_text())["rail_pair"]
+    instances = {device(line): terminals(line) for line in top if device(line) in CELLS}
+    assert sorted(instances) == sorted(CELLS)
+    for name, nets in instances.items():
+        assert len(nets) == len(CELLS[name][0]), name
+
+
+# ONE INSTANCE A FINGER (OR-1)
+# The combined models draw one mismatch value an instance, so no device of the design carries m.
+
+def test_no_device_carries_multiplier(written):
+    _, out = written
+    for line in subcircuit_body((out / "rail_pair.spice").read_text()):
+        assert not any(word.lower().startswith("m=") for word in line.split()), line
+
+
+def test_fingers_add_up_to_model_width(cell):
+    sizes = cell.params["design"].sizes
+    lines = subcircuit_body(cell.spice)
+    for _, (_, devices) in CELLS.items():
+        for name, role, *_ in devices:
+            fingers = [line for line in lines if re.fullmatch(rf"{name}(_\d+)?", line.split()[0])]
+            assert len(fingers) == sizes[role]["m"], name
+            widths = {word for line in fingers for word in line.split() if word.startswith("w=")}
+            assert widths == {f"w={sizes[role]['w']:g}"}, name
+
+
+def test_matched_groups_split(cell):
+    sizes = cell.params["design"].sizes
+    assert (sizes["header_mirror"]["w"], sizes["header_mirror"]["m"]) == (2, 2)
+    assert sizes["footer_active"]["m"] > 1 and sizes["footer_active"]["w"] <= 8
 
 
 def test_netlist_devices_exist_in_pdk(written):
@@ -225,6 +275,8 @@ def test_netlist_devices_exist_in_pdk(written):
 
     for line in subcircuit_body((out / "rail_pair.spice").read_text()):
         name = device(line)
+        if name in CELLS:
+            continue
         assert name in pins, f"{name} is not a subcircuit of {library}"
         assert len(terminals(line)) == pins[name], line
 
@@ -311,7 +363,10 @@ def test_design_has_no_route_parts(cell):
 def test_attempt_adds_its_parts(cell, attempt):
     trial = pherail.rail("sky130", attempt=attempt)
 
-    assert instance_names(trial) - instance_names(cell) == ATTEMPT_PARTS[attempt]
+    added = instance_names(trial) - instance_names(cell)
+    assert added & set(ROUTE_PARTS) == ATTEMPT_PARTS[attempt]
+    # Each attempt is sized again, so a device of the design may take more fingers.
+    assert {name.split("_")[0] for name in added - set(ROUTE_PARTS)} <= {name.split("_")[0] for name in instance_names(cell)}
     for line in subcircuit_body(trial.spice):
         name = line.split()[0]
         if name in ROUTE_PARTS:

@@ -27,9 +27,13 @@ echo "gate_leakage_vddl_drop_mv = $&drop"
 echo "gate_leakage_vssl_rise_mv = $&rise"
 
 * NODES
+* Devices are read by their paths in the rail pair's cells, and a device of several fingers is summed over them.
 * Q1 gate: header output branch against the active and sleep pulls
-let drive = abs(@m.xdut.xhc2.msky130_fd_pr__pfet_01v8[id])
-let off = abs(@m.xdut.xpa1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xps1.msky130_fd_pr__pfet_01v8_hvt[id])
+let drive = 0
+foreach k 1 2 3 4
+  let drive = drive + abs(@m.xdut.xhdr.xhc2_{$k}.msky130_fd_pr__pfet_01v8[id])
+end
+let off = abs(@m.xdut.xctl.xpa1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xctl.xps1.msky130_fd_pr__pfet_01v8_hvt[id])
 let ratio = off / drive
 let drive_na = drive * 1e9
 let off_na = off * 1e9
@@ -38,8 +42,14 @@ echo "header_gate_off_na = $&off_na"
 echo "off_ratio = $&ratio"
 
 * Q2 gate: footer output mirror against the active and sleep pulls
-let drive = abs(@m.xdut.xf8.msky130_fd_pr__pfet_01v8[id])
-let off = abs(@m.xdut.xpa2.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xdut.xps2.msky130_fd_pr__nfet_01v8[id])
+let drive = 0
+foreach k 1 2
+  let drive = drive + abs(@m.xdut.xftr.xf8_{$k}.msky130_fd_pr__pfet_01v8[id])
+end
+let off = abs(@m.xdut.xctl.xps2.msky130_fd_pr__nfet_01v8[id])
+foreach k 1 2 3 4
+  let off = off + abs(@m.xdut.xctl.xpa2_{$k}.msky130_fd_pr__pfet_01v8_hvt[id])
+end
 let ratio = off / drive
 let drive_na = drive * 1e9
 let off_na = off * 1e9
@@ -48,8 +58,11 @@ echo "footer_gate_off_na = $&off_na"
 echo "off_ratio = $&ratio"
 
 * Reference diode
-let drive = abs(@m.xdut.xnb.msky130_fd_pr__nfet_01v8[id])
-let off = abs(@m.xdut.xro.msky130_fd_pr__nfet_01v8[id])
+let drive = 0
+foreach k 1 2 3 4 5 6 7 8 9 10
+  let drive = drive + abs(@m.xdut.xbias.xnb_{$k}.msky130_fd_pr__nfet_01v8[id])
+end
+let off = abs(@m.xdut.xbias.xro.msky130_fd_pr__nfet_01v8[id])
 let ratio = off / drive
 let drive_na = drive * 1e9
 let off_na = off * 1e9
@@ -58,8 +71,11 @@ echo "reference_off_na = $&off_na"
 echo "off_ratio = $&ratio"
 
 * PMOS bias diode
-let drive = abs(@m.xdut.xpb.msky130_fd_pr__pfet_01v8[id])
-let off = abs(@m.xdut.xpo.msky130_fd_pr__pfet_01v8_hvt[id])
+let drive = 0
+foreach k 1 2 3 4 5 6
+  let drive = drive + abs(@m.xdut.xbias.xpb_{$k}.msky130_fd_pr__pfet_01v8[id])
+end
+let off = abs(@m.xdut.xbias.xpo.msky130_fd_pr__pfet_01v8_hvt[id])
 let ratio = off / drive
 let drive_na = drive * 1e9
 let off_na = off * 1e9
@@ -68,8 +84,8 @@ echo "bias_p_off_na = $&off_na"
 echo "off_ratio = $&ratio"
 
 * Cascode bias diode
-let drive = abs(@m.xdut.xcb.msky130_fd_pr__pfet_01v8[id])
-let off = abs(@m.xdut.xco.msky130_fd_pr__pfet_01v8_hvt[id])
+let drive = abs(@m.xdut.xbias.xcb.msky130_fd_pr__pfet_01v8[id])
+let off = abs(@m.xdut.xbias.xco.msky130_fd_pr__pfet_01v8_hvt[id])
 let ratio = off / drive
 let drive_na = drive * 1e9
 let off_na = off * 1e9
@@ -78,8 +94,8 @@ echo "cascode_off_na = $&off_na"
 echo "off_ratio = $&ratio"
 
 * Bleeder diode on VSSL
-let drive = abs(@m.xdut.xbd.msky130_fd_pr__nfet_01v8[id])
-let off = abs(@m.xdut.xbo.msky130_fd_pr__nfet_01v8[id])
+let drive = abs(@m.xdut.xctl.xbd.msky130_fd_pr__nfet_01v8[id])
+let off = abs(@m.xdut.xctl.xbo.msky130_fd_pr__nfet_01v8[id])
 let ratio = off / drive
 let drive_na = drive * 1e9
 let off_na = off * 1e9

@@ -53,12 +53,14 @@ SKY130 = {
         "header_input": ("nfet_01v8", 4, 4, 2),
         "header_cascode": ("pfet_01v8", 4, 1, 4),
         "cascode_bias": ("pfet_01v8", 4, 8, 1),
-        "header_mirror": ("nfet_01v8", 4, 8, 1),
+        "header_mirror": ("nfet_01v8", 2, 8, 2),      # two fingers a side, for a common-centroid order
         "footer_input": ("pfet_01v8", 4, 4, 4),
-        "footer_mirror_n": ("nfet_01v8", 4, 8, 1),
-        "footer_mirror_p": ("pfet_01v8", 4, 8, 1),
+        "footer_mirror_n": ("nfet_01v8", 2, 8, 2),
+        "footer_mirror_p": ("pfet_01v8", 2, 8, 2),
         "bleeder_diode": ("nfet_01v8", 4, 4, 1),
     },
+    # Widest finger of a switch, pull or logic device; a wider one is split into equal fingers.
+    "control_finger": 8.0,
     # Switches for the next piece, each cut off in standby: active pulls move a pass gate in well
     # under the recovery aim, sleep pulls and bias disables are minimum devices. role: device, l, w
     "pulls": {
@@ -136,6 +138,11 @@ def attempt_choices(kit, name):
             node = node[part]
         node[last] = value
     return choices
+
+
+def width(size):
+    """Total width in um of a size of m fingers."""
+    return size["w"] * size["m"]
 
 
 def _thermal(temp):
@@ -242,15 +249,16 @@ class Model:
             ohms = count * ladder["unit_ohm"] - resistor.r_end
             ladder[part + "_length"] = round(ohms / resistor.r_sq * choices["ladder"]["w"] / 0.005) * 0.005
 
-        # Matched devices are single wide devices: the kit's mismatch model draws a device with m > 1
-        # once, so m fingers would simulate no better than one.
+        # Every size is a finger width w and a finger count m, and the netlist writes one instance a finger,
+        # because the kit's mismatch model draws an instance with m > 1 once.
         for role, (device, w, l, fingers) in choices["devices"].items():
-            sizes[role] = {"device": device, "w": w * fingers, "l": l, "m": 1}
+            sizes[role] = {"device": device, "w": w, "l": l, "m": fingers}
         diode = sizes["bleeder_diode"]
-        sizes["bleeder"] = dict(diode, w=diode["w"] * choices["bleeder"]["ratio"])
+        sizes["bleeder"] = dict(diode, m=diode["m"] * choices["bleeder"]["ratio"])
         for group in ("pulls", "switches", "logic"):
             for role, (device, l, w) in choices[group].items():
-                sizes[role] = {"device": device, "w": w, "l": l, "m": 1}
+                fingers = math.ceil(w / choices["control_finger"] - 1e-9)
+                sizes[role] = {"device": device, "w": round(w / fingers, 3), "l": l, "m": fingers}
 
         # Pass devices from the recovery aim at ss and the slowest temperature
         for role in ("header", "footer"):
@@ -475,12 +483,12 @@ class Model:
         for role, (device, w, l, units) in choices["units"].items():
             if units is None:
                 units = max(1, round(bleeder_diode / current))
-            sizes[role] = {"device": device, "w": w * units, "l": l, "m": 1, "units": units}
+            sizes[role] = {"device": device, "w": w, "l": l, "m": units, "units": units}
 
         # Reference resistor for the reference current at tt and 27 C
         diode = sizes["bias_n"]
         reference = diode["units"] * current
-        vgs = self.data.weak(diode["device"], diode["l"], "tt", 27, reference * diode["l"] / diode["w"]).vgs
+        vgs = self.data.weak(diode["device"], diode["l"], "tt", 27, reference * diode["l"] / width(diode)).vgs
         ohms = (design.vdd - vgs) / reference
         design.reference_length = round(self.resistor_length(choices["reference"]["w"], ohms) / 0.005) * 0.005
 
@@ -495,7 +503,7 @@ class Model:
         diode = sizes["bias_n"]
 
         def error(amps):
-            vgs = self.data.weak(diode["device"], diode["l"], corner, temp, amps * diode["l"] / diode["w"]).vgs
+            vgs = self.data.weak(diode["device"], diode["l"], corner, temp, amps * diode["l"] / width(diode)).vgs
             return (design.vdd - vgs) / ohms - amps
 
         low, high = 1e-9, design.vdd / ohms
@@ -517,7 +525,7 @@ class Model:
         amps["header_input"] = amps["header_tail"] / 2
         amps["header_cascode"] = amps["header_source"] - amps["header_input"]
         amps["footer_input"] = amps["footer_tail"] / 2
-        amps["bleeder"] = amps["bleeder_diode"] * sizes["bleeder"]["w"] / sizes["bleeder_diode"]["w"]
+        amps["bleeder"] = amps["bleeder_diode"] * width(sizes["bleeder"]) / width(sizes["bleeder_diode"])
         resistor_ladder = self.data.ladder_resistor(corner, temp)
         ladder_ohms = design.ladder["total"] * design.ladder["unit_ohm"] * resistor_ladder.r_sq / self.data.ladder_resistor("tt", 27).r_sq
         amps["ladder"] = design.vdd / ladder_ohms

@@ -14,91 +14,111 @@ PORTS = (
 PLANNED = ("sg13g2",)           # kits whose rail pair comes later
 PREFIX = {"sky130": "sky130_fd_pr__"}
 
-# INSTANCES
-# name, role, drain, gate, source, body; widths and lengths come from the hand model's sizes.
-MOS = (
-    # pass devices
+# CELLS
+# Each cell is its ports and its devices, as (instance, role, drain, gate, source, body) on the cell's own nets.
+# A role's size is a finger width and a finger count, and each finger is written as an instance of its own.
+CELLS = {
+    "rail_header_ota": (("VDD", "VSS", "SNS", "REF", "NB", "PB", "CP", "OUT"), (
+        ("XHT", "header_tail", "HT", "NB", "VSS", "VSS"),
+        ("XH1", "header_input", "FA", "SNS", "HT", "VSS"),
+        ("XH2", "header_input", "FB", "REF", "HT", "VSS"),
+        ("XHS1", "header_source", "FA", "PB", "VDD", "VDD"),
+        ("XHS2", "header_source", "FB", "PB", "VDD", "VDD"),
+        ("XHC1", "header_cascode", "DA", "CP", "FA", "VDD"),
+        ("XHC2", "header_cascode", "OUT", "CP", "FB", "VDD"),
+        ("XHM1", "header_mirror", "DA", "DA", "VSS", "VSS"),
+        ("XHM2", "header_mirror", "OUT", "DA", "VSS", "VSS"),
+    )),
+    "rail_footer_ota": (("VDD", "VSS", "SNS", "REF", "PB", "OUT"), (
+        ("XFT", "footer_tail", "FT", "PB", "VDD", "VDD"),
+        ("XF1", "footer_input", "NA", "SNS", "FT", "VDD"),
+        ("XF2", "footer_input", "NR", "REF", "FT", "VDD"),
+        ("XF3", "footer_mirror_n", "NA", "NA", "VSS", "VSS"),
+        ("XF4", "footer_mirror_n", "OUT", "NA", "VSS", "VSS"),
+        ("XF5", "footer_mirror_n", "NR", "NR", "VSS", "VSS"),
+        ("XF6", "footer_mirror_n", "PM", "NR", "VSS", "VSS"),
+        ("XF7", "footer_mirror_p", "PM", "PM", "VDD", "VDD"),
+        ("XF8", "footer_mirror_p", "OUT", "PM", "VDD", "VDD"),
+    )),
+    # The reference resistor runs from RR to NB beside the cell, at the top level.
+    "rail_bias": (("VDD", "VSS", "RR", "NB", "PB", "CP", "SB", "SBN"), (
+        ("XNB", "bias_n", "NB", "NB", "VSS", "VSS"),
+        ("XBS", "bias_sink", "PB", "NB", "VSS", "VSS"),
+        ("XPB", "bias_p", "PB", "PB", "VDD", "VDD"),
+        ("XCS", "cascode_sink", "CP", "NB", "VSS", "VSS"),
+        ("XCB", "cascode_bias", "CP", "CP", "VDD", "VDD"),
+        # enables, open outside standby
+        ("XRS", "reference_switch", "RR", "SBN", "VDD", "VDD"),
+        ("XRO", "reference_off", "NB", "SBN", "VSS", "VSS"),
+        ("XPO", "bias_p_off", "PB", "SB", "VDD", "VDD"),
+        ("XCO", "cascode_off", "CP", "SB", "VDD", "VDD"),
+    )),
+    "rail_control": (("VDD", "VSS", "VDDL", "VSSL", "STBY", "SLEEP", "TRIM[2]", "TRIM[1]", "TRIM[0]", "PB", "OA1",
+                      "OA2", "G1", "G2", "SB", "SBN", "LB", "T2", "T1", "T0", "B0", "B1", "B2"), (
+        # bleeder, whose diode sits on VSSL so that its mirror holds across the footer's rise
+        ("XBP", "bleeder_source", "BG", "PB", "VDD", "VDD"),
+        ("XBD", "bleeder_diode", "BG", "BG", "VSSL", "VSS"),
+        ("XBL", "bleeder", "VDDL", "BG", "VSSL", "VSS"),
+        ("XBO", "bleeder_off", "BG", "SBN", "VSSL", "VSS"),
+        # transmission gates from each amplifier output to its pass gate, closed in standby
+        ("XGN1", "gate_pass_n", "G1", "SB", "OA1", "VSS"),
+        ("XGP1", "gate_pass_p", "G1", "SBN", "OA1", "VDD"),
+        ("XGN2", "gate_pass_n", "G2", "SB", "OA2", "VSS"),
+        ("XGP2", "gate_pass_p", "G2", "SBN", "OA2", "VDD"),
+        # pass-gate pulls for active and sleep
+        ("XPA1", "header_active", "G1", "ACT", "VSS", "VSS"),
+        ("XPS1", "header_sleep", "G1", "SLEEPN", "VDD", "VDD"),
+        ("XPA2", "footer_active", "G2", "ACTN", "VDD", "VDD"),
+        ("XPS2", "footer_sleep", "G2", "SLEEP", "VSS", "VSS"),
+        # ladder switch, and the tie that holds the open ladder at VDD (with the switch alone ngspice put its
+        # taps at kV in sleep)
+        ("XLS", "ladder_switch", "LB", "SB", "VSS", "VSS"),
+        ("XLT", "ladder_tie", "LB", "SB", "VDD", "VDD"),
+        # trim switches, each shorting its segment while its bit is 0
+        ("XST2", "trim_top", "T2", "TRIM[2]", "VDD", "VDD"),
+        ("XST1", "trim_top", "T1", "TRIM[1]", "T2", "VDD"),
+        ("XST0", "trim_top", "T0", "TRIM[0]", "T1", "VDD"),
+        ("XSB0", "trim_bottom", "B0", "TRIMN0", "B1", "VSS"),
+        ("XSB1", "trim_bottom", "B1", "TRIMN1", "B2", "VSS"),
+        ("XSB2", "trim_bottom", "B2", "TRIMN2", "LB", "VSS"),
+        # mode logic, SB high in standby and ACT high in active
+        ("XL1N", "logic_n", "SLEEPN", "SLEEP", "VSS", "VSS"),
+        ("XL1P", "logic_p", "SLEEPN", "SLEEP", "VDD", "VDD"),
+        ("XL2N1", "logic_n", "SBN", "STBY", "SBS", "VSS"),
+        ("XL2N2", "logic_n", "SBS", "SLEEPN", "VSS", "VSS"),
+        ("XL2P1", "logic_p", "SBN", "STBY", "VDD", "VDD"),
+        ("XL2P2", "logic_p", "SBN", "SLEEPN", "VDD", "VDD"),
+        ("XL3N", "logic_n", "SB", "SBN", "VSS", "VSS"),
+        ("XL3P", "logic_p", "SB", "SBN", "VDD", "VDD"),
+        ("XL4N1", "logic_n", "ACTX", "STBY", "VSS", "VSS"),
+        ("XL4N2", "logic_n", "ACTX", "SLEEP", "VSS", "VSS"),
+        ("XL4P1", "logic_p", "ACS", "STBY", "VDD", "VDD"),
+        ("XL4P2", "logic_p", "ACTX", "SLEEP", "ACS", "VDD"),
+        ("XL5N", "driver_n", "ACTN", "ACTX", "VSS", "VSS"),
+        ("XL5P", "driver_p", "ACTN", "ACTX", "VDD", "VDD"),
+        ("XL6N", "driver_n", "ACT", "ACTN", "VSS", "VSS"),
+        ("XL6P", "driver_p", "ACT", "ACTN", "VDD", "VDD"),
+        ("XL7N0", "logic_n", "TRIMN0", "TRIM[0]", "VSS", "VSS"),
+        ("XL7P0", "logic_p", "TRIMN0", "TRIM[0]", "VDD", "VDD"),
+        ("XL7N1", "logic_n", "TRIMN1", "TRIM[1]", "VSS", "VSS"),
+        ("XL7P1", "logic_p", "TRIMN1", "TRIM[1]", "VDD", "VDD"),
+        ("XL7N2", "logic_n", "TRIMN2", "TRIM[2]", "VSS", "VSS"),
+        ("XL7P2", "logic_p", "TRIMN2", "TRIM[2]", "VDD", "VDD"),
+    )),
+}
+
+# TOP LEVEL
+# The pass devices, and each cell's instance with the rail pair's nets in the cell's port order
+PASS = (
     ("XQ1", "header", "VDDL", "G1", "VDD", "VDD"),
     ("XQ2", "footer", "VSSL", "G2", "VSS", "VSS"),
-    # bias
-    ("XNB", "bias_n", "NB", "NB", "VSS", "VSS"),
-    ("XBS", "bias_sink", "PB", "NB", "VSS", "VSS"),
-    ("XPB", "bias_p", "PB", "PB", "VDD", "VDD"),
-    ("XCS", "cascode_sink", "CP", "NB", "VSS", "VSS"),
-    ("XCB", "cascode_bias", "CP", "CP", "VDD", "VDD"),
-    # header amplifier
-    ("XHT", "header_tail", "HT", "NB", "VSS", "VSS"),
-    ("XH1", "header_input", "FA", "SNSP", "HT", "VSS"),
-    ("XH2", "header_input", "FB", "REFP", "HT", "VSS"),
-    ("XHS1", "header_source", "FA", "PB", "VDD", "VDD"),
-    ("XHS2", "header_source", "FB", "PB", "VDD", "VDD"),
-    ("XHC1", "header_cascode", "DA", "CP", "FA", "VDD"),
-    ("XHC2", "header_cascode", "OA1", "CP", "FB", "VDD"),
-    ("XHM1", "header_mirror", "DA", "DA", "VSS", "VSS"),
-    ("XHM2", "header_mirror", "OA1", "DA", "VSS", "VSS"),
-    # footer amplifier
-    ("XFT", "footer_tail", "FT", "PB", "VDD", "VDD"),
-    ("XF1", "footer_input", "NA", "SNSN", "FT", "VDD"),
-    ("XF2", "footer_input", "NR", "REFN", "FT", "VDD"),
-    ("XF3", "footer_mirror_n", "NA", "NA", "VSS", "VSS"),
-    ("XF4", "footer_mirror_n", "OA2", "NA", "VSS", "VSS"),
-    ("XF5", "footer_mirror_n", "NR", "NR", "VSS", "VSS"),
-    ("XF6", "footer_mirror_n", "PM", "NR", "VSS", "VSS"),
-    ("XF7", "footer_mirror_p", "PM", "PM", "VDD", "VDD"),
-    ("XF8", "footer_mirror_p", "OA2", "PM", "VDD", "VDD"),
-    # bleeder, whose diode sits on VSSL so that its mirror holds across the footer's rise
-    ("XBP", "bleeder_source", "BG", "PB", "VDD", "VDD"),
-    ("XBD", "bleeder_diode", "BG", "BG", "VSSL", "VSS"),
-    ("XBL", "bleeder", "VDDL", "BG", "VSSL", "VSS"),
-    # transmission gates from each amplifier output to its pass gate, closed in standby
-    ("XGN1", "gate_pass_n", "G1", "SB", "OA1", "VSS"),
-    ("XGP1", "gate_pass_p", "G1", "SBN", "OA1", "VDD"),
-    ("XGN2", "gate_pass_n", "G2", "SB", "OA2", "VSS"),
-    ("XGP2", "gate_pass_p", "G2", "SBN", "OA2", "VDD"),
-    # pass-gate pulls for active and sleep
-    ("XPA1", "header_active", "G1", "ACT", "VSS", "VSS"),
-    ("XPS1", "header_sleep", "G1", "SLEEPN", "VDD", "VDD"),
-    ("XPA2", "footer_active", "G2", "ACTN", "VDD", "VDD"),
-    ("XPS2", "footer_sleep", "G2", "SLEEP", "VSS", "VSS"),
-    # enables, open outside standby
-    ("XRS", "reference_switch", "RR", "SBN", "VDD", "VDD"),
-    ("XRO", "reference_off", "NB", "SBN", "VSS", "VSS"),
-    ("XPO", "bias_p_off", "PB", "SB", "VDD", "VDD"),
-    ("XCO", "cascode_off", "CP", "SB", "VDD", "VDD"),
-    ("XBO", "bleeder_off", "BG", "SBN", "VSSL", "VSS"),
-    ("XLS", "ladder_switch", "LB", "SB", "VSS", "VSS"),
-    # The tie holds the open ladder at VDD. With the off switch alone ngspice put its taps at kV in sleep.
-    ("XLT", "ladder_tie", "LB", "SB", "VDD", "VDD"),
-    # trim switches, each shorting its segment while its bit is 0
-    ("XST2", "trim_top", "T2", "TRIM[2]", "VDD", "VDD"),
-    ("XST1", "trim_top", "T1", "TRIM[1]", "T2", "VDD"),
-    ("XST0", "trim_top", "T0", "TRIM[0]", "T1", "VDD"),
-    ("XSB0", "trim_bottom", "B0", "TRIMN0", "B1", "VSS"),
-    ("XSB1", "trim_bottom", "B1", "TRIMN1", "B2", "VSS"),
-    ("XSB2", "trim_bottom", "B2", "TRIMN2", "LB", "VSS"),
-    # mode logic, SB high in standby and ACT high in active
-    ("XL1N", "logic_n", "SLEEPN", "SLEEP", "VSS", "VSS"),
-    ("XL1P", "logic_p", "SLEEPN", "SLEEP", "VDD", "VDD"),
-    ("XL2N1", "logic_n", "SBN", "STBY", "SBS", "VSS"),
-    ("XL2N2", "logic_n", "SBS", "SLEEPN", "VSS", "VSS"),
-    ("XL2P1", "logic_p", "SBN", "STBY", "VDD", "VDD"),
-    ("XL2P2", "logic_p", "SBN", "SLEEPN", "VDD", "VDD"),
-    ("XL3N", "logic_n", "SB", "SBN", "VSS", "VSS"),
-    ("XL3P", "logic_p", "SB", "SBN", "VDD", "VDD"),
-    ("XL4N1", "logic_n", "ACTX", "STBY", "VSS", "VSS"),
-    ("XL4N2", "logic_n", "ACTX", "SLEEP", "VSS", "VSS"),
-    ("XL4P1", "logic_p", "ACS", "STBY", "VDD", "VDD"),
-    ("XL4P2", "logic_p", "ACTX", "SLEEP", "ACS", "VDD"),
-    ("XL5N", "driver_n", "ACTN", "ACTX", "VSS", "VSS"),
-    ("XL5P", "driver_p", "ACTN", "ACTX", "VDD", "VDD"),
-    ("XL6N", "driver_n", "ACT", "ACTN", "VSS", "VSS"),
-    ("XL6P", "driver_p", "ACT", "ACTN", "VDD", "VDD"),
-    ("XL7N0", "logic_n", "TRIMN0", "TRIM[0]", "VSS", "VSS"),
-    ("XL7P0", "logic_p", "TRIMN0", "TRIM[0]", "VDD", "VDD"),
-    ("XL7N1", "logic_n", "TRIMN1", "TRIM[1]", "VSS", "VSS"),
-    ("XL7P1", "logic_p", "TRIMN1", "TRIM[1]", "VDD", "VDD"),
-    ("XL7N2", "logic_n", "TRIMN2", "TRIM[2]", "VSS", "VSS"),
-    ("XL7P2", "logic_p", "TRIMN2", "TRIM[2]", "VDD", "VDD"),
+)
+INSTANCES = (
+    ("XHDR", "rail_header_ota", ("VDD", "VSS", "SNSP", "REFP", "NB", "PB", "CP", "OA1")),
+    ("XFTR", "rail_footer_ota", ("VDD", "VSS", "SNSN", "REFN", "PB", "OA2")),
+    ("XBIAS", "rail_bias", ("VDD", "VSS", "RR", "NB", "PB", "CP", "SB", "SBN")),
+    ("XCTL", "rail_control", ("VDD", "VSS", "VDDL", "VSSL", "STBY", "SLEEP", "TRIM[2]", "TRIM[1]", "TRIM[0]", "PB",
+                              "OA1", "OA2", "G1", "G2", "SB", "SBN", "LB", "T2", "T1", "T0", "B0", "B1", "B2")),
 )
 
 # LADDER
@@ -151,21 +171,33 @@ def netlist(design, attempt=None):
     prefix = PREFIX[design.kit]
     choices, sizes, ladder = design.choices, design.sizes, design.ladder
     lines = [f"* {NAME}: written by pherail.rail from the hand model, {design.kit}, vdd {design.vdd:g} V, "
-             f"offset {design.offset:g} V at trim code {design.trim}" + (f", attempt {attempt}" if attempt else ""),
-             f".subckt {NAME} {' '.join(port for port, _ in PORTS)}"]
+             f"offset {design.offset:g} V at trim code {design.trim}" + (f", attempt {attempt}" if attempt else "")]
 
     # MOS
-    # Each finger gets its own source and drain junctions, as drawn with one contact row beyond the gate.
+    # Each finger is an instance with its own source and drain junctions, as drawn with one contact row beyond
+    # the gate. Fingers of a device are named NAME_1, NAME_2 and so on.
     extension = choices["diffusion"]
 
-    def mos(name, drain, gate, source, body, size):
+    def mos(name, drain, gate, source, body, size, split=True):
         area, perimeter = size["w"] * extension, 2 * (size["w"] + extension)
-        return (f"{name} {drain} {gate} {source} {body} {prefix}{size['device']} "
-                f"w={_um(size['w'])} l={_um(size['l'])} m={size['m']} "
-                f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}")
+        names = [name] if size["m"] == 1 or not split else [f"{name}_{k}" for k in range(1, size["m"] + 1)]
+        many = "" if split else f" m={size['m']}"
+        return [f"{finger} {drain} {gate} {source} {body} {prefix}{size['device']} "
+                f"w={_um(size['w'])} l={_um(size['l'])}{many} "
+                f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}" for finger in names]
 
-    for name, role, drain, gate, source, body in MOS:
-        lines.append(mos(name, drain, gate, source, body, sizes[role]))
+    # CELLS
+    for cell, (ports, devices) in CELLS.items():
+        lines.append(f".subckt {cell} {' '.join(ports)}")
+        for name, role, drain, gate, source, body in devices:
+            lines += mos(name, drain, gate, source, body, sizes[role])
+        lines += [f".ends {cell}", ""]
+
+    lines.append(f".subckt {NAME} {' '.join(port for port, _ in PORTS)}")
+    for name, role, drain, gate, source, body in PASS:
+        lines += mos(name, drain, gate, source, body, sizes[role])
+    for name, cell, nets in INSTANCES:
+        lines.append(f"{name} {' '.join(nets)} {cell}")
 
     # MILLER CAPACITORS
     # The MIM's top plate goes on the gate, so the bottom plate's parasitic sits on the low-impedance line.
@@ -181,7 +213,8 @@ def netlist(design, attempt=None):
     if "line_decap_mim" in sizes:
         mim = sizes["line_decap_mim"]
         lines.append(f"XCD VDDL VSS {prefix}{mim['device']} w={_um(mim['w'])} l={_um(mim['l'])} m={mim['m']}")
-        lines.append(mos("XMD", "VSS", "VDDL", "VSS", "VSS", sizes["line_decap_mos"]))
+        # The study's decap tiles stay one instance, because their mismatch plays no part.
+        lines += mos("XMD", "VSS", "VDDL", "VSS", "VSS", sizes["line_decap_mos"], split=False)
 
     # LADDER AND REFERENCE RESISTOR
     ladder_device = prefix + choices["ladder"]["device"]

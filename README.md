@@ -305,11 +305,22 @@ The rail pair holds VDDL 150 mV below VDD and VSSL 150 mV above VSS in standby, 
 | 0 | 1 | standby |
 | 1 | x | sleep |
 
+The schematic that `pherail rail` writes is a hierarchy. `rail_pair` holds Q1 and Q2, the ladder, the reference resistor (from RR to NB), the two Miller capacitors and one instance of each of these cells:
+
+| Cell | Ports, in subcircuit order | Nets in `rail_pair` | Devices |
+|---|---|---|---|
+| `rail_header_ota` | VDD VSS SNS REF NB PB CP OUT | SNS on SNSP, REF on REFP, OUT on OA1 | tail, NMOS input pair, PMOS current sources, PMOS cascodes, NMOS mirror |
+| `rail_footer_ota` | VDD VSS SNS REF PB OUT | SNS on SNSN, REF on REFN, OUT on OA2 | tail, PMOS input pair, two NMOS mirrors, PMOS mirror |
+| `rail_bias` | VDD VSS RR NB PB CP SB SBN | the same names | reference diode, NMOS sinks, PMOS diode, cascode bias diode, four enables |
+| `rail_control` | VDD VSS VDDL VSSL STBY SLEEP TRIM[2] TRIM[1] TRIM[0] PB OA1 OA2 G1 G2 SB SBN LB T2 T1 T0 B0 B1 B2 | the same names | bleeder, transmission gates, gate pulls, ladder switch and tie, trim switches, mode logic |
+
+Each device is written as one instance a finger (`XHM1_1`, `XHM1_2`), never with `m`, because the combined SKY130 models draw one mismatch value an instance and would give an `m=2` device sqrt(2) too much mismatch (design review OR-1). The hand model sizes every device as a finger width and a finger count. The NMOS mirror of the header and the three mirrors of the footer are two fingers of 2 um a side, so that each can be drawn in a common-centroid order, and a switch, pull or logic device wider than 8 um is split into equal fingers (the footer's active pull is four fingers of 8 um). The four cells exist as subcircuits only. Their layout and their own rows are open in `signoff/pending`.
+
 TRIM[2:0] moves both offsets by 10 mV a code, and code 3 gives the offset asked for. The design, the hand model against simulation and the worst figure of each row are in `doc/rail_study_sky130.md`, and the hand model's own tables in `doc/rail_model_sky130.md`, which `make model-doc` rewrites.
 
 `signoff/rail_sky130.toml` holds `rail_pair` with no layout, so `signoff` judges each row on the schematic as the item `ROW/schematic`. Every binding and own row passes there and gates CI. The rows themselves stay open in `signoff/pending` until the layout exists. `pherail rail` also writes the hand model's recovery and controller figures for each corner (`rail_pair.model.json`), which the recovery and controller benches print beside their own.
 
-The stretch row `psrr_1mhz` is missed at ff and 85 C (3.72 dB against 20 dB). At 1 MHz VDD ripple reaches VDDL through Q1's gm, with the gate held to the line by the Miller capacitor, and through the leakage of the domain's off PMOS, whose gate and body follow VDD. The hand model holds both paths and agrees with the bench within 1.1 dB at every corner (`signoff run signoff/rail_sky130.toml`, 2026-12-21). The supply rejection study in `doc/rail_study_sky130.md` records three attempts at the row, which `pherail rail --attempt gate_mim` (MIMs from Q1's gate to VDD), `--attempt line_decap` (MIM over MOS decap on VDDL) and `--attempt combined` write in place of the design. In their runs of the same day the two with line capacitance meet 20 dB at every corner, but the loop at the lightest load then needs a far smaller OTA current, and the gate takes over 1 ms to leave sleep against the 180 us of `sleep_exit_standby`, so the design keeps none of them. `python3 -m pherail.rail.margins BASE ATTEMPT` compares two `signoff run` folders and says which rows keep less than 90% of their margin.
+The stretch row `psrr_1mhz` is missed at ff and 85 C (3.78 dB against 20 dB, 3.72 dB before the schematic was split into fingers). At 1 MHz VDD ripple reaches VDDL through Q1's gm, with the gate held to the line by the Miller capacitor, and through the leakage of the domain's off PMOS, whose gate and body follow VDD. The hand model holds both paths and agrees with the bench within 1.1 dB at every corner (`signoff run signoff/rail_sky130.toml`, 2026-12-21). The supply rejection study in `doc/rail_study_sky130.md` records three attempts at the row, which `pherail rail --attempt gate_mim` (MIMs from Q1's gate to VDD), `--attempt line_decap` (MIM over MOS decap on VDDL) and `--attempt combined` write in place of the design. In their runs of the same day the two with line capacitance meet 20 dB at every corner, but the loop at the lightest load then needs a far smaller OTA current, and the gate takes over 1 ms to leave sleep against the 180 us of `sleep_exit_standby`, so the design keeps none of them. `python3 -m pherail.rail.margins BASE ATTEMPT` compares two `signoff run` folders and says which rows keep less than 90% of their margin.
 
 While designing, `signoff sim signoff/rail_sky130.toml standby --schematic` (or `loop` with `--at iload=0`, `recovery`, `sleep_exit`, `controller`, `leakage`, `psrr`, `trim`, `gate_leakage`) runs one bench. `python3 -m pherail.rail.leakage_sum RUN_DIR` sums the domain's device currents at the standby line voltages of a leakage run, as a second simulation of the domain leakage. The device table behind the hand model is rewritten by `python3 -m pherail.rail.kitdata sky130`, in about 5 minutes.
 

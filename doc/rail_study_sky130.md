@@ -100,40 +100,79 @@ Away from these points the model neglects the domain's own current in its loop. 
 
 ## Worst figure of every row on the schematic
 
-From the same run. All corners are tt, ss and ff with the resistor and capacitor corners of the limits file, at -40, 27 and 85 C where the row asks for them.
+From `signoff run signoff/rail_sky130.toml` on 2026-12-21, on the schematic in cells with one instance a finger (section "Hierarchy and one instance a finger", which gives the flat schematic's figures where they moved). All corners are tt, ss and ff with the resistor and capacitor corners of the limits file, at -40, 27 and 85 C where the row asks for them.
 
 | Row | Worst | Where | Limit | Margin |
 |---|---|---|---|---|
-| standby_vddl_nominal | 146.4 mV | tt, 85 C | 120 to 180 mV | 26.4 mV |
-| standby_vssl_nominal | 147.1 mV | ff, 85 C | 120 to 180 mV | 27.1 mV |
-| standby_vddl_drop_cold | 142.3 mV | tt, mean - 3 sigma | 120 to 180 mV | 22.3 mV |
-| standby_vddl_drop_room | 141.2 mV | tt, mean - 3 sigma | 120 to 180 mV | 21.2 mV |
-| standby_vddl_drop_hot | 140.2 mV | tt, mean - 3 sigma | 120 to 180 mV | 20.2 mV |
-| standby_vssl_rise_cold | 141.1 mV | ff, mean - 3 sigma | 120 to 180 mV | 21.1 mV |
-| standby_vssl_rise_room | 140.5 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.5 mV |
-| standby_vssl_rise_hot | 140.2 mV | ff, mean - 3 sigma | 120 to 180 mV | 20.2 mV |
-| pm_header | 64.2 deg | ff, 0.1 uA, -40 C | at least 45 deg | 19.2 deg |
-| pm_footer | 69.1 deg | ff, 0.1 uA, 85 C | at least 45 deg | 24.1 deg |
-| recovery_vddl | 4.46 ns | ss, 85 C | at most 10 ns | 5.54 ns |
+| standby_vddl_nominal | 146.9 mV | tt, 85 C | 120 to 180 mV | 26.9 mV |
+| standby_vssl_nominal | 147.0 mV | ff, 85 C | 120 to 180 mV | 27.0 mV |
+| standby_vddl_drop_cold | 142.8 mV | tt, mean - 3 sigma | 120 to 180 mV | 22.8 mV |
+| standby_vddl_drop_room | 141.9 mV | tt, mean - 3 sigma | 120 to 180 mV | 21.9 mV |
+| standby_vddl_drop_hot | 141.1 mV | tt, mean - 3 sigma | 120 to 180 mV | 21.1 mV |
+| standby_vssl_rise_cold | 142.2 mV | ff, mean - 3 sigma | 120 to 180 mV | 22.2 mV |
+| standby_vssl_rise_room | 141.6 mV | ff, mean - 3 sigma | 120 to 180 mV | 21.6 mV |
+| standby_vssl_rise_hot | 141.2 mV | ff, mean - 3 sigma | 120 to 180 mV | 21.2 mV |
+| pm_header | 62.8 deg | ff, 0.1 uA, -40 C | at least 45 deg | 17.8 deg |
+| pm_footer | 69.5 deg | ff, 0.1 uA, 85 C | at least 45 deg | 24.5 deg |
+| recovery_vddl | 4.47 ns | ss, 85 C | at most 10 ns | 5.53 ns |
 | recovery_vssl | 4.23 ns | ss, 85 C | at most 10 ns | 5.77 ns |
-| standby_leakage_ratio | 19.0 | ff, 85 C | at least 5 | 14.0 |
-| controller_standby | 2.06 uA | ff, 85 C | at most 5 uA | 2.94 uA |
-| controller_sleep | 1.04 nA | ff, 85 C | at most 20 nA | 18.96 nA |
-| pm_header_bleeder (own) | 61.7 deg | ff, no iload, -40 C | at least 45 deg | 16.7 deg |
-| pm_footer_bleeder (own) | 67.9 deg | ff, no iload, 85 C | at least 45 deg | 22.9 deg |
-| trim_codes (own) | -2.37 mV | ff, 85 C | -5 to 5 mV | 2.63 mV |
-| sleep_exit_active (own) | 6.37 ns | ss, 85 C | at most 10 ns | 3.63 ns |
-| sleep_exit_standby (own) | 115.9 us | ss, -40 C | at most 180 us | 64.1 us |
-| gate_off_current (own) | 0.0061 | ff, 85 C | at most 0.1 | 0.094 |
-| psrr_1mhz (stretch) | 3.72 dB | ff, 85 C | at least 20 dB | missed by 16.28 dB |
-| sleep_leakage_ratio (stretch) | 3363 | ss, 85 C | at least 100 | 3263 |
+| standby_leakage_ratio | 19.2 | ff, 85 C | at least 5 | 14.2 |
+| controller_standby | 2.03 uA | ff, 85 C | at most 5 uA | 2.97 uA |
+| controller_sleep | 1.15 nA | ff, 85 C | at most 20 nA | 18.85 nA |
+| pm_header_bleeder (own) | 60.1 deg | ff, no iload, -40 C | at least 45 deg | 15.1 deg |
+| pm_footer_bleeder (own) | 68.3 deg | ff, no iload, 85 C | at least 45 deg | 23.3 deg |
+| trim_codes (own) | -2.34 mV | ff, -40 C | -5 to 5 mV | 2.66 mV |
+| sleep_exit_active (own) | 6.40 ns | ss, 85 C | at most 10 ns | 3.60 ns |
+| sleep_exit_standby (own) | 112.0 us | ss, -40 C | at most 180 us | 68.0 us |
+| gate_off_current (own) | 0.0075 | ff, 85 C | at most 0.1 | 0.093 |
+| psrr_1mhz (stretch) | 3.78 dB | ff, 85 C | at least 20 dB | missed by 16.22 dB |
+| sleep_leakage_ratio (stretch) | 3492 | ss, 85 C | at least 100 | 3392 |
 | area (stretch) | not measured | | at most 15000 um2 | no layout |
 
-Over all samples and corners the lines stay within 140.2 to 153.2 mV (VDDL) and 140.2 to 156.9 mV (VSSL) at mean +/- 3 sigma, inside the design window of 135 to 165 mV. Every phase margin is at least 55 deg, the design aim. The hand model's worst figures for the same rows are 4.02 ns of recovery (VDDL, ss, 85 C), 1.90 uA in standby and 2.31 nA in sleep (ff, 85 C).
+Over all samples and corners the lines stay within 141.1 to 154.4 mV (VDDL) and 141.2 to 157.6 mV (VSSL) at mean +/- 3 sigma, inside the design window of 135 to 165 mV. Every phase margin is at least 55 deg, the design aim. The hand model's worst figures for the same rows are 4.02 ns of recovery (VDDL, ss, 85 C), 1.90 uA in standby and 2.31 nA in sleep (ff, 85 C).
 
-In sleep the lines settle at 1.28 to 1.42 V (VDDL) and 0.11 to 0.12 V (VSSL) at 85 C, where the domain's leakage meets that of Q1 and Q2.
+On the flat schematic, in sleep the lines settled at 1.28 to 1.42 V (VDDL) and 0.11 to 0.12 V (VSSL) at 85 C, where the domain's leakage meets that of Q1 and Q2.
 
 The PSRR row is a stretch row. It is missed at three points and studied in the next section, which keeps the design as it is.
+
+## Hierarchy and one instance a finger
+
+The schematic is written as the hierarchy of the layout to come (README, section "The rail pair"), and every device as one instance a finger (design review OR-1). The NMOS mirror of the header and the three mirrors of the footer became two fingers of 2 um a side, the footer's active pull four fingers of 8 um, and every other device fingers of the width that the hand model already used for it (the bias units of 4 um, the cascodes, input pairs and bleeder in fingers of 4 um). The hand model's figures did not move, because its device curves are per um and per square. The simulated ones did, because the kit's models bin by finger width, so a finger of 4 um is not a quarter of a device of 16 um.
+
+Each row below is the one point where the row moved most, flat schematic (45ea4df) against hierarchy, both from `signoff run signoff/rail_sky130.toml` on 2026-12-21. The tolerance is 1%, or 0.5 mV for the standby rows' plain runs, 0.5 deg for phase margin and 0.1 mV for `trim_codes`.
+
+| Row | Where | Flat | Hierarchy | Moved | Tolerance |
+|---|---|---|---|---|---|
+| standby_vddl_nominal | tt, 85 C | 146.41 mV | 146.94 mV | 0.53 mV | 0.5 mV |
+| standby_vssl_nominal | ss | 149.34 mV | 149.20 mV | 0.14 mV | 0.5 mV |
+| pm_header | ss, 0.1 uA, -40 C | 69.79 deg | 67.48 deg | 2.31 deg | 0.5 deg |
+| pm_footer | ff, 0.1 uA, 85 C | 69.07 deg | 69.47 deg | 0.40 deg | 0.5 deg |
+| pm_header_bleeder (own) | ss, -40 C | 67.10 deg | 64.12 deg | 2.99 deg | 0.5 deg |
+| pm_footer_bleeder (own) | ss, -40 C | 75.01 deg | 74.58 deg | 0.43 deg | 0.5 deg |
+| recovery_vddl | ss, -40 C | 3.992 ns | 4.001 ns | 0.009 ns | 0.040 ns |
+| recovery_vssl | ff, -40 C | 2.380 ns | 2.375 ns | 0.005 ns | 0.024 ns |
+| controller_standby | ss, -40 C | 1.450 uA | 1.395 uA | 0.055 uA | 0.015 uA |
+| controller_sleep | ss, -40 C | 0.081 nA | 0.155 nA | 0.074 nA | 0.001 nA |
+| standby_leakage_ratio | tt, 85 C | 33.10 | 33.56 | 0.45 | 0.33 |
+| sleep_leakage_ratio | tt, 85 C | 24070 | 25025 | 954 | 241 |
+| trim_codes (own) | ff, 85 C | -2.370 mV | -2.342 mV | 0.028 mV | 0.1 mV |
+| sleep_exit_active (own) | ss, -40 C | 4.535 ns | 4.708 ns | 0.173 ns | 0.045 ns |
+| sleep_exit_standby (own) | ss, 85 C | 95.16 us | 87.61 us | 7.56 us | 0.95 us |
+| gate_off_current (own) | ff, 85 C, Q2's gate | 0.00613 | 0.00749 | 0.00136 | 0.00006 |
+| psrr_1mhz (stretch) | ss, -40 C | 22.37 dB | 23.45 dB | 1.09 dB | 0.22 dB |
+
+Eleven rows moved by more than their tolerance, and every move was traced to the split that makes it. Each group of devices was left flat in turn with all others split, for one run each at the point of the largest move (scratch decks, not kept):
+
+- The bleeder, now four fingers of its diode's 4 um by 4 um, carries 4.46 times its diode's current at ss and -40 C, against 5.24 times as one device of 16 um (399 against 456 nA, from an operating point of the controller deck). With the bleeder left flat, `pm_header_bleeder` at ss and -40 C is 66.6 deg (flat 67.1), `controller_standby` 1.465 uA (flat 1.450), `sleep_exit_active` 4.536 ns (flat 4.535) and `psrr_1mhz` 22.13 dB (flat 22.37). The lower current gives Q1 less gm at the bleeder alone, so the header loop loses margin, the line leaves sleep more slowly and rejects more ripple. The hand model takes the bleeder's current with its drain at VDDL, which is 4.44 times its diode's at tt and 27 C, so the split brings the simulation to the model.
+- `standby_vddl_nominal` at tt and 85 C moves 0.31 mV with the header's mirror in 2 um fingers and 0.23 mV with the bias units. The header OTA's systematic offset follows its mirror's width bin.
+- `sleep_exit_standby` at ss and 85 C is 99.1 us with the header cascodes left as one 16 um device each, and 87.6 us with them in four fingers of 4 um. The exit is the OTA's slew of Q1's gate from VDD, and the cascode is in its path. The row keeps 92 us of margin to its 180 us.
+- `controller_sleep` moves by 0.07 nA at every temperature up to 27 C and by 0.11 nA at ff and 85 C (1.04 to 1.15 nA against at most 20 nA). No group holds more than a third of it: the units 0.024 nA, the footer's input pair 0.024 nA, the header's cascodes 0.012 nA and the rest less, all at ss and -40 C, where the sleep current is a sum of pA.
+- `gate_off_current` at Q2's gate: the footer's active pull as four fingers of 8 um leaks 0.119 nA against 0.104 nA as one of 32 um, and the footer OTA's output branch drives 15.9 nA against 17.0 nA, with its units and mirrors split. The ratio of 0.0075 keeps a factor of 13 to its bound of 0.1.
+- The leakage ratios move by 1.4% and 4.0%, with the units and mirrors.
+
+The mismatch rows change their draw with any change of instances, so they are compared by sigma. At tt and 27 C over 40 samples the sigma of VDDL's drop is 1.890 mV (flat 1.791 mV) and of VSSL's rise 2.375 mV (flat 2.439 mV), against the hand model's 1.939 and 2.433 mV, within 3% of the model. Each mismatch row's lowest value (mean - 3 sigma) rose by 0.5 to 1.1 mV and its highest by 0.4 to 1.4 mV, so every row stays between 141.1 and 157.6 mV, inside the design window of 135 to 165 mV.
+
+`benches/sky130/gate_leakage.sp` reads each device by its path in the rail pair's cells and sums the fingers. Its reference branch reads 145.53 nA against 145.70 nA flat (0.1%), where no split changes the branch's current. The other branches moved with their splits, as above.
 
 ## Supply rejection at 1 MHz
 
