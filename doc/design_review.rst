@@ -200,12 +200,12 @@ Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken fr
      - ``bias_leakage_ratio`` on the extracted bias cell can't be measured, because each enable shares its node and supply with the device it guards.
      - high
      - The row is dropped, and the bias nodes stay with ``gate_off_current`` on the rail's schematic.
-     - ``gate_off_current`` passes on the schematic in cells (0.0075 at ff and 85 C, 2026-12-21). The bias cell's own rows come with its layout (``cell:rail_bias`` in ``signoff/pending``).
+     - ``gate_off_current`` passes on the schematic in cells (0.0075 at ff and 85 C, 2026-12-21). The bias cell's own rows come with its layout (``cell:rail_pair`` in ``signoff/pending``).
    * - OR-3
      - The gm row's bound comes from the phase margin at the lightest load, which bounds gm from above only, so a planted half-width tail would pass.
      - high
      - The planted patch triples the tail, and a half-width run checks the bench's sense.
-     - Not built yet. It comes with the OTA cells and their rows (``cell:rail_header_ota`` in ``signoff/pending``).
+     - Not built yet. It comes with the OTA cells and their rows (``cell:rail_pair`` in ``signoff/pending``).
    * - OR-4
      - ``benches/sky130/gate_leakage.sp`` read device currents by flat paths, which the hierarchy and the split fingers break.
      - medium
