@@ -203,10 +203,15 @@ class Kit:
         return rule in self.rules or (device is not None and rule in dict(device.rules))
 
     def um(self, rule, device=None):
+        return self.value(rule, device)
+
+    def value(self, rule, device=None):
+        """A rule's value in the unit the table gives it: um for sizes, ohm or ohm um for resistances."""
         if device is not None and rule in dict(device.rules):
             return dict(device.rules)[rule].value
         if rule not in self.rules:
-            raise KitError(f"kit {self.name} has no rule {rule!r} in {self.path.name}")
+            where = f" for device {device.name}" if device is not None else ""
+            raise KitError(f"kit {self.name} has no rule {rule!r}{where} in {self.path.name}")
         return self.rules[rule].value
 
     def nm(self, rule, device=None):

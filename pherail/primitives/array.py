@@ -4,7 +4,8 @@ from ..cell import Cell, ParamError, check_name, size_tag
 from ..kit import load_kit
 from ..spice import subcircuit
 from ..views.symbol import subcircuit_symbol
-from .draw import Drawer, Stack, square_side, tap_row, up, well_and_implants
+from .draw import Drawer, Stack, bus_width, square_side, tap_row, up, well_and_implants
+from .units import largest
 
 PORTS = ("D", "G", "S", "B")
 
@@ -28,39 +29,33 @@ def check_params(kit, dev, fingers, w, l):
 def check_reach(kit, device, fingers, w, l):
     """Refuse an array whose diffusion lies past the latch-up reach of its one tap row."""
     w_nm, l_nm = round(w / kit.dbu), round(l / kit.dbu)
-    widest = _widest(kit, fingers, l_nm)
-    if w_nm <= widest:
+    if _fits(kit, device, fingers, w_nm, l_nm):
         return
     reach = (f"so that its one tap row lies within {kit.um('latchup_tap_distance'):g} um "
              f"({kit.rule_name('latchup_tap_distance')}) of all diffusion")
+    grid = round(kit.grid / kit.dbu)
     narrowest = round(device.w_range[0] / kit.dbu)
-    if widest >= narrowest:
-        most = _most_fingers(kit, fingers, w_nm, l_nm)
+    widest = largest(lambda nm: _fits(kit, device, fingers, nm, l_nm), narrowest, w_nm - grid, grid)
+    if widest is not None:
+        most = _most_fingers(kit, device, fingers, w_nm, l_nm)
         fewer = f", or fingers 1 to {most} at w {w:g} um" if most else ""
         raise ParamError(f"w {w:g} um is out of range for a {fingers}-finger array of {device.name}: "
                          f"{device.w_range[0]:g} to {widest * kit.dbu:g} um{fewer}, {reach}")
 
     # No width fits this many fingers
-    most = _most_fingers(kit, fingers, w_nm, l_nm)
+    most = _most_fingers(kit, device, fingers, w_nm, l_nm)
     if most:
         raise ParamError(f"fingers {fingers} is out of range for {device.name} at w {w:g} um and l {l:g} um: "
                          f"1 to {most}, {reach}")
-    most = _most_fingers(kit, fingers, narrowest, l_nm)
+    most = _most_fingers(kit, device, fingers, narrowest, l_nm)
     if most:
         raise ParamError(f"fingers {fingers} is out of range for {device.name} at l {l:g} um: 1 to {most}, {reach}")
     raise ParamError(f"l {l:g} um leaves no {device.name} finger within reach of the tap row, {reach}")
 
 
-def _most_fingers(kit, fingers, w, l):
-    """Largest count below `fingers` whose widest finger is at least w nm, or 0."""
-    low, high = 0, fingers - 1
-    while low < high:
-        middle = (low + high + 1) // 2
-        if _widest(kit, middle, l) >= w:
-            low = middle
-        else:
-            high = middle - 1
-    return low
+def _most_fingers(kit, device, fingers, w, l):
+    """Largest count below `fingers` that fits at w nm, or 0."""
+    return largest(lambda count: _fits(kit, device, count, w, l), 1, fingers - 1) or 0
 
 
 def array(kit, dev, fingers, w, l, name=None):
@@ -106,27 +101,20 @@ def finger_spans(kit, fingers, l):
     return regions, gates, x
 
 
-def _lower_rows(kit, length):
-    """Drain bus bottom and top, and tap row top, in nm below the gates of an array `length` nm long."""
+def _lower_rows(kit, device, fingers, w, l):
+    """Drain bus bottom and top, and tap row top, in nm below the gates of an array of `fingers` gates w by l nm."""
     grid = round(kit.grid / kit.dbu)
     huge = kit.nm("metal1_wide_space")
-    bus_height = max(up(length // 8, grid), 500)
-
-    # Past the kit's widest-metal threshold the bus would need a far larger space to its neighbours.
-    if kit.has("metal1_huge_width"):
-        bus_height = min(bus_height, kit.nm("metal1_huge_width") - grid)
+    bus_height = bus_width(kit, device, finger_spans(kit, fingers, l)[2], fingers, w, l)
     drain_top = -kit.nm("poly_endcap") - up(huge + grid, grid)
     drain_bottom = drain_top - bus_height
     return drain_bottom, drain_top, drain_bottom - up(huge + grid, grid)
 
 
-def _widest(kit, fingers, l):
-    """Widest finger in nm that the tap row still reaches across, for gates l nm long."""
-    inner, outer = _region_widths(kit)
-    length = 2 * outer + (fingers - 1) * inner + fingers * l
-    tap_top = _lower_rows(kit, length)[2]
-    return (kit.nm("latchup_tap_distance") - kit.nm("latchup_margin") + tap_top
-            - kit.nm("contact_tap_enclosure_end"))
+def _fits(kit, device, fingers, w, l):
+    """Whether the tap row reaches across fingers w by l nm."""
+    tap_top = _lower_rows(kit, device, fingers, w, l)[2]
+    return w - tap_top + kit.nm("contact_tap_enclosure_end") <= kit.nm("latchup_tap_distance") - kit.nm("latchup_margin")
 
 
 def _draw_array(kit, draw, device, fingers, w, l):
@@ -196,7 +184,7 @@ def _draw_array(kit, draw, device, fingers, w, l):
     gate_pad = draw.box(metal, pad_left, pad_bottom, pad_right, pad_bottom + (pad_right - pad_left))
 
     # BUSES
-    drain_bottom, drain_top, tap_top = _lower_rows(kit, length)
+    drain_bottom, drain_top, tap_top = _lower_rows(kit, device, fingers, w, l)
     bus_height = drain_top - drain_bottom
     huge = n("metal1_wide_space")
     source_bottom = max(strap_top, gate_pad[3]) + draw.up(huge + draw.grid)

@@ -176,6 +176,31 @@ class Vias:
         return rows
 
 
+# Each bus may drop this share of its row's on-resistance end to end, what the SKY130 header array's buses
+# dropped when array_ron was signed off (2.19 um wide along 17.49 um, against 20 Ohm).
+BUS_BUDGET = 0.05
+
+
+def bus_width(kit, device, length, fingers, w, l):
+    """Width in nm of a metal 1 bus along a row `length` nm long that carries the current of `fingers` fingers w by
+    l nm in parallel."""
+    grid = round(kit.grid / kit.dbu)
+    on_resistance = kit.value("ron_w", device) * l / round(device.l_range[0] / kit.dbu) / (fingers * w * kit.dbu)
+    width = up(math.ceil(kit.value("metal1_sheet_resistance") * length / (BUS_BUDGET * on_resistance)), grid)
+
+    # The widest arrays of the Makefile sit at their tap row's latch-up reach with buses an eighth of the row, so
+    # no bus grows past that, nor past the kit's widest-metal threshold, beyond which it would need a far larger
+    # space to its neighbours.
+    most = up(length // 8, grid)
+    if kit.has("metal1_huge_width"):
+        most = min(most, kit.nm("metal1_huge_width") - grid)
+
+    least = max(kit.nm("metal1_width"), math.ceil(kit.um("metal1_area") / kit.dbu ** 2 / length))
+    if kit.role("via1"):
+        least = max(least, Vias(kit).pad)
+    return up(max(min(width, most), least), grid)
+
+
 def tap_row(draw, stack, device, left, right, bottom):
     """Body tap from left to right with its contacts and metal 1; returns the tap and the metal boxes."""
     kit = draw.kit

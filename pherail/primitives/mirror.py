@@ -49,7 +49,7 @@ def check_mirror(kit, dev, ratio, l, w):
 
     # A dummy lies at each end of the row.
     def fits(units=count, width=w):
-        return reach(kit, device, units + 2, width, l) <= latchup_limit(kit)
+        return reach(kit, device, units + 2, units, width, l) <= latchup_limit(kit)
 
     if fits():
         return device, inputs, outputs

@@ -35,8 +35,8 @@ def check_pair(kit, dev, w, l, style, dummies, fingers):
     device = check_params(kit, dev, fingers, w, l)
 
     def fits(count=fingers, ends=dummies, width=w):
-        units = (count if style == "centroid" else 2 * count) + 2 * ends
-        return reach(kit, device, units, width, l) <= latchup_limit(kit)
+        active = count if style == "centroid" else 2 * count
+        return reach(kit, device, active + 2 * ends, active, width, l) <= latchup_limit(kit)
 
     if fits():
         return device

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from ..cell import ParamError
-from .draw import Stack, Vias, row, square_side, tap_row, up, well_and_implants
+from .draw import Stack, Vias, bus_width, row, square_side, tap_row, up, well_and_implants
 
 UP, DOWN = "up", "down"
 
@@ -45,10 +45,10 @@ def pitch(kit, l):
 
 
 class SideStack:
-    """Distances above the diffusion of a row `length` nm long, in nm: gate strap, its pad, bus and tap. Both sides
-    of a row take the same ones."""
+    """Distances above the diffusion of a row `length` nm long of `fingers` active fingers w by l nm, in nm: gate
+    strap, its pad, bus and tap. Both sides of a row take the same ones."""
 
-    def __init__(self, kit, device, length):
+    def __init__(self, kit, device, length, fingers, w, l):
         n = kit.nm
         grid = round(kit.grid / kit.dbu)
         stack, vias = Stack(kit), Vias(kit)
@@ -64,20 +64,19 @@ class SideStack:
         self.space = up(n("metal1_wide_space") + grid, grid)
         self.bus_gap = max(self.strap_gap + self.strap_height, self.pad_bottom + self.pad) + self.space
 
-        # As in the array, a bus is one eighth of its row long, under the kit's widest-metal threshold.
-        bus_height = max(up(length // 8, grid), 500)
-        if kit.has("metal1_huge_width"):
-            bus_height = min(bus_height, n("metal1_huge_width") - grid)
-        self.bus_height = bus_height
-        self.tap_gap = self.bus_gap + bus_height + self.space
+        # Every bus of a row takes the width for the current of all its active fingers.
+        self.bus_height = bus_width(kit, device, length, fingers, w, l)
+        self.tap_gap = self.bus_gap + self.bus_height + self.space
         self.tap_height = cut + 2 * n("contact_tap_enclosure_end")
 
 
-def reach(kit, device, count, w, l):
+def reach(kit, device, count, active, w, l):
     """Distance in nm from the far edge of a row's diffusion to the near edge of its tap's contacts, for a row of
-    `count` units w by l um."""
-    length = count * pitch(kit, round(l / kit.dbu))[1] - kit.nm("difftap_space")
-    return round(w / kit.dbu) + SideStack(kit, device, length).tap_gap + kit.nm("contact_tap_enclosure_end")
+    `count` units w by l um, `active` of them not dummies."""
+    w_nm, l_nm = round(w / kit.dbu), round(l / kit.dbu)
+    length = count * pitch(kit, l_nm)[1] - kit.nm("difftap_space")
+    stack = SideStack(kit, device, length, active, w_nm, l_nm)
+    return w_nm + stack.tap_gap + kit.nm("contact_tap_enclosure_end")
 
 
 def largest(fits, low, high, step=1):
@@ -157,7 +156,7 @@ class UnitRow:
             self.source_top = self.source_bottom + least
 
         # SIDE STACK
-        stack_up = SideStack(kit, device, self.length)
+        stack_up = SideStack(kit, device, self.length, len(active), self.w, self.l)
         self.strap_gap, self.strap_height = stack_up.strap_gap, stack_up.strap_height
         self.pad, self.pad_bottom, self.space = stack_up.pad, stack_up.pad_bottom, stack_up.space
         self.bus_gap, self.bus_height = stack_up.bus_gap, stack_up.bus_height
