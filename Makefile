@@ -11,14 +11,15 @@ setup:
 prims: prims-$(KIT)
 
 # SKY130 CELLS SIGNED OFF IN signoff/prims_sky130.toml
-# The fifth array is as wide as the latch-up reach of its tap row allows. The
-# client's pair and mirror come with a pair of the other style and a mirror of
-# the other device type and ratio, as on SG13G2. Then the client's ladder, MIM
-# and decap, and the rail pair's own ladder, reference resistor and Miller
-# capacitors at the sizes of its hand model. Last, a ptap ring around the
-# client's pair and ladder and an ntap ring around the client's mirror, and a
-# ptap ring around the decap, whose joined port S carries its sources and
-# drains. The continuity check judges each and fails the build on an open ring.
+# The fifth array was as wide as the latch-up reach of its tap row allowed
+# while buses were an eighth of the row (README, Buses). The client's pair and
+# mirror come with a pair of the other style and a mirror of the other device
+# type and ratio, as on SG13G2. Then the client's ladder, MIM and decap, and
+# the rail pair's own ladder, reference resistor and Miller capacitors at the
+# sizes of its hand model. Last, a ptap ring around the client's pair and
+# ladder and an ntap ring around the client's mirror, and a ptap ring around
+# the decap, whose joined port S carries its sources and drains. The
+# continuity check judges each and fails the build on an open ring.
 prims-sky130:
 	$(PHERAIL) prim array --kit sky130 --dev pfet_01v8_hvt --fingers 40 --w 5 --l 0.15
 	$(PHERAIL) prim array --kit sky130 --dev nfet_01v8 --fingers 8 --w 2 --l 0.15

@@ -105,7 +105,7 @@ A cell name, given or built, holds letters, digits and underscore, at most 239 o
 
 ## Rule tables
 
-Each kit has one table, `pherail/kits/KIT.toml`, and the drawing code reads nothing else. It holds the GDS layer of every layer drawn, a `[roles]` table that names the kit's layer for each part the code draws (poly, contact, metal 1 with its pin and label layers, via 1 and metal 2, and where the kit has them local interconnect and its via and the poly contact implant), the devices with their implants, well, markers and W and L limits, and every rule value with the kit's own rule name. SKY130's rules come from its KLayout deck and Magic's tech file (`licon.1`, `m1.4`, `LU.2`), and SG13G2's from the SG13G2 layout rules as the kit's KLayout deck holds them (`Cnt.a`, `M1.c1`, `NW.c`, `LU.a`).
+Each kit has one table, `pherail/kits/KIT.toml`, and the drawing code reads nothing else. It holds the GDS layer of every layer drawn, a `[roles]` table that names the kit's layer for each part the code draws (poly, contact, metal 1 with its pin and label layers, via 1 and metal 2, and where the kit has them local interconnect and its via and the poly contact implant), the devices with their implants, well, markers and W and L limits, and every rule value with the kit's own rule name. SKY130's rules come from its KLayout deck and Magic's tech file (`licon.1`, `m1.4`, `LU.2`), and SG13G2's from the SG13G2 layout rules as the kit's KLayout deck holds them (`Cnt.a`, `M1.c1`, `NW.c`, `LU.a`). Two electrical values size the buses, metal 1's sheet resistance and each MOS device's `ron_w`, and name their source in the same field (see "Buses").
 
 The kits differ in three ways that the tables carry:
 
@@ -117,9 +117,37 @@ Resistors and the MIM capacitor have tables of their own, `[resistors.NAME]` and
 
 `pherail/primitives/draw.py` holds the drawing helpers that every primitive shares: boxes on the grid, rows of cuts, the contact stack from diffusion or poly to metal 1, cuts to metal 2, the body tap row, implants, well and markers, and port pins.
 
+## Buses
+
+Every metal-1 bus that carries a row's source or drain current is sized by `bus_width` in `pherail/primitives/draw.py`, for the array and for the rows of the pair and the mirror alike. The row's on-resistance is the device's `ron_w` (on-resistance times width at the shortest L) scaled by L over the shortest L and divided by the width of all the row's active fingers. The bus is made wide enough that its end-to-end resistance, metal 1's sheet resistance times its length over its width, stays under 5% of that. The 5% is what the SKY130 header's buses dropped when `array_ron` was signed off (2.19 um along 17.49 um, against 20 Ohm), so the header keeps its buses. The width is then held within two bounds:
+
+- At least metal 1's least width and area, and a via 1 with its metal-1 enclosure (0.32 um on SKY130, 0.29 um on SG13G2), because the centroid pair lands vias on its drain buses.
+- At most an eighth of the row, and under 10 um on SG13G2, whose M1.f asks for 0.6 um of space beyond that. The widest arrays in the Makefile were drawn at their tap row's latch-up reach with buses an eighth of the row, and a wider bus would push the tap out of reach.
+
+A row below about 20 Ohm (17.6 Ohm on SG13G2) meets the upper bound and drops more than 5%. Among the signed-off cells these are the SG13G2 header (0.88 Ohm along its bus against 10.4 Ohm, 8.5%) and the 142-finger array. Both headers and the 142-finger array are drawn exactly as before, shape for shape.
+
+The kit tables hold the two values the rule needs. `metal1_sheet_resistance` is the typical corner of each kit's Magic extraction rules. `ron_w` is one 5 um finger of each device at tt and 27 C with 50 mV across it, from `benches/sky130/run_ron_w.sh` and `benches/sg13g2/run_kit_width.sh`, with the gate at 1.8 V on SKY130, 1.2 V on the thin-oxide SG13G2 devices and 3.3 V on the thick-oxide ones. A table that lacks either value fails when a bus is drawn, with the rule and the device named.
+
+The client's cells, by the bounding box of each GDS, before the rule (commit 5cf0a6f) and with it (commit 86083fb), each drawn by `make prims KIT=sky130` and `make prims KIT=sg13g2` and read with klayout.db:
+
+| Cell | Before | After |
+|---|---|---|
+| `pair_nfet_01v8_f2_w4_l0p5_centroid_d2` | 203.3 um2 | 173.1 um2 |
+| `mirror_pfet_01v8_r1to8_w2_l1` | 210.8 um2 | 116.9 um2 |
+| `ladder_res_xhigh_po_1p41_s8_l20` | 447.9 um2 | 447.9 um2 |
+| `mim_cap_mim_m3_1_w31p5_l31p5` | 1029.0 um2 | 1029.0 um2 |
+| `decap_nfet_01v8_f8_w5_l5` | 268.0 um2 | 268.0 um2 |
+| `pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2` | 197.7 um2 | 164.3 um2 |
+| `mirror_sg13_lv_pmos_r1to8_w2_l1` | 217.1 um2 | 115.4 um2 |
+| `ladder_rhigh_s8_w0p5_l10` | 85.9 um2 | 85.9 um2 |
+| `mim_cap_cmim_w36p5_l36p5` | 1483.1 um2 | 1483.1 um2 |
+| `decap_sg13_lv_nmos_f8_w5_l5` | 276.6 um2 | 276.6 um2 |
+
+The ladder, the MIMs and the decaps have no buses. No other cell of the two configurations grew. A long-channel mirror off the list (`pherail prim mirror --kit sky130 --dev nfet_01v8 --ratio 2:2 --w 2 --l 8`) fell from 972.3 um2 to 291.2 um2, with buses of 0.32 um in place of 6.6 um. With the lower least bus, the fifth SKY130 array (4 fingers of `pfet_01v8`) no longer sits at its reach: its widest finger is now 13.66 um, against the 13.48 um it is drawn at.
+
 ## The array
 
-The fingers share one diffusion. Each source and drain stripe has one column of diffusion contacts and a metal-1 stripe, with a local-interconnect strap between them on SKY130. Source stripes run up to a metal-1 source bus and drain stripes down to a drain bus, each bus one eighth of the array's length tall (held under 10 um on SG13G2, whose M1.f asks for 0.6 um of space beyond that). The gates are joined on a poly strap above the diffusion and brought to a metal-1 pad on the left. On SKY130 the strap is contacted along its length under local interconnect. On SG13G2 it is contacted under the pad alone, because the source stripes cross it on Metal1, so the gate sees the strap's poly resistance. For the 40-finger header that is about 490 Ohm from the pad to the far finger (70 squares at the 7 Ohm per square of the kit's salicided `rsil`). Magic's SG13G2 extraction rules give poly no resistance, so this is missing from the extracted netlist, and a bench that switches the gate must add it. A tap row below the drain bus holds the body. Ports D, G, S and B are labelled on metal 1.
+The fingers share one diffusion. Each source and drain stripe has one column of diffusion contacts and a metal-1 stripe, with a local-interconnect strap between them on SKY130. Source stripes run up to a metal-1 source bus and drain stripes down to a drain bus, each as tall as "Buses" sets for the array's full current. The gates are joined on a poly strap above the diffusion and brought to a metal-1 pad on the left. On SKY130 the strap is contacted along its length under local interconnect. On SG13G2 it is contacted under the pad alone, because the source stripes cross it on Metal1, so the gate sees the strap's poly resistance. For the 40-finger header that is about 490 Ohm from the pad to the far finger (70 squares at the 7 Ohm per square of the kit's salicided `rsil`). Magic's SG13G2 extraction rules give poly no resistance, so this is missing from the extracted netlist, and a bench that switches the gate must add it. A tap row below the drain bus holds the body. Ports D, G, S and B are labelled on metal 1.
 
 Signed-off cells are listed in `signoff/prims_sky130.toml` and `signoff/prims_sg13g2.toml`, and `benches/KIT/array.sp` measures them at full gate drive and 50 mV across the channel.
 
@@ -162,7 +190,7 @@ Both cells are rows of units, drawn by `pherail/primitives/units.py`. A unit is 
 - Drains and gates: half 1 (the mirror's input) runs its drains to a metal-1 bus above the row and its gates to a poly strap there, with a metal-1 gate pad on the left. Half 2 (the mirror's output) does the same below the row, with its pad on the right. The lower side is the upper side turned half a turn, so within a row both halves have drain and gate wiring of the same length with the same contacts.
 - Centroid pair: metal-2 runners join the rows, half 1 on the left and half 2 on the right, each as long as the other. A body tap lies above and below the cell, joined by metal-1 strips at both sides, and a metal-1 bar from each side strip ties the dummies there. The dummies can't reach the taps directly, because the buses to the runners cross their path.
 - Mirror: the input bus runs on over the gate pad, and a riser ties the gates to it.
-- Every bus is one eighth of its row's length tall, as in the array. A row that this pushes past the latch-up reach of its tap is refused, with the largest finger count (pair) or unit count (mirror) that fits.
+- Every bus of a row is as tall as "Buses" sets for the current of all the row's units. A row whose tap this pushes past its latch-up reach is refused, with the largest finger count (pair) or unit count (mirror) that fits.
 
 Ports are D1 D2 G1 G2 S B for the pair and IN OUT S B for the mirror, all on metal 1 and in the subcircuit's order.
 
@@ -172,16 +200,16 @@ Ports are D1 D2 G1 G2 S B for the pair and IN OUT S B for the mirror, all on met
 
 | Row | Cell | Worst | Where | Limit |
 |---|---|---|---|---|
-| `pair_offset` | `pair_nfet_01v8_f2_w4_l0p5_centroid_d2` | 2.5e-5 mV | ff, 85 C | +/- 0.1 mV |
+| `pair_offset` | `pair_nfet_01v8_f2_w4_l0p5_centroid_d2` | 7.8e-5 mV | ff, 85 C | +/- 0.1 mV |
 | `pair_offset_interdigitated` (own) | `pair_pfet_01v8_f2_w4_l0p5_interdigitated_d2` | -3.2e-7 mV | ff, 85 C | +/- 0.1 mV |
 | `mirror_ratio` | `mirror_pfet_01v8_r1to8_w2_l1` | -0.053% | ff, 10 uA, -40 C | +/- 0.5% |
 | `mirror_ratio_nmos` (own) | `mirror_nfet_01v8_r2to4_w2_l1` | 0.011% | ff, 10 uA, -40 C | +/- 0.5% |
-| `pair_offset` | `pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2` | 1.3e-4 mV | ff, 85 C | +/- 0.1 mV |
+| `pair_offset` | `pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2` | 4.7e-4 mV | ff, 85 C | +/- 0.1 mV |
 | `pair_offset_interdigitated` (own) | `pair_sg13_lv_pmos_f2_w4_l0p5_interdigitated_d2` | 7.2e-6 mV | ss, 85 C | +/- 0.1 mV |
-| `mirror_ratio` | `mirror_sg13_lv_pmos_r1to8_w2_l1` | -0.130% | ff, 10 uA, -40 C | +/- 0.5% |
+| `mirror_ratio` | `mirror_sg13_lv_pmos_r1to8_w2_l1` | -0.131% | ff, 10 uA, -40 C | +/- 0.5% |
 | `mirror_ratio_nmos` (own) | `mirror_sg13_lv_nmos_r2to4_w2_l1` | 0.026% | ff, 10 uA, -40 C | +/- 0.5% |
 
-The figures come from `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, on netlists extracted with wiring resistance, at tt, ss and ff and at -40, 27 and 85 C. Extraction holds no gradients, so the offset is a wiring figure, and it stays near zero because the source network is symmetric. The client's pairs take 203.3 um2 (SKY130) and 197.7 um2 (SG13G2), and the client's mirrors 210.8 um2 and 217.1 um2.
+The figures come from `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21, on netlists extracted with wiring resistance, at tt, ss and ff and at -40, 27 and 85 C. Extraction holds no gradients, so the offset is a wiring figure, and it stays near zero because the source network is symmetric. The client's pairs take 173.1 um2 (SKY130) and 164.3 um2 (SG13G2), and the client's mirrors 116.9 um2 and 115.4 um2.
 
 `python3 -m pherail.checks.source_resistance NETLIST` reads a pair's netlist as Magic extracts it, keeps the resistors of the S net, draws each half's 20 uA out of its devices' source terminals and prints the mean rise of each half's sources above the S pin and their difference in Ohm. In the extracted pairs the two halves differ by at most 0.0003 Ohm, against the 4 Ohm that the offset limit allows at 20 uA.
 
@@ -284,16 +312,16 @@ ring ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap (sky130): FAILED
 
 | Cell | Area | Ringed cell | Added |
 |---|---|---|---|
-| `ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap` | 268.3 um2 | 203.3 um2 | 65.0 um2 (32%) |
+| `ring_pair_nfet_01v8_f2_w4_l0p5_centroid_d2_ptap` | 232.6 um2 | 173.1 um2 | 59.5 um2 (34%) |
 | `ring_ladder_res_xhigh_po_1p41_s8_l20_ptap` | 535.0 um2 | 447.9 um2 | 87.1 um2 (19%) |
-| `ring_mirror_pfet_01v8_r1to8_w2_l1_ntap` | 329.7 um2 | 210.8 um2 | 119.0 um2 (56%) |
+| `ring_mirror_pfet_01v8_r1to8_w2_l1_ntap` | 220.3 um2 | 116.9 um2 | 103.4 um2 (88%) |
 | `ring_decap_nfet_01v8_f8_w5_l5_ptap` | 361.1 um2 | 268.0 um2 | 93.1 um2 (35%) |
-| `ring_pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2_ptap` | 257.2 um2 | 197.7 um2 | 59.5 um2 (30%) |
+| `ring_pair_sg13_lv_nmos_f2_w4_l0p5_centroid_d2_ptap` | 218.1 um2 | 164.3 um2 | 53.8 um2 (33%) |
 | `ring_ladder_rhigh_s8_w0p5_l10_ptap` | 127.0 um2 | 85.9 um2 | 41.1 um2 (48%) |
-| `ring_mirror_sg13_lv_pmos_r1to8_w2_l1_ntap` | 358.9 um2 | 217.1 um2 | 141.9 um2 (65%) |
+| `ring_mirror_sg13_lv_pmos_r1to8_w2_l1_ntap` | 259.9 um2 | 115.4 um2 | 144.5 um2 (125%) |
 | `ring_decap_sg13_lv_nmos_f8_w5_l5_ptap` | 361.9 um2 | 276.6 um2 | 85.3 um2 (31%) |
 
-The areas are the lvs figures of `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21. Every ring cell passes drc, lvs and pex there, the SG13G2 deck's LU.a included, and the `ring_open` fault is caught in both. In the check's output in `make prims` the same day, the longest bare stretch of the clean rings is 0.185 to 0.365 um, against at most 0.68 um for contacts and 0.72 um for mcon.
+The areas are the lvs figures of `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` on 2026-12-21. Every ring cell passes drc, lvs and pex there, the SG13G2 deck's LU.a included, and the `ring_open` fault is caught in both. In the check's output in `make prims` the same day, the longest bare stretch of the clean rings is 0.235 to 0.360 um, against at most 0.68 um for contacts and 0.72 um for mcon.
 
 ## The rail pair
 
