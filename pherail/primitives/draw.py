@@ -176,7 +176,7 @@ class Vias:
         return rows
 
 
-# Each bus may drop this share of its row's on-resistance end to end, what the SKY130 header array's buses
+# Each bus may drop this share of its row's on-resistance end to end, as much as the SKY130 header array's buses
 # dropped when array_ron was signed off (2.19 um wide along 17.49 um, against 20 Ohm).
 BUS_BUDGET = 0.05
 
