@@ -15,7 +15,8 @@ prims: prims-$(KIT)
 # client's pair and mirror come with a pair of the other style and a mirror of
 # the other device type and ratio, as on SG13G2. Then the client's ladder, MIM
 # and decap, and the rail pair's own ladder, reference resistor and Miller
-# capacitors at the sizes of its hand model. Last, a ptap ring around the
+# capacitors at the sizes of its hand model, with its amplifiers and bias laid
+# out in their own rings. Last, a ptap ring around the
 # client's pair and ladder and an ntap ring around the client's mirror, and a
 # ptap ring around the decap, whose joined port S carries its sources and
 # drains. The continuity check judges each and fails the build on an open ring.
@@ -41,6 +42,7 @@ prims-sky130:
 	$(PHERAIL) check ring build/sky130/ring_ladder_res_xhigh_po_1p41_s8_l20_ptap.gds
 	$(PHERAIL) check ring build/sky130/ring_mirror_pfet_01v8_r1to8_w2_l1_ntap.gds
 	$(PHERAIL) check ring build/sky130/ring_decap_nfet_01v8_f8_w5_l5_ptap.gds
+	$(PHERAIL) check ring build/sky130/rail_header_ota.gds
 
 # SG13G2 CELLS SIGNED OFF IN signoff/prims_sg13g2.toml
 # The header array, the narrowest and widest finger that the table allows for

@@ -94,6 +94,7 @@ class Cell:
     symbol: str
     params: dict = field(default_factory=dict)
     extra: dict = field(default_factory=dict)   # more files as suffix: text, such as ".model.json"
+    access: dict = field(default_factory=dict, repr=False)  # port: [(layer role, box in nm, sides)], not written
 
     @property
     def top(self):

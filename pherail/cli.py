@@ -107,7 +107,7 @@ def _parser():
     pair.add_argument("--offset", type=float, default=0.150, help="drop of VDDL and rise of VSSL at code --trim, in V")
     pair.add_argument("--trim", type=int, default=3, help="trim code, 0 to 7")
     pair.add_argument("--parts", action="store_true",
-                      help="also draw its ladder, reference resistor and Miller capacitors as cells")
+                      help="also draw its ladder, reference resistor, Miller capacitors and laid-out cells")
     pair.add_argument("--attempt", help="write a supply-rejection attempt of the rail study in place of the design")
     pair.add_argument("--out", help="folder (default build/KIT)")
     return parser

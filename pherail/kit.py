@@ -6,8 +6,10 @@ KIT_FOLDER = Path(__file__).parent / "kits"
 
 # Layer roles that the drawing code asks for. An empty name means the kit has no such layer.
 ROLES = ("poly", "contact", "interconnect", "interconnect_via", "metal1", "metal1_label", "metal1_pin",
-         "poly_contact_implant", "via1", "metal2")
+         "poly_contact_implant", "via1", "metal2", "metal2_pin", "metal2_label", "via2", "metal3", "metal3_pin",
+         "metal3_label")
 REQUIRED_ROLES = ("poly", "contact", "metal1", "metal1_label", "metal1_pin")
+OPTIONAL_ROLES = ("metal2_pin", "metal2_label", "via2", "metal3", "metal3_pin", "metal3_label")   # "" where left out
 
 # Rules that only some kits have. Where a table leaves one out, the drawing code treats it as absent.
 OPTIONAL_RULES = ("implant_gate_enclosure", "tap_implant_gate_space", "marker_diff_enclosure", "metal1_huge_width",
@@ -124,7 +126,7 @@ class Kit:
             self.layers[layer] = tuple(pair)
 
         for role in ROLES:
-            layer = table["roles"].get(role)
+            layer = table["roles"].get(role, "" if role in OPTIONAL_ROLES else None)
             if not isinstance(layer, str) or (layer and layer not in self.layers):
                 raise KitError(f"rule table {path}: role {role} must name a layer of [layers], or be \"\" for none")
             if not layer and role in REQUIRED_ROLES:
@@ -137,6 +139,13 @@ class Kit:
             raise KitError(f"rule table {path}: roles interconnect and interconnect_via come together or not at all")
         if bool(self.roles["via1"]) != bool(self.roles["metal2"]):
             raise KitError(f"rule table {path}: roles via1 and metal2 come together or not at all")
+        upper = [self.roles[role] for role in ("via2", "metal3", "metal3_pin", "metal3_label")]
+        if any(upper) and not (all(upper) and self.roles["metal2"]):
+            raise KitError(f"rule table {path}: roles via2, metal3, metal3_pin and metal3_label come together, "
+                           f"and with metal2")
+        if bool(self.roles["metal2_pin"]) != bool(self.roles["metal2_label"]) or (
+                self.roles["metal2_pin"] and not self.roles["metal2"]):
+            raise KitError(f"rule table {path}: roles metal2_pin and metal2_label come together, and with metal2")
 
         for rule, entry in table["rules"].items():
             self.rules[rule] = _rule(rule, entry, path)
@@ -182,8 +191,11 @@ class Kit:
         return self.guard
 
     def port_layers(self):
-        """(metal, pin, label) layers on which a cell of the kit may have ports: metal 1 and the MIM's plates."""
+        """(metal, pin, label) layers on which a cell of the kit may have ports: metal 1 to 3 and the MIM's plates."""
         layers = [(self.roles["metal1"], self.roles["metal1_pin"], self.roles["metal1_label"])]
+        for metal in ("metal2", "metal3"):
+            if self.roles[f"{metal}_pin"]:
+                layers.append((self.roles[metal], self.roles[f"{metal}_pin"], self.roles[f"{metal}_label"]))
         for capacitor in self.capacitors.values():
             layers += [capacitor.bottom, capacitor.top]
         return list(dict.fromkeys(layers))

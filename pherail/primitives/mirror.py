@@ -9,6 +9,8 @@ from .draw import Drawer
 from .units import DOWN, UP, UnitRow, finish, largest, latchup_limit, oriented, reach, reach_words
 
 PORTS = ("IN", "OUT", "S", "B")
+SOURCES = ("common", "split")
+BOTH = ("left", "right")     # sides from which the level above may reach a port
 DRAINS = {"A": UP, "B": DOWN}
 GATES = {"A": UP, "B": UP}
 RATIO = re.compile(r"([0-9]+):([0-9]+)")
@@ -16,6 +18,10 @@ RATIO = re.compile(r"([0-9]+):([0-9]+)")
 
 def mirror_name(dev, inputs, outputs, w, l):
     return f"mirror_{dev}_r{inputs}to{outputs}_w{size_tag(w)}_l{size_tag(l)}"
+
+
+def matched_name(dev, inputs, outputs, w, l, sources):
+    return f"matched_{dev}_r{inputs}to{outputs}_w{size_tag(w)}_l{size_tag(l)}_{sources}"
 
 
 def parse_ratio(ratio):
@@ -75,11 +81,7 @@ def mirror(kit, dev, ratio, l, w=2, name=None):
     name = mirror_name(dev, inputs, outputs, w, l) if name is None else check_name(name)
 
     draw = Drawer.new(kit, name)
-    layout = draw.layout
-    row = UnitRow(kit, device, oriented(order(inputs, outputs), 1), w, l, DRAINS, GATES)
-    left, right = row.extent()
-    out = row.draw(draw, tap_span=(left, right))
-    finish(draw, kit, device, [out], [out[DOWN]["tap"]])
+    out = _row(draw, kit, device, inputs, outputs, w, l)
 
     # DIODE
     # The input bus runs on over the gate pad, and a riser ties the two.
@@ -88,10 +90,62 @@ def mirror(kit, dev, ratio, l, w=2, name=None):
     draw.box(metal, pad[0], bus[1], bus[0], bus[3])
     draw.box(metal, pad[0], pad[1], pad[2], bus[1])
     ports = {"IN": bus, "OUT": out[DOWN]["bus"], "S": out["bridge"], "B": out[DOWN]["body"]}
+    access = {"IN": [("metal1", bus, BOTH), ("metal1", pad, BOTH)], "OUT": [("metal1", out[DOWN]["bus"], BOTH)],
+              "S": [("metal2", out["plate"], BOTH)], "B": [("metal1", out[DOWN]["body"], BOTH)]}
 
     size = f"{device.model} w={kit.spice_length(w)} l={kit.spice_length(l)}"
     spice = subcircuit(name, "pherail.mirror", PORTS,
                        [f"XM1 IN IN S B {size} m={inputs}", f"XM2 OUT IN S B {size} m={outputs}"])
     symbol = subcircuit_symbol(name, list(PORTS), label=f"{dev} {inputs}:{outputs} x {w:g}/{l:g}")
     params = {"kit": kit.name, "dev": dev, "ratio": f"{inputs}:{outputs}", "w": w, "l": l}
-    return Cell(name, layout, spice, [draw.port(port, ports[port]) for port in PORTS], symbol, params)
+    return Cell(name, draw.layout, spice, [draw.port(port, ports[port]) for port in PORTS], symbol, params,
+                access=access)
+
+
+def matched(kit, dev, ratio, l, w=2, sources="common", name=None):
+    """Two devices of A and B units on one gate, in the mirror's order and with its dummies, but with no diode:
+    a matched pair of current sources (sources common) or a cascode pair (sources split, each on its own plate)."""
+    if isinstance(kit, str):
+        kit = load_kit(kit)
+    if sources not in SOURCES:
+        raise ParamError(f"sources {sources!r} is not a way to join the sources: one of {', '.join(SOURCES)}")
+    device, inputs, outputs = check_mirror(kit, dev, ratio, l, w)
+    name = matched_name(dev, inputs, outputs, w, l, sources) if name is None else check_name(name)
+
+    draw = Drawer.new(kit, name)
+    split = sources == "split"
+    out = _row(draw, kit, device, inputs, outputs, w, l, split)
+    body = out[DOWN]["body"]
+    ports = {"D1": out[UP]["bus"], "D2": out[DOWN]["bus"], "G": out[UP]["pad"], "B": body}
+    access = {port: [("metal1", box, BOTH)] for port, box in ports.items()}
+    metal2 = (kit.role("metal2"), kit.role("metal2_pin"), kit.role("metal2_label"))
+    if split:
+        if not metal2[1]:
+            raise ParamError(f"kit {kit.name} has no metal 2 pin layer, which split sources need for their ports")
+        order = ("D1", "D2", "G", "S1", "S2", "B")
+        plates = {"S1": out["plates"]["A"], "S2": out["plates"]["B"]}
+        pins = {port: draw.port(port, box, metal=metal2) for port, box in plates.items()}
+        access.update({port: [("metal2", box, BOTH)] for port, box in plates.items()})
+        lines = ["XM1 D1 G S1 B", "XM2 D2 G S2 B"]
+    else:
+        order = ("D1", "D2", "G", "S", "B")
+        pins = {"S": draw.port("S", out["bridge"])}
+        access["S"] = [("metal2", out["plate"], BOTH)]
+        lines = ["XM1 D1 G S B", "XM2 D2 G S B"]
+    pins.update({port: draw.port(port, box) for port, box in ports.items()})
+
+    size = f"{device.model} w={kit.spice_length(w)} l={kit.spice_length(l)}"
+    spice = subcircuit(name, "pherail.matched", order,
+                       [f"{lines[0]} {size} m={inputs}", f"{lines[1]} {size} m={outputs}"])
+    symbol = subcircuit_symbol(name, list(order), label=f"{dev} {inputs}:{outputs} x {w:g}/{l:g} {sources}")
+    params = {"kit": kit.name, "dev": dev, "ratio": f"{inputs}:{outputs}", "w": w, "l": l, "sources": sources}
+    return Cell(name, draw.layout, spice, [pins[port] for port in order], symbol, params, access=access)
+
+
+def _row(draw, kit, device, inputs, outputs, w, l, split=False):
+    """The row of a mirror's order with its tap below, drawn at the origin, with implants and well."""
+    row = UnitRow(kit, device, oriented(order(inputs, outputs), 1), w, l, DRAINS, GATES)
+    left, right = row.extent()
+    out = row.draw(draw, tap_span=(left, right), split_sources=split)
+    finish(draw, kit, device, [out], [out[DOWN]["tap"]])
+    return out

@@ -9,6 +9,7 @@ from .units import DOWN, UP, UnitRow, finish, largest, latchup_limit, oriented, 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 STYLES = ("centroid", "interdigitated")
 DRAINS = {"A": UP, "B": DOWN}
+BOTH = ("left", "right")
 
 
 def pair_name(dev, fingers, w, l, style, dummies):
@@ -75,23 +76,27 @@ def pair(kit, dev, w, l, style="centroid", dummies=2, fingers=2, name=None):
     labels = rows_of(style, fingers)
     rows = [UnitRow(kit, device, oriented(row, dummies), w, l, DRAINS, DRAINS) for row in labels]
     if style == "interdigitated":
-        ports = _one_row(draw, kit, device, rows[0])
+        ports, access = _one_row(draw, kit, device, rows[0])
     else:
-        ports = _two_rows(draw, kit, device, rows)
+        ports, access = _two_rows(draw, kit, device, rows)
 
     size = f"{device.model} w={kit.spice_length(w)} l={kit.spice_length(l)} m={fingers}"
     spice = subcircuit(name, "pherail.pair", PORTS, [f"XM1 D1 G1 S B {size}", f"XM2 D2 G2 S B {size}"])
     symbol = subcircuit_symbol(name, list(PORTS), label=f"{dev} 2 x {fingers} x {w:g}/{l:g} {style}")
     params = {"kit": kit.name, "dev": dev, "w": w, "l": l, "style": style, "dummies": dummies, "fingers": fingers}
-    return Cell(name, layout, spice, [draw.port(port, ports[port]) for port in PORTS], symbol, params)
+    return Cell(name, layout, spice, [draw.port(port, ports[port]) for port in PORTS], symbol, params,
+                access=access)
 
 
 def _one_row(draw, kit, device, row):
     left, right = row.extent()
     out = row.draw(draw, tap_span=(left, right))
     finish(draw, kit, device, [out], [out[DOWN]["tap"]])
-    return {"D1": out[UP]["bus"], "D2": out[DOWN]["bus"], "G1": out[UP]["pad"], "G2": out[DOWN]["pad"],
-            "S": out["bridge"], "B": out[DOWN]["body"]}
+    ports = {"D1": out[UP]["bus"], "D2": out[DOWN]["bus"], "G1": out[UP]["pad"], "G2": out[DOWN]["pad"],
+             "S": out["bridge"], "B": out[DOWN]["body"]}
+    access = {port: [("metal1", box, BOTH)] for port, box in ports.items() if port != "S"}
+    access["S"] = [("metal2", out["plate"], BOTH)]
+    return ports, access
 
 
 def _two_rows(draw, kit, device, rows):
@@ -157,8 +162,16 @@ def _two_rows(draw, kit, device, rows):
     draw.box(metal2, middle[0], lower["plate"][3] - vias.metal2_end, middle[2], upper["plate"][1] + vias.metal2_end)
 
     finish(draw, kit, device, [lower, upper], [lower[DOWN]["tap"], upper[UP]["tap"]])
-    return {"D1": upper[UP]["bus"], "D2": lower[DOWN]["bus"], "G1": upper[UP]["pad"], "G2": lower[DOWN]["pad"],
-            "S": upper["bridge"], "B": upper[UP]["body"]}
+    ports = {"D1": upper[UP]["bus"], "D2": lower[DOWN]["bus"], "G1": upper[UP]["pad"], "G2": lower[DOWN]["pad"],
+             "S": upper["bridge"], "B": upper[UP]["body"]}
+
+    # The runners close the sides to a wire that crosses them, so each half is reached from its own side, its
+    # gate on the pad below its drain runner's end, and the sources from above or below on metal 3.
+    access = {"D1": [("metal1", upper[UP]["bus"], ("left",))], "G1": [("metal1", lower[UP]["pad"], ("left",))],
+              "D2": [("metal1", lower[DOWN]["bus"], ("right",))], "G2": [("metal1", upper[DOWN]["pad"], ("right",))],
+              "S": [("metal2", lower["plate"], ("below",)), ("metal2", upper["plate"], ("above",))],
+              "B": [("metal1", upper[UP]["body"], BOTH), ("metal1", lower[DOWN]["body"], BOTH)]}
+    return ports, access
 
 
 def _via(vias, grid, span, box):

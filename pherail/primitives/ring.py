@@ -317,3 +317,12 @@ def _draw_ring(draw, kit, table, tie, hole):
     _band(draw, kit.role("metal1"), hole, width)
     middle = ((hole[0] + hole[2]) // 2 - width // 2) // draw.grid * draw.grid
     return {"pin": (middle, hole[1] - width, middle + width, hole[1])}
+
+
+def guard(draw, kit, tie, inner):
+    """A tap ring drawn in draw's cell around its instance of `inner`, kept from inner's shapes as ring() keeps it;
+    returns the hole inside the tap and the tap's width, in nm."""
+    table = kit.ring()
+    hole = _hole(kit, table, tie, draw.layout, inner)
+    _draw_ring(draw, kit, table, tie, hole)
+    return hole, tap_width(kit)

@@ -203,11 +203,12 @@ class UnitRow:
 
     # DRAWING
 
-    def draw(self, draw, origin=(0, 0), tap_span=None, tap_side=None, dummies_to_tap=True):
+    def draw(self, draw, origin=(0, 0), tap_span=None, tap_side=None, dummies_to_tap=True, split_sources=False):
         """Draw the row with its lower left diffusion corner at origin; returns the boxes the cell wires up.
 
         With dummies_to_tap false the dummy stripes stop at the diffusion, and the caller ties them to the body
-        from the side, where no bus crosses them."""
+        from the side, where no bus crosses them. With split_sources each device's sources go to a metal 2 plate of
+        their own, over the half of the diffusion on the side of its drain bus, and no bridge joins the middle."""
         kit, stack, device = self.kit, self.stack, self.device
         x0, y0 = origin
         metal = kit.role("metal1")
@@ -221,6 +222,7 @@ class UnitRow:
         top_rows = [y0 + y for y in self.top_rows]
 
         # ISLANDS, CONTACTS AND SOURCES
+        spans = self._source_spans(split_sources)
         for index, unit in enumerate(self.units):
             left, right = self.islands[index]
             out["islands"].append(box(device.diffusion, left, 0, right, self.w))
@@ -231,9 +233,10 @@ class UnitRow:
                     box(metal, stripe[0], self.source_bottom, stripe[1], self.source_top)
                     via_left = (stripe[0] + stripe[1]) // 2 - self.vias.size // 2
                     via_left = self._down(via_left)
-                    rows = self.vias.column(draw, x0 + via_left, y0 + self.source_bottom, y0 + self.source_top)
+                    bottom, top = spans[self.drains[unit.label]] if split_sources else spans[None]
+                    rows = self.vias.column(draw, x0 + via_left, y0 + bottom, y0 + top)
                     out["sources"].append((via_left, rows[0] - y0, via_left + self.vias.size,
-                                           rows[-1] - y0 + self.vias.size))
+                                           rows[-1] - y0 + self.vias.size, unit.label))
                 else:
                     stripe = self._stripe(column)
                     box(metal, stripe[0], self.stripe_bottom, stripe[1], self.stripe_top)
@@ -270,13 +273,35 @@ class UnitRow:
         # SOURCE PLATE AND MIDDLE BRIDGE
         # The bridge joins the two middle sources on metal 1, where the cell labels S.
         vias = self.vias
-        sources = out["sources"]
-        out["plate"] = box(vias.metal2, min(s[0] for s in sources) - vias.metal2_end,
-                           min(s[1] for s in sources) - vias.metal2_end,
-                           max(s[2] for s in sources) + vias.metal2_end, max(s[3] for s in sources) + vias.metal2_end)
+
+        def plate(sources):
+            return box(vias.metal2, min(s[0] for s in sources) - vias.metal2_end,
+                       min(s[1] for s in sources) - vias.metal2_end,
+                       max(s[2] for s in sources) + vias.metal2_end, max(s[3] for s in sources) + vias.metal2_end)
+
+        if split_sources:
+            out["plates"] = {label: plate([s for s in out["sources"] if s[4] == label]) for label in self.drains}
+            return out
+        out["plate"] = plate(out["sources"])
         left, right = self.middle()
         out["bridge"] = box(metal, left, self.source_bottom, right, self.source_top)
         return out
+
+    def _source_spans(self, split):
+        """Metal 1 spans in y that take each source's vias: the whole stripe, or the half on each drain's side."""
+        if not split:
+            return {None: (self.source_bottom, self.source_top)}
+        if sorted(self.drains.values()) != [DOWN, UP]:
+            raise ParamError("split sources need one device with its drains above the row and one below")
+        vias = self.vias
+        gap = up(self.kit.nm("metal2_wide_space") // 2 + self.grid, self.grid)
+        middle = self._down(self.w // 2)
+        spans = {UP: (middle + gap, self.source_top), DOWN: (self.source_bottom, middle - gap)}
+        for bottom, top in spans.values():
+            if top - bottom < vias.size + 2 * vias.metal1_end:
+                raise ParamError(f"w {self.w * self.kit.dbu:g} um is too narrow for split sources: each half of "
+                                 f"the finger must take a via of {vias.size * self.kit.dbu:g} um")
+        return spans
 
     def _draw_side(self, side, gates, drains, dummies, tap_here, tap_span, dummies_to_tap):
         kit, stack = self.kit, self.stack

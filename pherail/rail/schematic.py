@@ -173,29 +173,12 @@ def netlist(design, attempt=None):
     lines = [f"* {NAME}: written by pherail.rail from the hand model, {design.kit}, vdd {design.vdd:g} V, "
              f"offset {design.offset:g} V at trim code {design.trim}" + (f", attempt {attempt}" if attempt else "")]
 
-    # MOS
-    # Each finger is an instance with its own source and drain junctions, as drawn with one contact row beyond
-    # the gate. Fingers of a device are named NAME_1, NAME_2 and so on.
-    extension = choices["diffusion"]
-
-    def mos(name, drain, gate, source, body, size, split=True):
-        area, perimeter = size["w"] * extension, 2 * (size["w"] + extension)
-        names = [name] if size["m"] == 1 or not split else [f"{name}_{k}" for k in range(1, size["m"] + 1)]
-        many = "" if split else f" m={size['m']}"
-        return [f"{finger} {drain} {gate} {source} {body} {prefix}{size['device']} "
-                f"w={_um(size['w'])} l={_um(size['l'])}{many} "
-                f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}" for finger in names]
-
-    # CELLS
-    for cell, (ports, devices) in CELLS.items():
-        lines.append(f".subckt {cell} {' '.join(ports)}")
-        for name, role, drain, gate, source, body in devices:
-            lines += mos(name, drain, gate, source, body, sizes[role])
-        lines += [f".ends {cell}", ""]
+    for cell in CELLS:
+        lines += cell_subcircuit(design, cell) + [""]
 
     lines.append(f".subckt {NAME} {' '.join(port for port, _ in PORTS)}")
     for name, role, drain, gate, source, body in PASS:
-        lines += mos(name, drain, gate, source, body, sizes[role])
+        lines += mos(design, name, drain, gate, source, body, sizes[role])
     for name, cell, nets in INSTANCES:
         lines.append(f"{name} {' '.join(nets)} {cell}")
 
@@ -214,7 +197,7 @@ def netlist(design, attempt=None):
         mim = sizes["line_decap_mim"]
         lines.append(f"XCD VDDL VSS {prefix}{mim['device']} w={_um(mim['w'])} l={_um(mim['l'])} m={mim['m']}")
         # The study's decap tiles stay one instance, because their mismatch plays no part.
-        lines += mos("XMD", "VSS", "VDDL", "VSS", "VSS", sizes["line_decap_mos"], split=False)
+        lines += mos(design, "XMD", "VSS", "VDDL", "VSS", "VSS", sizes["line_decap_mos"], split=False)
 
     # LADDER AND REFERENCE RESISTOR
     ladder_device = prefix + choices["ladder"]["device"]
@@ -223,6 +206,27 @@ def netlist(design, attempt=None):
     lines.append(f"XRREF RR NB VSS {prefix}{choices['reference']['device']} l={_um(design.reference_length)}")
     lines += [f".ends {NAME}", ""]
     return "\n".join(lines)
+
+
+def mos(design, name, drain, gate, source, body, size, split=True):
+    """Instance lines of one device: one a finger, named NAME_1, NAME_2 and so on, or one line with m= where split
+    is false. Each finger has its own source and drain junctions, as drawn with one contact row beyond the gate."""
+    extension = design.choices["diffusion"]
+    area, perimeter = size["w"] * extension, 2 * (size["w"] + extension)
+    names = [name] if size["m"] == 1 or not split else [f"{name}_{k}" for k in range(1, size["m"] + 1)]
+    many = "" if split else f" m={size['m']}"
+    return [f"{finger} {drain} {gate} {source} {body} {PREFIX[design.kit]}{size['device']} "
+            f"w={_um(size['w'])} l={_um(size['l'])}{many} "
+            f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}" for finger in names]
+
+
+def cell_subcircuit(design, cell):
+    """The lines of one cell's subcircuit, from .subckt to .ends, as the rail pair's netlist holds it."""
+    ports, devices = CELLS[cell]
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for name, role, drain, gate, source, body in devices:
+        lines += mos(design, name, drain, gate, source, body, design.sizes[role])
+    return lines + [f".ends {cell}"]
 
 
 def _um(value):
