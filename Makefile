@@ -43,6 +43,7 @@ prims-sky130:
 	$(PHERAIL) check ring build/sky130/ring_mirror_pfet_01v8_r1to8_w2_l1_ntap.gds
 	$(PHERAIL) check ring build/sky130/ring_decap_nfet_01v8_f8_w5_l5_ptap.gds
 	$(PHERAIL) check ring build/sky130/rail_header_ota.gds
+	$(PHERAIL) check ring build/sky130/rail_footer_ota.gds
 
 # SG13G2 CELLS SIGNED OFF IN signoff/prims_sg13g2.toml
 # The header array, the narrowest and widest finger that the table allows for

@@ -13,7 +13,7 @@ from ..primitives.ring import guard
 from ..views.symbol import subcircuit_symbol
 from .schematic import CELLS, cell_subcircuit
 
-LAID_OUT = ("rail_header_ota",)
+LAID_OUT = ("rail_header_ota", "rail_footer_ota")
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*(\[[0-9]+\])?")
 LEFT, RIGHT, ABOVE, BELOW = "left", "right", "above", "below"
 BOTH = (LEFT, RIGHT)
