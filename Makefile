@@ -44,6 +44,7 @@ prims-sky130:
 	$(PHERAIL) check ring build/sky130/ring_decap_nfet_01v8_f8_w5_l5_ptap.gds
 	$(PHERAIL) check ring build/sky130/rail_header_ota.gds
 	$(PHERAIL) check ring build/sky130/rail_footer_ota.gds
+	$(PHERAIL) check ring build/sky130/rail_bias.gds
 
 # SG13G2 CELLS SIGNED OFF IN signoff/prims_sg13g2.toml
 # The header array, the narrowest and widest finger that the table allows for

@@ -13,7 +13,7 @@ from ..primitives.ring import guard
 from ..views.symbol import subcircuit_symbol
 from .schematic import CELLS, cell_subcircuit
 
-LAID_OUT = ("rail_header_ota", "rail_footer_ota")
+LAID_OUT = ("rail_header_ota", "rail_footer_ota", "rail_bias")
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*(\[[0-9]+\])?")
 LEFT, RIGHT, ABOVE, BELOW = "left", "right", "above", "below"
 BOTH = (LEFT, RIGHT)
@@ -99,14 +99,14 @@ def parts_of(cell, kit, devices):
     for (key, gate, body), group in groups.items():
         if len(group) < 2:
             continue
-        if len(group) > 2:
-            names = ", ".join(d.name for d in group)
-            raise ParamError(f"{cell}: devices {names} share gate {gate}, and a row of more than two devices on "
-                             f"one gate is not drawn")
-        if all(d.size["m"] % 2 for d in group):
-            continue
         dev, w, l = key
         diodes = [d for d in group if d.drain == d.gate]
+        if len(group) > 2:
+            parts += _branches(cell, kit, group, diodes, body)
+            left = [d for d in left if d not in group]
+            continue
+        if all(d.size["m"] % 2 for d in group):
+            continue
         first, second = (diodes[0], next(d for d in group if d is not diodes[0])) if diodes else group
         ratio = f"{first.size['m']}:{second.size['m']}"
         base = f"{cell}_{first.name.lower()}"
@@ -156,6 +156,33 @@ def parts_of(cell, kit, devices):
         part.rank = (part.polarity == "n", on_body if part.polarity == "n" else not on_body)
     order = [d.name for d in devices]
     parts.sort(key=lambda part: (part.rank, order.index(part.devices[0][0])))
+    return parts
+
+
+def _branches(cell, kit, group, diodes, body):
+    """A mirror of several outputs as one row an output, each with as many input units as output units, and the
+    input's units left over in the row with the fewest units."""
+    names = ", ".join(d.name for d in group)
+    if len(diodes) != 1 or len({d.source for d in group}) != 1:
+        raise ParamError(f"{cell}: devices {names} share a gate, but only a mirror of one input and one source is "
+                         f"drawn as several rows")
+    diode = diodes[0]
+    outputs = [d for d in group if d is not diode]
+    shares = [d.size["m"] for d in outputs]
+    spare = diode.size["m"] - sum(shares)
+    if spare < 0:
+        raise ParamError(f"{cell}: input {diode.name} has fewer units than its outputs {names}, so each output row "
+                         f"can't take as many input units as it has")
+    shares[min(range(len(shares)), key=lambda i: shares[i] + outputs[i].size["m"])] += spare
+    dev, w, l = diode.key
+    parts = []
+    for output, share in zip(outputs, shares):
+        made = mirror(kit, dev, f"{share}:{output.size['m']}", l, w=w,
+                      name=f"{cell}_{diode.name.lower()}_{output.name.lower()}")
+        nets = {"IN": diode.drain, "OUT": output.drain, "S": diode.source, "B": body}
+        part = _part(kit, made, nets, [diode, output])
+        part.devices[0] = (diode.name, diode.role, share)
+        parts.append(part)
     return parts
 
 
