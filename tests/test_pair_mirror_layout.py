@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 import pherail
-from pherail.primitives.mirror import order
+from pherail.primitives.mirror import matched, order
 from pherail.primitives.pair import rows_of
 from pherail.views.symbol import symbol_pins
 from test_views import subckt_ports
@@ -29,7 +29,13 @@ MIRRORS = {
        for ratio in RATIOS},
 }
 CELLS = {**PAIRS, **MIRRORS}
-CENTROIDS = [key for key, case in CELLS.items() if case[0] == "mirror" or "style" not in case[3]]
+MATCHED = {
+    "sky130_sources": ("matched", "sky130", "pfet_01v8", {"ratio": "2:2", "l": 1.0}),
+    "sky130_cascodes": ("matched", "sky130", "pfet_01v8", {"ratio": "4:4", "l": 0.5, "w": 1.0, "sources": "split"}),
+    "sg13g2_cascodes": ("matched", "sg13g2", "sg13_lv_nmos", {"ratio": "2:6", "l": 0.5, "w": 1.0, "sources": "split"}),
+}
+TRACED = {**CELLS, **MATCHED}
+CENTROIDS = [key for key, case in TRACED.items() if case[0] != "pair" or "style" not in case[3]]
 INTERDIGITATED = [key for key, case in PAIRS.items() if case[3].get("style") == "interdigitated"]
 
 
@@ -77,6 +83,9 @@ def connected(layout, top, kit, device):
         l2n.connect(lower, upper)
     labels = l2n.make_text_layer(layout.find_layer(*kit.layer(kit.role("metal1_label"))), "labels")
     l2n.connect(metal1, labels)
+    if kit.role("metal2_label") and layout.find_layer(*kit.layer(kit.role("metal2_label"))) is not None:
+        upper = l2n.make_text_layer(layout.find_layer(*kit.layer(kit.role("metal2_label"))), "labels2")
+        l2n.connect(metals[-1], upper)
     l2n.extract_netlist()
     return l2n, SimpleNamespace(sides=sides, poly=poly, contact=contact, metal1=metal1, metal2=metals[-1])
 
@@ -130,9 +139,9 @@ def centroid(gates):
 
 
 def draw(key, folder):
-    kind, kit_name, dev, arguments = CELLS[key]
+    kind, kit_name, dev, arguments = TRACED[key]
     kit = pherail.load_kit(kit_name)
-    cell = (pherail.pair if kind == "pair" else pherail.mirror)(kit, dev, **arguments)
+    cell = {"pair": pherail.pair, "mirror": pherail.mirror, "matched": matched}[kind](kit, dev, **arguments)
     cell.write(folder)
     spice = (folder / f"{cell.name}.spice").read_text()
     return SimpleNamespace(key=key, kind=kind, kit=kit, dev=dev, arguments=arguments, cell=cell, folder=folder,
@@ -153,7 +162,7 @@ def cells(tmp_path_factory):
 
 
 def expected_dummies(drawn):
-    if drawn.kind == "mirror":
+    if drawn.kind != "pair":
         return 2
     rows = 1 if drawn.arguments.get("style") == "interdigitated" else 2
     return 2 * drawn.arguments.get("dummies", 2) * rows
@@ -161,7 +170,7 @@ def expected_dummies(drawn):
 
 # GATES AGAINST THE NETLIST
 
-@pytest.mark.parametrize("key", CELLS)
+@pytest.mark.parametrize("key", TRACED)
 def test_gates_match_spice(cells, key):
     drawn = cells(key)
     matched = 0
@@ -180,7 +189,7 @@ def test_gates_match_spice(cells, key):
         [(gate.gate, gate.sides) for gate in drawn.gates]
 
 
-@pytest.mark.parametrize("key", CELLS)
+@pytest.mark.parametrize("key", TRACED)
 def test_every_named_net_is_whole(cells, key):
     drawn = cells(key)
     names = [net.name for net in drawn.circuit.each_net() if net.name]
@@ -223,7 +232,7 @@ def row_labels(drawn):
     return [[label for _, label in sorted(rows[y])] for y in sorted(rows, reverse=True)]
 
 
-@pytest.mark.parametrize("key", CELLS)
+@pytest.mark.parametrize("key", TRACED)
 def test_rows_follow_order(cells, key):
     drawn = cells(key)
     if drawn.kind == "pair":
@@ -320,3 +329,18 @@ def test_every_pin_labelled_inside_its_box(cells, key):
         spots = [text.position() for text in labels if text.string == pin["name"]]
         assert spots, f"port {pin['name']} has no label"
         assert all(box.contains(spot) for spot in spots), f"label {pin['name']} at {spots} is outside {box}"
+
+
+# MATCHED ROWS
+# Split sources each take a via in half the finger, so a finger too narrow for two is refused.
+
+@pytest.mark.parametrize("arguments, words", [
+    ({"w": 0.5, "sources": "split"}, ("w 0.5", "split")),
+    ({"sources": "apart"}, ("apart", "common")),
+    ({"ratio": "1:3"}, ("1:3",)),
+])
+def test_matched_refused(arguments, words):
+    arguments = {"ratio": "2:2", "l": 0.5, **arguments}
+    with pytest.raises(pherail.ParamError) as error:
+        matched(pherail.load_kit("sky130"), "nfet_01v8", **arguments)
+    assert all(word in str(error.value) for word in words)

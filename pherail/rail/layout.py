@@ -434,7 +434,7 @@ def rail_cell(design, cell, cells=CELLS):
                        *cell_subcircuit(design, cell), ""])
     symbol = subcircuit_symbol(cell, list(ports), label=f"{design.kit} rail cell")
     area = edge.width() * edge.height() * kit.dbu ** 2
-    params = {"kit": kit.name, "area_um2": round(area, 1),
+    params = {"kit": kit.name, "design": design, "area_um2": round(area, 1),
               "parts": [(part.cell.name, part.nets, part.devices) for part in parts]}
     return Cell(cell, layout, spice, pins, symbol, params)
 
