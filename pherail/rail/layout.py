@@ -308,6 +308,37 @@ def _accesses(part, port, scale):
     return [(layer, (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy), sides) for layer, box, sides in found]
 
 
+def _reach(metals, options, x):
+    """How a track at x reaches a port: ("drop", layer, box) onto a box beneath it, ("stub", layer, box) from a box
+    on a side that the port opens to, or None."""
+    half = metals.landing // 2
+    for layer, box, sides in options:
+        if box[0] + half <= x <= box[2] - half and not set(sides) & {ABOVE, BELOW}:
+            return "drop", layer, box
+    for layer, box, sides in options:
+        if (x < box[0] and LEFT in sides) or (x > box[2] and RIGHT in sides):
+            return "stub", layer, box
+    return None
+
+
+def _slot(metals, side, column, taken, ends):
+    """The first track over the column, from its edge on `side` toward the middle, clear of the tracks taken and
+    reaching every port of the net; (x, routes), or (None, None) where none does."""
+    middle = (column[0] + column[1]) // 2
+    step = 0
+    while True:
+        offset = metals.track // 2 + step * metals.pitch
+        x = column[0] + offset if side == LEFT else column[1] - offset
+        if (x >= middle - metals.pitch) if side == LEFT else (x <= middle + metals.pitch):
+            return None, None
+        step += 1
+        if any(abs(x - other) < metals.pitch for other in taken):
+            continue
+        routes = [_reach(metals, options, x) for _, options in ends]
+        if all(routes):
+            return x, routes
+
+
 # CELL
 
 def rail_cell(design, cell, cells=CELLS):
@@ -371,7 +402,8 @@ def rail_cell(design, cell, cells=CELLS):
                                  f"column's middle track")
             router.drop(net, under[0][0], under[0][1], x)
 
-    # Every other net takes a track in the channel on the side that all its ports can be reached from.
+    # Every other net takes a track over the column, from its edge inward, where each of its ports is reached by a
+    # drop or by a stub that crosses no other wiring, and else one in a channel beside the column.
     pending = []
     for net, ends in joints.items():
         if net in router.spans:
@@ -382,17 +414,22 @@ def rail_cell(design, cell, cells=CELLS):
         if not sides:
             raise ParamError(f"{cell}: net {net} has ports that open to opposite sides of the column")
         pending.append((len(sides), net, sides, ends))
+    taken = [x for _, _, x in router.spans.values()]
+    column = (min(part.box[0] for part in parts), max(part.box[2] for part in parts))
     for _, net, sides, ends in sorted(pending, key=lambda item: item[0]):
         side = min(sides, key=lambda s: (len(channels[s]), s))
         channels[side].append(net)
-        step = len(channels[side]) - 1
-        if side == LEFT:
-            x = left_edge - step * metals.pitch - metals.track // 2
-        else:
-            x = right_edge + step * metals.pitch + metals.track // 2
-        for index, options in ends:
-            layer, box, _ = next(a for a in options if side in a[2])
-            router.stub(net, layer, box, x)
+        x, routes = _slot(metals, side, column, taken, ends)
+        if routes is None:
+            step = sum(1 for other in taken if other < column[0] or other > column[1])
+            if side == LEFT:
+                x = left_edge - step * metals.pitch - metals.track // 2
+            else:
+                x = right_edge + step * metals.pitch + metals.track // 2
+            routes = [_reach(metals, options, x) for _, options in ends]
+        taken.append(x)
+        for how, layer, box in routes:
+            (router.drop if how == "drop" else router.stub)(net, layer, box, x)
     tracks = router.tracks()
     for net in ports:
         x, bottom, tops = tracks[net]
