@@ -218,30 +218,27 @@ class Metals:
 
 
 class Router:
-    """Named tracks on metal 3 running up and down, one a net, reached from the ports by stubs on metal 2."""
+    """Named tracks on metal 3 running up and down, one a net, reached from the ports by stubs on metal 2 and by via
+    stacks dropped onto the ports beneath them. It keeps the metal 2 it draws, by net, so that a route can be tried
+    against what is drawn before it is drawn."""
 
     def __init__(self, draw, kit):
         self.draw, self.kit = draw, kit
         self.metals = Metals(kit)
         self.spans = {}
+        self.metal2 = []
+        self.cuts = {}
+        self.space2 = up(kit.nm("metal2_wide_space"), self.metals.grid)
+        self.cut2_space = kit.nm("via2_space")
 
     def _down(self, value):
         return value // self.metals.grid * self.metals.grid
 
-    def via2(self, x, y):
-        """A via2 centred on (x, y) with its metal 2 landing; returns the y it joins the track at."""
-        metals, draw = self.metals, self.draw
-        left, bottom = self._down(x - metals.cut2 // 2), self._down(y - metals.cut2 // 2)
-        draw.box(metals.via2, left, bottom, left + metals.cut2, bottom + metals.cut2)
-        half = metals.landing // 2
-        draw.box(self.metals.vias.metal2, x - half, bottom + metals.cut2 // 2 - half, x + half,
-                 bottom + metals.cut2 // 2 + half)
-        return bottom + metals.cut2 // 2
+    # GEOMETRY
 
-    def via1(self, box, x, toward=None):
-        """A via1 on metal 1 `box`, centred on x or else at the end of the box toward a side, with metal 1 grown
-        around it to the enclosure the rule table asks for; returns the cut's centre."""
-        vias, draw = self.metals.vias, self.draw
+    def _cut1(self, box, x, toward=None):
+        """Metal 1 patch and via1 cut on a metal 1 box: centred on x, or at the end of the box toward a side."""
+        vias = self.metals.vias
         left, bottom, right, top = box
         if top - bottom < vias.size + 2 * vias.metal1_side:
             raise ParamError(f"a port of {(top - bottom) * self.kit.dbu:g} um is too narrow for a via")
@@ -252,49 +249,94 @@ class Router:
             start = right - patch if right - left >= patch else left
         else:
             start = self._down(x - patch // 2)
-        cut_left = start + vias.metal1_end
-        cut_bottom = self._down((bottom + top) // 2 - vias.size // 2)
-        draw.box(vias.layer, cut_left, cut_bottom, cut_left + vias.size, cut_bottom + vias.size)
-        draw.box(self.kit.role("metal1"), start, min(bottom, cut_bottom - vias.metal1_side), start + patch,
-                 max(top, cut_bottom + vias.size + vias.metal1_side))
-        return cut_left + vias.size // 2, cut_bottom + vias.size // 2
+        cut = (start + vias.metal1_end, self._down((bottom + top) // 2 - vias.size // 2))
+        metal = (start, min(bottom, cut[1] - vias.metal1_side), start + patch,
+                 max(top, cut[1] + vias.size + vias.metal1_side))
+        return metal, cut
 
-    def stub(self, net, layer, box, x):
-        """From a port's box to the track at x, along metal 2 at the box's middle."""
-        metals, draw = self.metals, self.draw
+    def _landing(self, x, y):
+        half = self.metals.landing // 2
+        return (x - half, y - half, x + half, y + half)
+
+    def plan(self, how, layer, box, x):
+        """The metal 2 boxes of a route, and the y at which it meets its track."""
+        metals = self.metals
+        if how == "drop":
+            y = self._down((box[1] + box[3]) // 2)
+            if layer == "metal1":
+                _, cut = self._cut1(box, x)
+                y = cut[1] + metals.vias.size // 2
+            y = self._down(y - metals.cut2 // 2) + metals.cut2 // 2
+            return [self._landing(x, y)], y
         toward = LEFT if x < box[0] else RIGHT
         if layer == "metal1":
-            start, y = self.via1(box, None, toward)
+            _, cut = self._cut1(box, None, toward)
+            start, y = cut[0] + metals.vias.size // 2, cut[1] + metals.vias.size // 2
         else:
             start, y = (box[0] if toward == LEFT else box[2]), self._down((box[1] + box[3]) // 2)
-        half = metals.stub // 2
-        reach = metals.landing // 2
+        y = self._down(y - metals.cut2 // 2) + metals.cut2 // 2
+        half, reach = metals.stub // 2, metals.landing // 2
         near = start + (metals.vias.size // 2 + metals.vias.metal2_end) * (1 if toward == LEFT else -1)
-        draw.box(metals.vias.metal2, min(x - reach, near), y - half, max(x + reach, near), y + half)
-        self.join(net, x, self.via2(x, y))
+        return [(min(x - reach, near), y - half, max(x + reach, near), y + half), self._landing(x, y)], y
 
-    def drop(self, net, layer, box, x):
-        """Down from the track at x onto a port's box beneath it."""
+    def clear(self, net, boxes):
+        """Whether boxes of metal 2 on net keep their space from the metal 2 of every other net drawn so far."""
+        space = self.space2
+        for other, drawn in self.metal2:
+            if other == net:
+                continue
+            for box in boxes:
+                if box[0] < drawn[2] + space and drawn[0] < box[2] + space and \
+                        box[1] < drawn[3] + space and drawn[1] < box[3] + space:
+                    return False
+        return True
+
+    # DRAWING
+
+    def via1(self, box, x, toward=None):
+        metal, cut = self._cut1(box, x, toward)
+        size = self.metals.vias.size
+        self.draw.box(self.metals.vias.layer, cut[0], cut[1], cut[0] + size, cut[1] + size)
+        self.draw.box(self.kit.role("metal1"), *metal)
+        return cut[0] + size // 2, cut[1] + size // 2
+
+    def via2(self, x, y):
+        """A via2 centred on (x, y) with its metal 2 landing."""
+        metals, draw = self.metals, self.draw
+        left, bottom = self._down(x - metals.cut2 // 2), self._down(y - metals.cut2 // 2)
+        draw.box(metals.via2, left, bottom, left + metals.cut2, bottom + metals.cut2)
+        draw.box(metals.vias.metal2, *self._landing(x, bottom + metals.cut2 // 2))
+
+    def route(self, net, how, layer, box, x):
+        boxes, y = self.plan(how, layer, box, x)
         if layer == "metal1":
-            _, y = self.via1(box, x)
-        else:
-            y = self._down((box[1] + box[3]) // 2)
-        self.join(net, x, self.via2(x, y))
+            self.via1(box, x, None if how == "drop" else (LEFT if x < box[0] else RIGHT))
 
-    def join(self, net, x, y):
-        low, high, _ = self.spans.get(net, (y, y, x))
-        self.spans[net] = (min(low, y), max(high, y), x)
+        # A joint too near one already on the track shares its via2, with metal 2 run between the two.
+        apart = max(self.metals.cut2 + self.cut2_space, self.metals.landing + self.space2)
+        near = [other for other in self.cuts.get(x, []) if abs(other - y) < apart]
+        if near:
+            half = self.metals.landing // 2
+            boxes.append((x - half, min(y, near[0]) - half, x + half, max(y, near[0]) + half))
+        else:
+            self.via2(x, y)
+            self.cuts.setdefault(x, []).append(y)
+        for shape in boxes:
+            self.draw.box(self.metals.vias.metal2, *shape)
+        self.metal2 += [(net, shape) for shape in boxes]
+        low, high = self.spans.get((net, x), (y, y))
+        self.spans[(net, x)] = (min(low, y), max(high, y))
 
     def tracks(self):
-        """Draw each net's track over its joints; returns {net: (x, bottom, top)}."""
+        """Draw each track over its joints; returns {net: [(x, bottom, top), ...]}."""
         metals = self.metals
         out = {}
-        for net, (low, high, x) in self.spans.items():
+        for (net, x), (low, high) in self.spans.items():
             half = metals.track // 2
             reach = metals.cut2 // 2 + metals.metal3_end
             bottom, top = low - reach, high + reach
             self.draw.box(metals.metal3, x - half, bottom, x + half, top)
-            out[net] = (x, bottom, top)
+            out.setdefault(net, []).append((x, bottom, top))
         return out
 
 
@@ -308,45 +350,78 @@ def _accesses(part, port, scale):
     return [(layer, (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy), sides) for layer, box, sides in found]
 
 
-def _reach(metals, options, x):
-    """How a track at x reaches a port: ("drop", layer, box) onto a box beneath it, ("stub", layer, box) from a box
-    on a side that the port opens to, or None."""
+def _reach(router, part_boxes, net, ends, x):
+    """{end: route} for the ports of a net that a track at x reaches: ("drop", layer, box) onto a box beneath it,
+    or ("stub", layer, box) from a box on a side that the port opens to, crossing no other part, each with its
+    metal 2 clear of every other net's."""
+    metals = router.metals
     half = metals.landing // 2
-    for layer, box, sides in options:
-        if box[0] + half <= x <= box[2] - half and not set(sides) & {ABOVE, BELOW}:
-            return "drop", layer, box
-    for layer, box, sides in options:
-        if (x < box[0] and LEFT in sides) or (x > box[2] and RIGHT in sides):
-            return "stub", layer, box
-    return None
+    found = {}
+    for number, (index, options) in enumerate(ends):
+        for layer, box, sides in options:
+            if box[0] + half <= x <= box[2] - half and not set(sides) & {ABOVE, BELOW}:
+                route = ("drop", layer, box)
+            elif (x < box[0] and LEFT in sides) or (x > box[2] and RIGHT in sides):
+                route = ("stub", layer, box)
+                boxes, _ = router.plan("stub", layer, box, x)
+                margin = router.space2
+                if any(other_index != index and boxes[0][0] < other[2] + margin and other[0] < boxes[0][2] + margin
+                       and boxes[0][1] < other[3] + margin and other[1] < boxes[0][3] + margin
+                       for other_index, other in enumerate(part_boxes)):
+                    continue
+            else:
+                continue
+            if router.clear(net, router.plan(*route, x)[0]):
+                found[number] = route
+                break
+    return found
 
 
-def _slot(metals, side, column, taken, ends):
-    """The first track over the column, from its edge on `side` toward the middle, clear of the tracks taken and
-    reaching every port of the net; (x, routes), or (None, None) where none does."""
-    middle = (column[0] + column[1]) // 2
-    step = 0
-    while True:
-        offset = metals.track // 2 + step * metals.pitch
-        x = column[0] + offset if side == LEFT else column[1] - offset
-        if (x >= middle - metals.pitch) if side == LEFT else (x <= middle + metals.pitch):
-            return None, None
-        step += 1
-        if any(abs(x - other) < metals.pitch for other in taken):
-            continue
-        routes = [_reach(metals, options, x) for _, options in ends]
-        if all(routes):
-            return x, routes
+def _slots(metals, side, column, reach):
+    """Track positions on the pitch: over the parts from the edge on `side` inward, then beside them, nearest
+    first, on that side and then on the other."""
+    low, high = column
+    count = max((high - low - metals.track) // metals.pitch + 1, 0)
+    inside = [low + metals.track // 2 + step * metals.pitch for step in range(count)]
+    steps = range(1, reach // metals.pitch + 2)
+    left = [low - metals.margin - metals.track // 2 - (step - 1) * metals.pitch for step in steps]
+    right = [high + metals.margin + metals.track // 2 + (step - 1) * metals.pitch for step in steps]
+    return inside + left + right if side == LEFT else inside[::-1] + right + left
+
+
+def _shelves(parts, width, gap):
+    """Parts in order, filled into shelves no wider than `width`."""
+    shelves, used = [[]], 0
+    for part in parts:
+        size = part.cell.top.bbox().width()
+        if shelves[-1] and used + gap + size > width:
+            shelves.append([])
+            used = 0
+        used += (gap if shelves[-1] else 0) + size
+        shelves[-1].append(part)
+    return shelves
+
+
+class RouteError(ParamError):
+    """A placement whose nets can't all be routed."""
 
 
 # CELL
 
 def rail_cell(design, cell, cells=CELLS):
-    """A cell of the rail laid out from its description: placed primitive cells in a column, routed on named
-    tracks, inside a guard ring tied to the NMOS body net, with its ports on metal 3 at the edge."""
+    """A cell of the rail laid out from its description: placed primitive cells in shelves, routed on named
+    tracks, inside a guard ring tied to the NMOS body net, with its ports on metal 3 at the edge. Where the parts
+    side by side can't be routed, each part takes a shelf of its own."""
     kit = load_kit(design.kit)
     ports, devices = describe(cell, design.sizes, kit, cells)
     parts = parts_of(cell, kit, devices)
+    try:
+        return _assemble(kit, design, cell, ports, devices, parts, packed=True)
+    except RouteError:
+        return _assemble(kit, design, cell, ports, devices, parts, packed=False)
+
+
+def _assemble(kit, design, cell, ports, devices, parts, packed):
     scale = round(1 / kit.dbu)
     metals = Metals(kit)
     grid = metals.grid
@@ -358,18 +433,33 @@ def rail_cell(design, cell, cells=CELLS):
     draw = Drawer(kit, layout, core)
 
     # PLACEMENT
+    # Shelves as wide as the widest part, from the top down; a part alone on its shelf lies under the middle of
+    # the part whose sources it joins, or else in the middle.
     gap = up(kit.nm("nwell_space"), grid)
+    side_gap = gap + 3 * metals.pitch
+    width = max(part.cell.top.bbox().width() for part in parts)
+    shelves = _shelves(parts, width if packed else 0, side_gap)
     cursor = 0
+    for shelf in shelves:
+        boxes = [part.cell.top.bbox() for part in shelf]
+        used = sum(box.width() for box in boxes) + side_gap * (len(shelf) - 1)
+        x = -(used // 2) // grid * grid
+        for part, bbox in zip(shelf, boxes):
+            _put(part, x - bbox.left, cursor - bbox.top)
+            x = up(part.box[2] + side_gap, grid)
+        cursor = min(part.box[1] for part in shelf) - gap
+    for shelf in shelves:
+        partner = _partner(shelf[0], parts) if len(shelf) == 1 else None
+        if partner is not None:
+            part, bbox = shelf[0], shelf[0].cell.top.bbox()
+            middle = (partner.box[0] + partner.box[2]) // 2
+            x = min(max(middle - bbox.width() // 2, -(width // 2)), width // 2 - bbox.width()) // grid * grid
+            _put(part, x - bbox.left, part.offset[1])
     for index, part in enumerate(parts):
-        bbox = part.cell.top.bbox()
-        dx = -((bbox.left + bbox.right) // 2 // grid * grid)
-        dy = cursor - bbox.top
-        part.offset = (dx, dy)
-        part.box = (bbox.left + dx, bbox.bottom + dy, bbox.right + dx, bbox.top + dy)
         placed = layout.create_cell(f"{cell}_part{index}")
         placed.copy_tree(part.cell.top)
-        core.insert(db.CellInstArray(placed.cell_index(), db.Trans(dx, dy)))
-        cursor = part.box[1] - gap
+        core.insert(db.CellInstArray(placed.cell_index(), db.Trans(*part.offset)))
+    part_boxes = [part.box for part in parts]
 
     # NETS
     joints = {}
@@ -377,65 +467,64 @@ def rail_cell(design, cell, cells=CELLS):
         for port, net in part.nets.items():
             joints.setdefault(net, []).append((index, _accesses(part, port, scale)))
     router = Router(draw, kit)
-    left_edge = min(part.box[0] for part in parts) - metals.margin
-    right_edge = max(part.box[2] for part in parts) + metals.margin
-    channels = {LEFT: [], RIGHT: []}
+    column = (min(box[0] for box in part_boxes), max(box[2] for box in part_boxes))
 
-    # Nets reached from above or below (a pair's sources) take a track over the column's middle.
+    # Nets reached from above or below (a pair's sources) take a track over that part's middle.
     for net, ends in joints.items():
         middle = [(i, a) for i, options in ends for a in options if a[2][0] in (ABOVE, BELOW)]
         if not middle:
             continue
         if net in ports:
-            raise ParamError(f"{cell}: port {net} is reached through the middle of the column, not from its edge")
+            raise ParamError(f"{cell}: port {net} is reached through the middle of a pair, not from the edge")
         others = [i for i, options in ends if not any(a[2][0] in (ABOVE, BELOW) for a in options)]
-        below = bool(others) and min(others) > middle[0][0]
+        below = bool(others) and part_boxes[others[0]][3] < part_boxes[middle[0][0]][1]
         layer, box, _ = next(a for _, a in middle if a[2][0] == (BELOW if below else ABOVE))
         x = (box[0] + box[2]) // 2 // grid * grid
-        router.drop(net, layer, box, x)
-        for index, options in ends:
-            if any(a[2][0] in (ABOVE, BELOW) for a in options):
-                continue
-            under = [a for a in options if a[1][0] + metals.landing // 2 <= x <= a[1][2] - metals.landing // 2]
-            if not under:
-                raise ParamError(f"{cell}: net {net} reaches port of {parts[index].cell.name} away from the "
-                                 f"column's middle track")
-            router.drop(net, under[0][0], under[0][1], x)
+        router.route(net, "drop", layer, box, x)
+        rest = [(i, options) for i, options in ends if i not in {j for j, _ in middle}]
+        found = _reach(router, part_boxes, net, rest, x)
+        if len(found) < len(rest) or any(how != "drop" for how, _, _ in found.values()):
+            raise RouteError(f"{cell}: net {net} has a port away from the track over its pair's middle")
+        for how, layer, box in found.values():
+            router.route(net, how, layer, box, x)
 
-    # Every other net takes a track over the column, from its edge inward, where each of its ports is reached by a
-    # drop or by a stub that crosses no other wiring, and else one in a channel beside the column.
+    # Every other net takes the first track, from the side its ports open to, that reaches them all, over the
+    # parts or else beside them. Where none does, the net takes more tracks, each joined to those before it
+    # through a port that both reach.
     pending = []
     for net, ends in joints.items():
-        if net in router.spans:
+        if any(key[0] == net for key in router.spans):
             continue
         sides = set(BOTH)
         for index, options in ends:
             sides &= {side for a in options for side in a[2]}
-        if not sides:
-            raise ParamError(f"{cell}: net {net} has ports that open to opposite sides of the column")
-        pending.append((len(sides), net, sides, ends))
-    taken = [x for _, _, x in router.spans.values()]
-    column = (min(part.box[0] for part in parts), max(part.box[2] for part in parts))
+        pending.append((len(sides), net, sides or set(BOTH), ends))
+    count = {LEFT: 0, RIGHT: 0}
     for _, net, sides, ends in sorted(pending, key=lambda item: item[0]):
-        side = min(sides, key=lambda s: (len(channels[s]), s))
-        channels[side].append(net)
-        x, routes = _slot(metals, side, column, taken, ends)
-        if routes is None:
-            step = sum(1 for other in taken if other < column[0] or other > column[1])
-            if side == LEFT:
-                x = left_edge - step * metals.pitch - metals.track // 2
-            else:
-                x = right_edge + step * metals.pitch + metals.track // 2
-            routes = [_reach(metals, options, x) for _, options in ends]
-        taken.append(x)
-        for how, layer, box in routes:
-            (router.drop if how == "drop" else router.stub)(net, layer, box, x)
-    tracks = router.tracks()
+        side = min(sides, key=lambda s: (count[s], s))
+        count[side] += 1
+        reached = set()
+        while len(reached) < len(ends):
+            best = None
+            for x in _slots(metals, side, column, len(pending) * metals.pitch):
+                if any(abs(x - other) < metals.pitch for _, other in router.spans):
+                    continue
+                found = _reach(router, part_boxes, net, ends, x)
+                new = set(found) - reached
+                if new and (not reached or set(found) & reached) and (best is None or len(new) > len(best[2])):
+                    best = (x, found, new)
+            if best is None:
+                raise RouteError(f"{cell}: net {net} finds no track that reaches its ports")
+            x, found, new = best
+            joined = sorted(set(found) & reached)[:1]
+            for number in sorted(new) + joined:
+                router.route(net, *found[number], x)
+            reached |= new
+    tracks = {net: max(found, key=lambda track: track[2] - track[1]) for net, found in router.tracks().items()}
     for net in ports:
         x, bottom, tops = tracks[net]
         draw.label(kit.role("metal3_label"), net, x, (bottom + tops) // 2 // grid * grid)
     core.flatten(-1, True)
-
     # RING
     # The ring is tied to the NMOS body net by a via stack where that net's track crosses it.
     outer = Drawer(kit, layout, top)
@@ -464,8 +553,8 @@ def rail_cell(design, cell, cells=CELLS):
         if net == tied:
             band = (hole[3], hole[3] + width) if upward else (hole[1] - width, hole[1])
             router.draw = outer
-            router.via1((x - width, band[0], x + width, band[1]), x)
-            router.via2(x, (band[0] + band[1]) // 2 // grid * grid)
+            _, y = router.via1((x - width, band[0], x + width, band[1]), x)
+            router.via2(x, y)
 
     spice = "\n".join([f"* {cell}: written by pherail.rail from the hand model, {design.kit}", 
                        *cell_subcircuit(design, cell), ""])
@@ -474,6 +563,22 @@ def rail_cell(design, cell, cells=CELLS):
     params = {"kit": kit.name, "design": design, "area_um2": round(area, 1),
               "parts": [(part.cell.name, part.nets, part.devices) for part in parts]}
     return Cell(cell, layout, spice, pins, symbol, params)
+
+
+def _put(part, dx, dy):
+    bbox = part.cell.top.bbox()
+    part.offset = (dx, dy)
+    part.box = (bbox.left + dx, bbox.bottom + dy, bbox.right + dx, bbox.top + dy)
+
+
+def _partner(part, parts):
+    """The part whose pair sources this part joins over a middle track, if any."""
+    nets = set(part.nets.values())
+    for other in parts:
+        if other is not part and any(sides[0] in (ABOVE, BELOW) for port, found in other.cell.access.items()
+                                     for _, _, sides in found if other.nets.get(port) in nets):
+            return other
+    return None
 
 
 def rail_cells(design, names=LAID_OUT):
