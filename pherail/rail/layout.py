@@ -42,6 +42,7 @@ class Part:
     nets: dict
     devices: list
     polarity: str
+    well: bool = False
     rank: int = 0
     offset: tuple = (0, 0)
     box: tuple = ()
@@ -187,8 +188,8 @@ def _branches(cell, kit, group, diodes, body):
 
 
 def _part(kit, made, nets, devices):
-    polarity = kit.device(devices[0].size["device"]).polarity
-    return Part(made, nets, [(d.name, d.role, d.size["m"]) for d in devices], polarity)
+    device = kit.device(devices[0].size["device"])
+    return Part(made, nets, [(d.name, d.role, d.size["m"]) for d in devices], device.polarity, bool(device.well))
 
 
 # ROUTING
@@ -435,7 +436,11 @@ def _assemble(kit, design, cell, ports, devices, parts, packed):
     # PLACEMENT
     # Shelves as wide as the widest part, from the top down; a part alone on its shelf lies under the middle of
     # the part whose sources it joins, or else in the middle.
+    # Parts in wells of their own keep the wells' space; others keep the larger of the implants' and the
+    # diffusions' spaces from each other and from a well.
     gap = up(kit.nm("nwell_space"), grid)
+    near = up(max(kit.nm(rule) for rule in ("implant_space", "nwell_ndiff_space", "difftap_space",
+                                             "metal1_wide_space")), grid)
     side_gap = gap + 3 * metals.pitch
     width = max(part.cell.top.bbox().width() for part in parts)
     shelves = _shelves(parts, width if packed else 0, side_gap)
@@ -447,7 +452,10 @@ def _assemble(kit, design, cell, ports, devices, parts, packed):
         for part, bbox in zip(shelf, boxes):
             _put(part, x - bbox.left, cursor - bbox.top)
             x = up(part.box[2] + side_gap, grid)
-        cursor = min(part.box[1] for part in shelf) - gap
+        following = shelves.index(shelf) + 1
+        wells = following < len(shelves) and any(part.well for part in shelf) and \
+            any(part.well for part in shelves[following])
+        cursor = min(part.box[1] for part in shelf) - (gap if wells else near)
     for shelf in shelves:
         partner = _partner(shelf[0], parts) if len(shelf) == 1 else None
         if partner is not None:
