@@ -18,6 +18,7 @@ NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*(\[[0-9]+\])?")
 LEFT, RIGHT, ABOVE, BELOW = "left", "right", "above", "below"
 BOTH = (LEFT, RIGHT)
 PAIR_DUMMIES = 1
+PACKINGS = ("first", "next", "column")     # tried in turn until the nets route
 
 
 @dataclass
@@ -390,16 +391,24 @@ def _slots(metals, side, column, reach):
     return inside + left + right if side == LEFT else inside[::-1] + right + left
 
 
-def _shelves(parts, width, gap):
-    """Parts in order, filled into shelves no wider than `width`."""
-    shelves, used = [[]], 0
+def _shelves(parts, width, apart, first_fit):
+    """Parts in order, filled into shelves no wider than `width`: each into the first shelf with room, or into the
+    last one alone. A part that joins a pair's sources from above or below takes a shelf of its own."""
+    shelves, closed = [], set()
     for part in parts:
         size = part.cell.top.bbox().width()
-        if shelves[-1] and used + gap + size > width:
-            shelves.append([])
-            used = 0
-        used += (gap if shelves[-1] else 0) + size
-        shelves[-1].append(part)
+        alone = _partner(part, parts) is not None
+        room = [number for number, shelf in enumerate(shelves) if number not in closed and
+                sum(p.cell.top.bbox().width() for p in shelf) + size +
+                sum(apart(a, b) for a, b in zip(shelf, shelf[1:] + [part])) <= width]
+        if not first_fit:
+            room = [number for number in room if number == len(shelves) - 1]
+        if alone or not room:
+            shelves.append([part])
+            if alone:
+                closed.add(len(shelves) - 1)
+        else:
+            shelves[room[0]].append(part)
     return shelves
 
 
@@ -412,17 +421,19 @@ class RouteError(ParamError):
 def rail_cell(design, cell, cells=CELLS):
     """A cell of the rail laid out from its description: placed primitive cells in shelves, routed on named
     tracks, inside a guard ring tied to the NMOS body net, with its ports on metal 3 at the edge. Where the parts
-    side by side can't be routed, each part takes a shelf of its own."""
+    side by side can't be routed, fewer share a shelf."""
     kit = load_kit(design.kit)
     ports, devices = describe(cell, design.sizes, kit, cells)
     parts = parts_of(cell, kit, devices)
-    try:
-        return _assemble(kit, design, cell, ports, devices, parts, packed=True)
-    except RouteError:
-        return _assemble(kit, design, cell, ports, devices, parts, packed=False)
+    for packing in PACKINGS[:-1]:
+        try:
+            return _assemble(kit, design, cell, ports, devices, parts, packing)
+        except RouteError:
+            pass
+    return _assemble(kit, design, cell, ports, devices, parts, PACKINGS[-1])
 
 
-def _assemble(kit, design, cell, ports, devices, parts, packed):
+def _assemble(kit, design, cell, ports, devices, parts, packing):
     scale = round(1 / kit.dbu)
     metals = Metals(kit)
     grid = metals.grid
@@ -441,17 +452,18 @@ def _assemble(kit, design, cell, ports, devices, parts, packed):
     gap = up(kit.nm("nwell_space"), grid)
     near = up(max(kit.nm(rule) for rule in ("implant_space", "nwell_ndiff_space", "difftap_space",
                                              "metal1_wide_space")), grid)
-    side_gap = gap + 3 * metals.pitch
+    apart = lambda left, right: (gap if left.well and right.well else near) + 2 * metals.pitch
     width = max(part.cell.top.bbox().width() for part in parts)
-    shelves = _shelves(parts, width if packed else 0, side_gap)
+    shelves = _shelves(parts, width if packing != "column" else 0, apart, packing == "first")
     cursor = 0
     for shelf in shelves:
         boxes = [part.cell.top.bbox() for part in shelf]
-        used = sum(box.width() for box in boxes) + side_gap * (len(shelf) - 1)
+        used = sum(box.width() for box in boxes) + sum(apart(a, b) for a, b in zip(shelf, shelf[1:]))
         x = -(used // 2) // grid * grid
-        for part, bbox in zip(shelf, boxes):
+        for number, (part, bbox) in enumerate(zip(shelf, boxes)):
             _put(part, x - bbox.left, cursor - bbox.top)
-            x = up(part.box[2] + side_gap, grid)
+            if number + 1 < len(shelf):
+                x = up(part.box[2] + apart(part, shelf[number + 1]), grid)
         following = shelves.index(shelf) + 1
         wells = following < len(shelves) and any(part.well for part in shelf) and \
             any(part.well for part in shelves[following])
