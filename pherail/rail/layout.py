@@ -209,9 +209,11 @@ class Metals:
         self.cut2 = n("via2_size")
         self.metal2_end = max(n("metal2_via2_enclosure_end"), self.vias.metal2_end)
         self.metal3_end = max(n("metal3_via2_enclosure_end"), n("metal3_via2_enclosure"))
-        self.stub = up(max(self.vias.size + 2 * self.vias.metal2_end, self.cut2 + 2 * n("metal2_via2_enclosure"),
-                           n("metal2_width")), 2 * grid)
         self.landing = up(max(self.cut2 + 2 * self.metal2_end, self.vias.pad), 2 * grid)
+
+        # A stub is as tall as the via2 landing at its end, so that the two leave no notch beside a part's metal 2.
+        self.stub = max(up(max(self.vias.size + 2 * self.vias.metal2_end, n("metal2_width")), 2 * grid),
+                        self.landing)
         self.track = up(max(self.cut2 + 2 * self.metal3_end, n("metal3_width")), 2 * grid)
         self.pitch = up(self.track + n("metal3_space"), grid)
         self.margin = up(self.landing + n("metal2_wide_space"), grid) + self.pitch
@@ -445,10 +447,9 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
     draw = Drawer(kit, layout, core)
 
     # PLACEMENT
-    # Shelves as wide as the widest part, from the top down; a part alone on its shelf lies under the middle of
-    # the part whose sources it joins, or else in the middle.
-    # Parts in wells of their own keep the wells' space; others keep the larger of the implants' and the
-    # diffusions' spaces from each other and from a well.
+    # Shelves as wide as the widest part, from the top down. A part that joins a pair's sources lies under or
+    # over the pair's middle. Parts in wells of their own keep the wells' space, and others the larger of the
+    # implants' and the diffusions' spaces.
     gap = up(kit.nm("nwell_space"), grid)
     near = up(max(kit.nm(rule) for rule in ("implant_space", "nwell_ndiff_space", "difftap_space",
                                              "metal1_wide_space")), grid)
@@ -508,9 +509,9 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
         for how, layer, box in found.values():
             router.route(net, how, layer, box, x)
 
-    # Every other net takes the first track, from the side its ports open to, that reaches them all, over the
-    # parts or else beside them. Where none does, the net takes more tracks, each joined to those before it
-    # through a port that both reach.
+    # Every other net takes the track that reaches most of its ports with the shortest stubs, over the parts or
+    # else beside them, and more tracks where one can't reach them all, each joined to those before it through a
+    # port that both reach. The internal nets, which carry the amplifiers' nanoamperes, go first.
     pending = []
     for net, ends in joints.items():
         if any(key[0] == net for key in router.spans):
@@ -518,9 +519,9 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
         sides = set(BOTH)
         for index, options in ends:
             sides &= {side for a in options for side in a[2]}
-        pending.append((len(sides), net, sides or set(BOTH), ends))
+        pending.append((len(sides), net in ports, net, sides or set(BOTH), ends))
     count = {LEFT: 0, RIGHT: 0}
-    for _, net, sides, ends in sorted(pending, key=lambda item: item[0]):
+    for _, _, net, sides, ends in sorted(pending, key=lambda item: item[:2]):
         side = min(sides, key=lambda s: (count[s], s))
         count[side] += 1
         reached = set()
@@ -531,11 +532,16 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
                     continue
                 found = _reach(router, part_boxes, net, ends, x)
                 new = set(found) - reached
-                if new and (not reached or set(found) & reached) and (best is None or len(new) > len(best[2])):
-                    best = (x, found, new)
+                if not new or (reached and not set(found) & reached):
+                    continue
+                stubs = sum(shape[2] - shape[0] for number in new
+                            for shape in router.plan(*found[number], x)[0][:1] if found[number][0] == "stub")
+                score = (len(new), -stubs)
+                if best is None or score > best[3]:
+                    best = (x, found, new, score)
             if best is None:
                 raise RouteError(f"{cell}: net {net} finds no track that reaches its ports")
-            x, found, new = best
+            x, found, new, _ = best
             joined = sorted(set(found) & reached)[:1]
             for number in sorted(new) + joined:
                 router.route(net, *found[number], x)
@@ -545,6 +551,7 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
         x, bottom, tops = tracks[net]
         draw.label(kit.role("metal3_label"), net, x, (bottom + tops) // 2 // grid * grid)
     core.flatten(-1, True)
+
     # RING
     # The ring is tied to the NMOS body net by a via stack where that net's track crosses it.
     outer = Drawer(kit, layout, top)
@@ -576,7 +583,7 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
             _, y = router.via1((x - width, band[0], x + width, band[1]), x)
             router.via2(x, y)
 
-    spice = "\n".join([f"* {cell}: written by pherail.rail from the hand model, {design.kit}", 
+    spice = "\n".join([f"* {cell}: written by pherail.rail from the hand model, {design.kit}",
                        *cell_subcircuit(design, cell), ""])
     symbol = subcircuit_symbol(cell, list(ports), label=f"{design.kit} rail cell")
     area = edge.width() * edge.height() * kit.dbu ** 2
