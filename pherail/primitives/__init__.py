@@ -2,8 +2,8 @@ from .array import array
 from .decap import decap
 from .ladder import ladder, resistor
 from .mim import mim
-from .mirror import mirror
+from .mirror import matched, mirror
 from .pair import pair
 from .ring import ring
 
-__all__ = ["array", "decap", "ladder", "mim", "mirror", "pair", "resistor", "ring"]
+__all__ = ["array", "decap", "ladder", "matched", "mim", "mirror", "pair", "resistor", "ring"]

@@ -6,11 +6,10 @@ from ..spice import subcircuit
 from ..views.symbol import subcircuit_symbol
 from .array import check_params
 from .draw import Drawer
-from .units import DOWN, UP, UnitRow, finish, largest, latchup_limit, oriented, reach, reach_words
+from .units import BOTH, DOWN, UP, UnitRow, finish, largest, latchup_limit, oriented, reach, reach_words
 
 PORTS = ("IN", "OUT", "S", "B")
 SOURCES = ("common", "split")
-BOTH = ("left", "right")     # sides from which the level above may reach a port
 DRAINS = {"A": UP, "B": DOWN}
 GATES = {"A": UP, "B": UP}
 RATIO = re.compile(r"([0-9]+):([0-9]+)")

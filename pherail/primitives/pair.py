@@ -4,12 +4,11 @@ from ..spice import subcircuit
 from ..views.symbol import subcircuit_symbol
 from .array import check_params
 from .draw import Drawer, up
-from .units import DOWN, UP, UnitRow, finish, largest, latchup_limit, oriented, reach, reach_words
+from .units import ABOVE, BELOW, BOTH, DOWN, LEFT, RIGHT, UP, UnitRow, finish, largest, latchup_limit, oriented, reach, reach_words
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 STYLES = ("centroid", "interdigitated")
 DRAINS = {"A": UP, "B": DOWN}
-BOTH = ("left", "right")
 
 
 def pair_name(dev, fingers, w, l, style, dummies):
@@ -167,9 +166,9 @@ def _two_rows(draw, kit, device, rows):
 
     # The runners close the sides to a wire that crosses them, so each half is reached from its own side, its
     # gate on the pad below its drain runner's end, and the sources from above or below on metal 3.
-    access = {"D1": [("metal1", upper[UP]["bus"], ("left",))], "G1": [("metal1", lower[UP]["pad"], ("left",))],
-              "D2": [("metal1", lower[DOWN]["bus"], ("right",))], "G2": [("metal1", upper[DOWN]["pad"], ("right",))],
-              "S": [("metal2", lower["plate"], ("below",)), ("metal2", upper["plate"], ("above",))],
+    access = {"D1": [("metal1", upper[UP]["bus"], (LEFT,))], "G1": [("metal1", lower[UP]["pad"], (LEFT,))],
+              "D2": [("metal1", lower[DOWN]["bus"], (RIGHT,))], "G2": [("metal1", upper[DOWN]["pad"], (RIGHT,))],
+              "S": [("metal2", lower["plate"], (BELOW,)), ("metal2", upper["plate"], (ABOVE,))],
               "B": [("metal1", upper[UP]["body"], BOTH), ("metal1", lower[DOWN]["body"], BOTH)]}
     return ports, access
 

@@ -6,6 +6,11 @@ from .draw import Stack, Vias, row, square_side, tap_row, up, well_and_implants
 
 UP, DOWN = "up", "down"
 
+# Sides from which the level above may reach a port: along metal 2 from the left or right, or from above or below
+# on metal 3 alone.
+LEFT, RIGHT, ABOVE, BELOW = "left", "right", "above", "below"
+BOTH = (LEFT, RIGHT)
+
 
 @dataclass(frozen=True)
 class Unit:

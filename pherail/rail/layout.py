@@ -10,13 +10,12 @@ from ..primitives.draw import Drawer, Vias, up
 from ..primitives.mirror import matched, mirror
 from ..primitives.pair import pair
 from ..primitives.ring import guard
+from ..primitives.units import ABOVE, BELOW, BOTH, LEFT, RIGHT
 from ..views.symbol import subcircuit_symbol
 from .schematic import CELLS, cell_subcircuit
 
 LAID_OUT = ("rail_header_ota", "rail_footer_ota", "rail_bias")
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*(\[[0-9]+\])?")
-LEFT, RIGHT, ABOVE, BELOW = "left", "right", "above", "below"
-BOTH = (LEFT, RIGHT)
 PAIR_DUMMIES = 1
 PACKINGS = ("first", "next", "column")     # tried in turn until the nets route
 
