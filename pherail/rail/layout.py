@@ -232,6 +232,7 @@ class Router:
         self.metal2 = []
         self.cuts = {}
         self.space2 = up(kit.nm("metal2_wide_space"), self.metals.grid)
+        self.space1 = up(kit.nm("metal2_space"), self.metals.grid)
         self.cut2_space = kit.nm("via2_space")
 
     def _down(self, value):
@@ -283,8 +284,9 @@ class Router:
         return [(min(x - reach, near), y - half, max(x + reach, near), y + half), self._landing(x, y)], y
 
     def clear(self, net, boxes):
-        """Whether boxes of metal 2 on net keep their space from the metal 2 of every other net drawn so far."""
-        space = self.space2
+        """Whether boxes of metal 2 on net keep their space from the metal 2 of every other net drawn so far; none
+        of it is wide enough for the wide-metal space."""
+        space = self.space1
         for other, drawn in self.metal2:
             if other == net:
                 continue
@@ -510,17 +512,19 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
 
     # Every other net takes the track that reaches most of its ports with the shortest stubs, over the parts or
     # else beside them, and more tracks where one can't reach them all, each joined to those before it through a
-    # port that both reach. The internal nets, which carry the amplifiers' nanoamperes, go first.
+    # port that both reach. The internal nets, which carry the amplifiers' nanoamperes, go first and the supplies
+    # last, since these have the most ports to share a track.
     pending = []
+    supplies = {device.body for device in devices}
     for net, ends in joints.items():
         if any(key[0] == net for key in router.spans):
             continue
         sides = set(BOTH)
         for index, options in ends:
             sides &= {side for a in options for side in a[2]}
-        pending.append((len(sides), net in ports, net, sides or set(BOTH), ends))
+        pending.append((net in supplies, net in ports, len(sides), net, sides or set(BOTH), ends))
     count = {LEFT: 0, RIGHT: 0}
-    for _, _, net, sides, ends in sorted(pending, key=lambda item: item[:2]):
+    for *_, net, sides, ends in sorted(pending, key=lambda item: item[:3]):
         side = min(sides, key=lambda s: (count[s], s))
         count[side] += 1
         reached = set()
