@@ -17,7 +17,9 @@ from .schematic import CELLS, cell_subcircuit
 LAID_OUT = ("rail_header_ota", "rail_footer_ota", "rail_bias")
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*(\[[0-9]+\])?")
 PAIR_DUMMIES = 1
-PACKINGS = ("first", "next", "column")     # tried in turn until the nets route
+# Tried in turn until the nets route: shelves filled first-fit or in order, whether a pair's tail may lie beside
+# it, and the tracks' room between parts side by side.
+PACKINGS = (("first", True, 1), ("first", True, 2), ("first", False, 2), ("next", False, 2), ("column", False, 2))
 
 
 @dataclass
@@ -332,6 +334,20 @@ class Router:
         low, high = self.spans.get((net, x), (y, y))
         self.spans[(net, x)] = (min(low, y), max(high, y))
 
+    def street(self, net, y, start, end):
+        """Metal 2 along a gap at y from the track at start to the track at end, with a via2 at each."""
+        metals = self.metals
+        y = self._down(y - metals.cut2 // 2) + metals.cut2 // 2
+        half = metals.landing // 2
+        box = (min(start, end) - half, y - half, max(start, end) + half, y + half)
+        self.draw.box(metals.vias.metal2, *box)
+        self.metal2.append((net, box))
+        for x in (start, end):
+            self.via2(x, y)
+            self.cuts.setdefault(x, []).append(y)
+            low, high = self.spans.get((net, x), (y, y))
+            self.spans[(net, x)] = (min(low, y), max(high, y))
+
     def tracks(self):
         """Draw each track over its joints; returns {net: [(x, bottom, top), ...]}."""
         metals = self.metals
@@ -394,25 +410,42 @@ def _slots(metals, side, column, reach):
     return inside + left + right if side == LEFT else inside[::-1] + right + left
 
 
-def _shelves(parts, width, apart, first_fit):
+def _shelves(parts, width, apart, first_fit, beside):
     """Parts in order, filled into shelves no wider than `width`: each into the first shelf with room, or into the
-    last one alone. A part that joins a pair's sources from above or below takes a shelf of its own."""
+    last one. A pair and the part that joins its sources share a shelf only with each other, where beside is true,
+    and else each that comes second takes a shelf of its own."""
     shelves, closed = [], set()
+    linked = {}
+    for part in parts:
+        partner = _partner(part, parts)
+        if partner is not None:
+            linked[id(part)], linked[id(partner)] = partner, part
     for part in parts:
         size = part.cell.top.bbox().width()
-        alone = _partner(part, parts) is not None
         room = [number for number, shelf in enumerate(shelves) if number not in closed and
                 sum(p.cell.top.bbox().width() for p in shelf) + size +
                 sum(apart(a, b) for a, b in zip(shelf, shelf[1:] + [part])) <= width]
         if not first_fit:
             room = [number for number in room if number == len(shelves) - 1]
-        if alone or not room:
-            shelves.append([part])
-            if alone:
+        other = linked.get(id(part))
+        home = next((number for number, shelf in enumerate(shelves) if other in shelf), None)
+        if other is not None and home is not None:
+            room = [home] if beside and (home in room or home in closed and _fits(shelves[home], part, width,
+                                                                                   apart)) else []
+            if not room:
+                shelves.append([part])
                 closed.add(len(shelves) - 1)
-        else:
+                continue
+        if room:
             shelves[room[0]].append(part)
+        else:
+            shelves.append([part])
     return shelves
+
+
+def _fits(shelf, part, width, apart):
+    sizes = sum(p.cell.top.bbox().width() for p in shelf) + part.cell.top.bbox().width()
+    return sizes + sum(apart(a, b) for a, b in zip(shelf, shelf[1:] + [part])) <= width
 
 
 class RouteError(ParamError):
@@ -430,13 +463,13 @@ def rail_cell(design, cell, cells=CELLS):
     parts = parts_of(cell, kit, devices)
     for packing in PACKINGS[:-1]:
         try:
-            return _assemble(kit, design, cell, ports, devices, parts, packing)
+            return _assemble(kit, design, cell, ports, devices, parts, *packing)
         except RouteError:
             pass
-    return _assemble(kit, design, cell, ports, devices, parts, PACKINGS[-1])
+    return _assemble(kit, design, cell, ports, devices, parts, *PACKINGS[-1])
 
 
-def _assemble(kit, design, cell, ports, devices, parts, packing):
+def _assemble(kit, design, cell, ports, devices, parts, packing, beside, room):
     scale = round(1 / kit.dbu)
     metals = Metals(kit)
     grid = metals.grid
@@ -454,9 +487,10 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
     gap = up(kit.nm("nwell_space"), grid)
     near = up(max(kit.nm(rule) for rule in ("implant_space", "nwell_ndiff_space", "difftap_space",
                                              "metal1_wide_space")), grid)
-    apart = lambda left, right: (gap if left.well and right.well else near) + 2 * metals.pitch
+    street = up(metals.landing + 2 * up(kit.nm("metal2_wide_space"), grid), grid)
+    apart = lambda left, right: (gap if left.well and right.well else near) + room * metals.pitch
     width = max(part.cell.top.bbox().width() for part in parts)
-    shelves = _shelves(parts, width if packing != "column" else 0, apart, packing == "first")
+    shelves = _shelves(parts, width if packing != "column" else 0, apart, packing == "first", beside)
     cursor = 0
     for shelf in shelves:
         boxes = [part.cell.top.bbox() for part in shelf]
@@ -469,7 +503,10 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
         following = shelves.index(shelf) + 1
         wells = following < len(shelves) and any(part.well for part in shelf) and \
             any(part.well for part in shelves[following])
-        cursor = min(part.box[1] for part in shelf) - (gap if wells else near)
+        space = gap if wells else near
+        if any(_partner(part, parts) in shelf for part in shelf):
+            space = max(space, street)
+        cursor = min(part.box[1] for part in shelf) - space
     for shelf in shelves:
         partner = _partner(shelf[0], parts) if len(shelf) == 1 else None
         if partner is not None:
@@ -499,11 +536,23 @@ def _assemble(kit, design, cell, ports, devices, parts, packing):
         if net in ports:
             raise ParamError(f"{cell}: port {net} is reached through the middle of a pair, not from the edge")
         others = [i for i, options in ends if not any(a[2][0] in (ABOVE, BELOW) for a in options)]
-        below = bool(others) and part_boxes[others[0]][3] < part_boxes[middle[0][0]][1]
+        pair = part_boxes[middle[0][0]]
+        beside_pair = [i for i in others if part_boxes[i][1] < pair[3] and pair[1] < part_boxes[i][3]]
+        below = bool(beside_pair) or bool(others) and part_boxes[others[0]][3] < pair[1]
         layer, box, _ = next(a for _, a in middle if a[2][0] == (BELOW if below else ABOVE))
         x = (box[0] + box[2]) // 2 // grid * grid
         router.route(net, "drop", layer, box, x)
         rest = [(i, options) for i, options in ends if i not in {j for j, _ in middle}]
+
+        # A part beside the pair is reached along metal 2 in the gap under their shelf.
+        if beside_pair:
+            shelf_bottom = min(part.box[1] for shelf in shelves if parts[middle[0][0]] in shelf for part in shelf)
+            layer, box, _ = rest[0][1][0]
+            across = (box[0] + box[2]) // 2 // grid * grid
+            router.street(net, shelf_bottom - street // 2, x, across)
+            x = across
+            router.route(net, "drop", layer, box, x)
+            rest = rest[1:]
         found = _reach(router, part_boxes, net, rest, x)
         if len(found) < len(rest) or any(how != "drop" for how, _, _ in found.values()):
             raise RouteError(f"{cell}: net {net} has a port away from the track over its pair's middle")
