@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 import re
 
 import klayout.db as db
@@ -17,6 +17,7 @@ from .schematic import CELLS, cell_subcircuit
 LAID_OUT = ("rail_header_ota", "rail_footer_ota", "rail_bias")
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*(\[[0-9]+\])?")
 PAIR_DUMMIES = 1
+
 # Tried in turn until the nets route: shelves filled first-fit or in order, whether a pair's tail may lie beside
 # it, and the tracks' room between parts side by side.
 PACKINGS = (("first", True, 1), ("first", True, 2), ("first", False, 2), ("next", False, 2), ("column", False, 2))
@@ -45,10 +46,9 @@ class Part:
     devices: list
     polarity: str
     well: bool = False
-    rank: int = 0
+    rank: tuple = ()
     offset: tuple = (0, 0)
     box: tuple = ()
-    access: dict = field(default_factory=dict)
 
 
 # DESCRIPTION
