@@ -314,7 +314,34 @@ The schematic that `pherail rail` writes is a hierarchy. `rail_pair` holds Q1 an
 | `rail_bias` | VDD VSS RR NB PB CP SB SBN | the same names | reference diode, NMOS sinks, PMOS diode, cascode bias diode, four enables |
 | `rail_control` | VDD VSS VDDL VSSL STBY SLEEP TRIM[2] TRIM[1] TRIM[0] PB OA1 OA2 G1 G2 SB SBN LB T2 T1 T0 B0 B1 B2 | the same names | bleeder, transmission gates, gate pulls, ladder switch and tie, trim switches, mode logic |
 
-Each device is written as one instance a finger (`XHM1_1`, `XHM1_2`), never with `m`, because the combined SKY130 models draw one mismatch value an instance and would give an `m=2` device sqrt(2) too much mismatch (design review OR-1). The hand model sizes every device as a finger width and a finger count. The NMOS mirror of the header and the three mirrors of the footer are two fingers of 2 um a side, so that each can be drawn in a common-centroid order, and a switch, pull or logic device wider than 8 um is split into equal fingers (the footer's active pull is four fingers of 8 um). The four cells exist as subcircuits only. Their layout and their own rows are open in `signoff/pending`.
+Each device is written as one instance a finger (`XHM1_1`, `XHM1_2`), never with `m`, because the combined SKY130 models draw one mismatch value an instance and would give an `m=2` device sqrt(2) too much mismatch (design review OR-1). The hand model sizes every device as a finger width and a finger count. The NMOS mirror of the header and the three mirrors of the footer are two fingers of 2 um a side, so that each can be drawn in a common-centroid order, and a switch, pull or logic device wider than 8 um is split into equal fingers (the footer's active pull is four fingers of 8 um). The own rows of the cells are open in `signoff/pending`.
+
+### Layout of the cells
+
+`pherail rail --parts`, and so `make prims KIT=sky130`, draws `rail_header_ota`, `rail_footer_ota` and `rail_bias` into `build/sky130/` from the description that writes their subcircuits (`CELLS` in `pherail/rail/schematic.py`) and from the hand model's sizes, so no device table is typed twice. Each cell's `.spice` is its block of `rail_pair.spice`, written by the same function, one instance a finger. `rail_control` stays a subcircuit.
+
+The devices are grouped into primitive cells by their nets:
+
+- two devices on one gate, one of them a diode: a mirror (the amplifiers' mirrors)
+- two devices on one gate and one source, with no diode: a matched row, in the mirror's order and with its dummies but no diode (the header's current sources, `pherail.matched(..., sources="common")`)
+- two devices on one gate with sources of their own: a matched row whose sources go to two metal-2 plates, each over the half of the diffusion on its drain's side (the header's cascodes, `sources="split"`)
+- two devices on one source with different gates: a centroid pair with one dummy at each end of each row
+- a diode with several outputs: one mirror row an output, each with as many input units as output units and the spare input units in the smallest row (the bias's 10:6:2 as 6:6 and 4:2)
+- any other device: an array (the tails, the bias's PMOS diodes and the enables)
+
+The parts are placed in shelves as wide as the widest part, PMOS first, each into the first shelf with room. Parts that both sit in wells keep the wells' space (nwell.2a), and others the implants' space. A pair and the tail that joins its sources share a shelf only with each other.
+
+Each net takes a vertical track on metal 3, reached by horizontal metal-2 stubs from its ports or by a via stack dropped onto a port under the track. Where one track can't reach every port, the net takes more, each joined to the others through a port that both reach, such as a long row's bus. The internal nets, which carry the amplifiers' nanoamperes, are routed first and the supplies last. A pair's sources go down on metal 3 to the tail, or along metal 2 under their shelf when the tail lies beside the pair. Widths, spaces and cuts come from the rule table, which now holds via2 and metal 3 on both kits. Where a placement can't be routed, a looser one is tried.
+
+Each cell sits in a ptap ring, tied to the NMOS body net by a via stack where that net's track crosses it, and `make prims` runs `pherail check ring` on each. The ports are pins on metal 3 at the top or bottom edge.
+
+| Cell | Area, ring included | Budget |
+|---|---|---|
+| `rail_header_ota` | 3,676 um2 | 2,000 um2 |
+| `rail_footer_ota` | 4,851 um2 | 2,400 um2 |
+| `rail_bias` | 4,406 um2 | 2,000 um2 |
+
+The areas are those with buses one eighth of their row, which make up most of the long-channel rows' height. All three cells pass drc, lvs and pex (`parasitics = "rc"`) with `signoff run --only drc,lvs,pex` on a configuration of our own that includes `signoff/rail_sky130.limits.toml` (2026-12-21).
 
 TRIM[2:0] moves both offsets by 10 mV a code, and code 3 gives the offset asked for. The design, the hand model against simulation and the worst figure of each row are in `doc/rail_study_sky130.md`, and the hand model's own tables in `doc/rail_model_sky130.md`, which `make model-doc` rewrites.
 
