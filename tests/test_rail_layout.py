@@ -1,11 +1,12 @@
 import re
 
+import klayout.db as db
 import pytest
 
 from pherail.cell import ParamError
 from pherail.checks import ring as ring_check
 from pherail.kit import load_kit
-from pherail.rail.layout import LAID_OUT, rail_cell
+from pherail.rail.layout import LAID_OUT, PAIR_DUMMIES, rail_cell
 from pherail.rail.schematic import CELLS
 
 
@@ -34,13 +35,40 @@ def test_pins_are_the_ports_on_metal_3_at_the_edge(drawn, name):
 @pytest.mark.parametrize("name", LAID_OUT)
 def test_layout_draws_each_role_as_often_as_the_description(drawn, design, name):
     counts = {}
-    for _, _, devices in drawn[name].params["parts"]:
+    for _, _, _, devices in drawn[name].params["parts"]:
         for _, role, fingers in devices:
             counts[role] = counts.get(role, 0) + fingers
     wanted = {}
     for _, role, *_ in CELLS[name][1]:
         wanted[role] = wanted.get(role, 0) + design.sizes[role]["m"]
     assert counts == wanted
+
+
+# Each gate of the layout is counted by its drawn size, against the description's fingers and the dummies that
+# each kind of row adds.
+DUMMIES = {"pherail.pair": 4 * PAIR_DUMMIES, "pherail.mirror": 2, "pherail.matched": 2, "pherail.array": 0}
+
+
+@pytest.mark.parametrize("name", LAID_OUT)
+def test_gates_in_the_layout_are_the_descriptions(drawn, design, name):
+    kit = load_kit("sky130")
+    cell = drawn[name]
+    layout, top = cell.layout, cell.top
+    region = lambda layer: db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer(layer))))
+    gates = {}
+    for polygon in (region(kit.role("poly")) & region("diff")).each():
+        box = polygon.bbox()
+        gates[(box.width(), box.height())] = gates.get((box.width(), box.height()), 0) + 1
+    wanted = {}
+    for _, role, *_ in CELLS[name][1]:
+        size = design.sizes[role]
+        key = (round(size["l"] / kit.dbu), round(size["w"] / kit.dbu))
+        wanted[key] = wanted.get(key, 0) + size["m"]
+    for _, kind, _, devices in cell.params["parts"]:
+        size = design.sizes[devices[0][1]]
+        key = (round(size["l"] / kit.dbu), round(size["w"] / kit.dbu))
+        wanted[key] += DUMMIES[kind]
+    assert gates == wanted
 
 
 @pytest.mark.parametrize("name", LAID_OUT)

@@ -640,7 +640,7 @@ def _assemble(kit, design, cell, ports, devices, parts, packing, beside, room):
     symbol = subcircuit_symbol(cell, list(ports), label=f"{design.kit} rail cell")
     area = edge.width() * edge.height() * kit.dbu ** 2
     params = {"kit": kit.name, "design": design, "area_um2": round(area, 1),
-              "parts": [(part.cell.name, part.nets, part.devices) for part in parts]}
+              "parts": [(part.cell.name, part.cell.spice.split()[4], part.nets, part.devices) for part in parts]}
     return Cell(cell, layout, spice, pins, symbol, params)
 
 
