@@ -412,30 +412,25 @@ def _slots(metals, side, column, reach):
 
 def _shelves(parts, width, apart, first_fit, beside):
     """Parts in order, filled into shelves no wider than `width`: each into the first shelf with room, or into the
-    last one. A pair and the part that joins its sources share a shelf only with each other, where beside is true,
-    and else each that comes second takes a shelf of its own."""
-    shelves, closed = [], set()
+    last one. Of a pair and the part that joins its sources, the second placed goes into the first's shelf where
+    beside is true and it fits, and else into a shelf that takes no other part."""
     linked = {}
     for part in parts:
         partner = _partner(part, parts)
         if partner is not None:
             linked[id(part)], linked[id(partner)] = partner, part
+    shelves, closed = [], set()
     for part in parts:
-        size = part.cell.top.bbox().width()
-        room = [number for number, shelf in enumerate(shelves) if number not in closed and
-                sum(p.cell.top.bbox().width() for p in shelf) + size +
-                sum(apart(a, b) for a, b in zip(shelf, shelf[1:] + [part])) <= width]
+        room = [number for number, shelf in enumerate(shelves)
+                if number not in closed and _fits(shelf, part, width, apart)]
         if not first_fit:
             room = [number for number in room if number == len(shelves) - 1]
         other = linked.get(id(part))
         home = next((number for number, shelf in enumerate(shelves) if other in shelf), None)
-        if other is not None and home is not None:
-            room = [home] if beside and (home in room or home in closed and _fits(shelves[home], part, width,
-                                                                                   apart)) else []
+        if home is not None:
+            room = [home] if beside and _fits(shelves[home], part, width, apart) else []
             if not room:
-                shelves.append([part])
-                closed.add(len(shelves) - 1)
-                continue
+                closed.add(len(shelves))
         if room:
             shelves[room[0]].append(part)
         else:
