@@ -363,13 +363,13 @@ Each net takes a vertical track on metal 3, reached by horizontal metal-2 stubs 
 
 Each cell sits in a ptap ring, tied to the NMOS body net by a via stack where that net's track crosses it, and `make prims` runs `pherail check ring` on each. The ports are pins on metal 3 at the top or bottom edge.
 
-| Cell | Area, ring included | Budget |
-|---|---|---|
-| `rail_header_ota` | 3,676 um2 | 2,000 um2 |
-| `rail_footer_ota` | 4,851 um2 | 2,400 um2 |
-| `rail_bias` | 4,406 um2 | 2,000 um2 |
+| Cell | Area, buses an eighth of the row | Area, buses from `bus_width` | Budget |
+|---|---|---|---|
+| `rail_header_ota` | 3,676 um2 | 1,795 um2 | 2,000 um2 |
+| `rail_footer_ota` | 4,851 um2 | 1,991 um2 | 2,400 um2 |
+| `rail_bias` | 4,406 um2 | 1,782 um2 | 2,000 um2 |
 
-The areas are those with buses one eighth of their row, which make up most of the long-channel rows' height. All three cells pass drc, lvs and pex (`parasitics = "rc"`) with `signoff run --only drc,lvs,pex` on a configuration of our own that includes `signoff/rail_sky130.limits.toml` (2026-12-21).
+Areas include the ring. The first column was drawn before the bus rule of section "Buses" (commit 2545213), the second with it (commit 48ee9b5), both read from the GDS bounding box, and the long-channel rows' buses made up most of the difference. Both versions of all three cells pass drc, lvs and pex (`parasitics = "rc"`) with `signoff run --only drc,lvs,pex` on a configuration of our own that includes `signoff/rail_sky130.limits.toml` (2026-12-21).
 
 TRIM[2:0] moves both offsets by 10 mV a code, and code 3 gives the offset asked for. The design, the hand model against simulation and the worst figure of each row are in `doc/rail_study_sky130.md`, and the hand model's own tables in `doc/rail_model_sky130.md`, which `make model-doc` rewrites.
 
