@@ -15,6 +15,13 @@ TEMPS = (-40, 27, 85)
 LOADS = (0.0, 100e-9, 1e-6, 10e-6, 100e-6)
 K_OVER_Q = 8.617333e-5          # V/K
 
+# Rail rows that the cells' own bounds rest on, as signoff/rail_sky130.limits.toml states them
+RAIL_LIMITS = {
+    "pm_min": 45.0,                 # pm_header, pm_footer and their bleeder rows, deg
+    "line_window": (0.120, 0.180),  # every standby row, V
+    "controller_standby": 5e-6,     # A
+}
+
 
 class ModelError(Exception):
     """A design request that the hand model can't size or that fails its own targets."""
@@ -679,9 +686,11 @@ class Model:
         """The OTA's transconductance over its own poles, averaged over its two current paths."""
         return 0.5 * sum(np.prod([1 / (1 + jw / pole) for pole in path], axis=0) for path in parts["poles"])
 
-    def phase_margin(self, design, condition, load, loop):
-        """Phase margin (deg), crossover (Hz) and DC loop gain (dB) of one loop at one load."""
+    def phase_margin(self, design, condition, load, loop, gm_scale=1.0):
+        """Phase margin (deg), crossover (Hz) and DC loop gain (dB) of one loop at one load, its OTA's
+        transconductance scaled by gm_scale and the rest of the loop held."""
         parts = self.loop_parts(design, condition, load, loop)
+        parts["gm_ota"] *= gm_scale
         gate_cap = parts["pass_gate_cap"] + parts["gate_junctions"] + parts["gate_supply_cap"]
 
         omega = np.logspace(0, 10, 1201)
@@ -978,6 +987,127 @@ class Model:
             _, _, w = pulls[role]
             result[line] = (w * times[line] / self.choices["pull_aim"], w)
         return result
+
+    # CELL BOUNDS
+    # Each bound of the OTAs' and the bias cell's own rows is a figure that, reached at every corner,
+    # still leaves the rail row that it rests on met in this model.
+
+    def _ota_gm(self, design, condition, loop):
+        _, amps = self.nodes(design, condition)
+        role = f"{loop}_input"
+        return amps[role] * self.weak(design, role, condition, amps[role]).gm_over_id
+
+    def gm_ceiling(self, design, loop, limit=None):
+        """(gm in S, where) of the least OTA transconductance, over corners and temperatures, at which the
+        phase margin at the bleeder alone falls to the rail's limit. Only the OTA's gm is scaled: its own
+        poles and the bleeder are held, which errs low, since more current would also raise those poles."""
+        limit = RAIL_LIMITS["pm_min"] if limit is None else limit
+        found = []
+        for condition in self._conditions():
+            def margin(scale):
+                return self.phase_margin(design, condition, 0.0, loop, gm_scale=scale)[0]
+
+            low, high = 1.0, 64.0
+            if margin(low) < limit:
+                raise ModelError(f"the {loop} loop is under {limit:g} deg at {condition} with the design's own gm")
+            if margin(high) >= limit:
+                raise ModelError(f"the {loop} loop keeps {limit:g} deg at {condition} up to {high:g} times its gm")
+            for _ in range(30):
+                middle = math.sqrt(low * high)
+                low, high = (middle, high) if margin(middle) >= limit else (low, middle)
+            found.append((low * self._ota_gm(design, condition, loop), f"{condition}, {low:.3f} times its gm"))
+        return worst(found, key=lambda row: row[0])
+
+    def offset_room(self, design, loop, sigma=None):
+        """(least, greatest) input offset in V of one OTA without mismatch that keeps its line's standby rows
+        in the window with the model's 3 sigma and the ladder's tap. The offset is SNS less REF where the
+        output current is zero, so it lowers the drop of VDDL and raises VSSL."""
+        low, high = RAIL_LIMITS["line_window"]
+        line = "vddl" if loop == "header" else "vssl"
+        sigma = self.offset_sigma(design)[line][0] if sigma is None else sigma
+        top, bottom = self.ladder_taps(design, design.trim)
+        if loop == "header":
+            tap = design.vdd - top
+            least, greatest = tap + 3 * sigma - high, tap - 3 * sigma - low
+        else:
+            tap = bottom
+            least, greatest = low - tap + 3 * sigma, high - tap - 3 * sigma
+        if least >= greatest:
+            raise ModelError(f"the {line} window leaves no room for an offset of the {loop} OTA")
+        return least, greatest
+
+    def mismatch_room(self, design, loop):
+        """(least, greatest) of the mean +/- 3 sigma of one OTA's own offset, mismatch included. The ladder's
+        share of sigma is left to the line, and sigma of the sum is at most the sum of the sigmas."""
+        line = "vddl" if loop == "header" else "vssl"
+        return self.offset_room(design, loop, sigma=self.offset_sigma(design)[line][1]["ladder"])
+
+    def imbalance(self, design, condition, loop):
+        """Output current of one OTA at zero input in the model, from its mirrors' drain-voltage imbalance (A)."""
+        line = "vddl" if loop == "header" else "vssl"
+        offset = self.systematic(design, condition)[line] - design.offset
+        return offset * self._ota_gm(design, condition, loop)
+
+    def gm_floor(self, design, loop):
+        """(gm in S, where) under which the model's own output imbalance, taken through the gm, uses the whole
+        room that offset_room leaves, at its worst corner and temperature."""
+        room = min(abs(end) for end in self.offset_room(design, loop))
+        found = [(abs(self.imbalance(design, condition, loop)) / room, str(condition)) for condition in self._conditions()]
+        return worst(found, key=lambda row: -row[0])
+
+    def swing_bounds(self, design):
+        """(header output low at most, where), (footer output high at least, where), in V: the pass gates'
+        voltages at the heaviest load, lowest for Q1 and highest for Q2."""
+        header, footer = [], []
+        for condition in self._conditions():
+            nodes, _ = self.nodes(design, condition, LOADS[-1])
+            header.append((nodes["header_gate"], str(condition)))
+            footer.append((nodes["footer_gate"], str(condition)))
+        return worst(header, key=lambda row: row[0]), worst(footer, key=lambda row: -row[0])
+
+    def unit_current(self, design, condition):
+        """Current of one bias unit, which is each input device's current."""
+        return self.currents(design, condition)["reference"] / design.sizes["bias_n"]["units"]
+
+    def unit_ceiling(self, design):
+        """(unit current in A, where) at which the standby controller current reaches the rail's limit, every
+        current but the ladder's scaling with the bias, at the worst corner and temperature."""
+        found = []
+        for condition in self._conditions():
+            total, parts = self.controller_current(design, condition)
+            scale = (RAIL_LIMITS["controller_standby"] - parts["ladder"]) / (total - parts["ladder"])
+            if scale <= 0:
+                raise ModelError(f"the ladder alone takes the controller budget at {condition}")
+            found.append((scale * self.unit_current(design, condition), f"{condition}, {scale:.3f} times the bias"))
+        return worst(found, key=lambda row: row[0])
+
+    def cell_bounds(self, design):
+        """(row, least, greatest, unit, derivation) of every own row of the OTAs and the bias cell, in the rows' units."""
+        (low, low_where), (high, high_where) = self.swing_bounds(design)
+        rows = []
+        for loop in ("header", "footer"):
+            ceiling, ceiling_where = self.gm_ceiling(design, loop)
+            floor, floor_where = self.gm_floor(design, loop)
+            rows.append((f"ota_{loop}_gm", floor * 1e9, ceiling * 1e9, "nS",
+                         f"most: phase margin at the bleeder alone falls to {RAIL_LIMITS['pm_min']:g} deg ({ceiling_where}); "
+                         f"least: the output imbalance takes the standby window ({floor_where})"))
+        for loop in ("header", "footer"):
+            least, greatest = self.offset_room(design, loop)
+            rows.append((f"ota_{loop}_offset", least * 1e3, greatest * 1e3, "mV",
+                         "standby window less the line's 3 sigma at tt and 27 C, about the ladder's tap"))
+        rows.append(("ota_header_swing", None, low, "V", f"Q1 gate at 100 uA, lowest ({low_where})"))
+        rows.append(("ota_footer_swing", high, None, "V", f"Q2 gate at 100 uA, highest ({high_where})"))
+        for loop in ("header", "footer"):
+            least, greatest = self.mismatch_room(design, loop)
+            rows.append((f"ota_offset_mismatch_{loop}", least * 1e3, greatest * 1e3, "mV",
+                         "standby window less the ladder's 3 sigma, about the ladder's tap"))
+        ceiling, where = self.unit_ceiling(design)
+        rows.append(("bias_currents", None, ceiling * 1e9, "nA",
+                     f"controller current in standby reaches {RAIL_LIMITS['controller_standby'] * 1e6:g} uA ({where})"))
+        return rows
+
+    def _conditions(self):
+        return [Condition(corner, temp) for corner in CORNERS for temp in TEMPS]
 
     # JUDGEMENT
 
