@@ -16,6 +16,8 @@ LOADS = (0.0, 100e-9, 1e-6, 10e-6, 100e-6)
 K_OVER_Q = 8.617333e-5          # V/K
 
 # Rail rows that the cells' own bounds rest on, as signoff/rail_sky130.limits.toml states them
+ROW_STEPS = {"nS": 0.1, "mV": 0.1, "nA": 0.1, "V": 0.001}  # grid of the cells' own bounds
+
 RAIL_LIMITS = {
     "pm_min": 45.0,                 # pm_header, pm_footer and their bleeder rows, deg
     "line_window": (0.120, 0.180),  # every standby row, V
@@ -1106,6 +1108,16 @@ class Model:
                      f"controller current in standby reaches {RAIL_LIMITS['controller_standby'] * 1e6:g} uA ({where})"))
         return rows
 
+    def row_bounds(self, design):
+        """(row, least, most, unit, derivation) as cell_bounds gives them, each bound rounded inwards to the
+        rows' step, which is how the configuration writes them."""
+        rounded = []
+        for row, least, most, unit, derivation in self.cell_bounds(design):
+            step = ROW_STEPS[unit]
+            rounded.append((row, None if least is None else _round_inwards(least, step, up=True),
+                            None if most is None else _round_inwards(most, step, up=False), unit, derivation))
+        return rounded
+
     def _conditions(self):
         return [Condition(corner, temp) for corner in CORNERS for temp in TEMPS]
 
@@ -1266,8 +1278,49 @@ class Model:
             out.append(f"| {role} | {self.choices['pulls'][role][0]} | {width:.2f} | {self.choices['pulls'][role][2]:g} | {where} |")
         bound = self.sleep_exit_bound(design)
         out += ["", f"Bound of the sleep-to-standby row: twice the worst gate slew, rounded up to 10 us: {bound * 1e6:g} us.", ""]
+        out += self._bounds_report(design)
         out += self._rejection_report(design, conditions)
         return "\n".join(out)
+
+    def _bounds_report(self, design):
+        window = RAIL_LIMITS["line_window"]
+        out = ["## Bounds of the cells' own rows", "",
+               "The header OTA, the footer OTA and the bias cell are signed off alone, each on a bench that holds "
+               "it with its bias from kit devices. Each bound below is set so that a figure at the bound, at every "
+               "corner and temperature, still meets the rail row that it rests on in this model. Bounds are "
+               "rounded inwards to the grid that the rows use.", "",
+               f"- gm, most: the OTA's transconductance is scaled with its own poles, the pass device and the bleeder "
+               f"held, until the phase margin at the bleeder alone falls to {RAIL_LIMITS['pm_min']:g} deg. The least "
+               "of these over the corners is the bound. More current would raise the OTA's poles as well, so this "
+               "errs low.",
+               "- gm, least: the model's systematic offset is the output mirrors' imbalance current over the gm. "
+               "The bound is the gm at which that current, at its worst corner, takes the whole offset room below.",
+               f"- Offset without mismatch: the standby rows hold each line in {window[0] * 1e3:g} to "
+               f"{window[1] * 1e3:g} mV with mean +/- 3 sigma. The room is that window about the ladder's tap, less "
+               "3 sigma of the line at tt and 27 C (\"Offset\" above). The offset is SNS less REF at zero output "
+               "current, so it lowers VDDL's drop and raises VSSL.",
+               "- Offset with mismatch: the same window less the ladder's own 3 sigma, since the OTA's samples hold "
+               "the rest of the line's mismatch.",
+               "- Swing: the header's output must reach Q1's lowest gate voltage at 100 uA, and the footer's Q2's "
+               "highest (\"Pass gates at 100 uA\" above).",
+               "- Bias currents: every controller current but the ladder's scales with the bias unit, so the bound "
+               f"is the unit current at which the standby controller current reaches "
+               f"{RAIL_LIMITS['controller_standby'] * 1e6:g} uA at its worst corner.", "",
+               "| Row | Least | Most | Unit | From |", "|---|---|---|---|---|"]
+        for row, least, most, unit, derivation in self.row_bounds(design):
+            cells = ["" if bound is None else f"{bound:g}" for bound in (least, most)]
+            out.append(f"| {row} | {cells[0]} | {cells[1]} | {unit} | {derivation} |")
+        out += ["", "At tt and 27 C the model's own figures are:", "",
+                "| Figure | Header | Footer |", "|---|---|---|"]
+        condition = Condition("tt", 27)
+        gms = [self._ota_gm(design, condition, loop) * 1e9 for loop in ("header", "footer")]
+        offsets = [(self.systematic(design, condition)[line] - design.offset) * 1e3 * sign
+                   for line, sign in (("vddl", -1), ("vssl", 1))]
+        out.append(f"| gm (nS) | {gms[0]:.1f} | {gms[1]:.1f} |")
+        out.append(f"| offset, SNS less REF (mV) | {offsets[0]:.2f} | {offsets[1]:.2f} |")
+        out.append(f"| bias unit current (nA) | {self.unit_current(design, condition) * 1e9:.2f} | |")
+        out.append("")
+        return out
 
     def _rejection_report(self, design, conditions):
         frequency = self.choices["rejection_frequency"]
@@ -1365,6 +1418,13 @@ def meets(value, least=None, most=None):
 def _range_text(low, high):
     """A range in V to the mV, rounded inwards so that both ends it names are taken."""
     return f"{math.ceil(low * 1000 - 1e-9) / 1000:.3f} to {math.floor(high * 1000 + 1e-9) / 1000:.3f}"
+
+
+def _round_inwards(value, step, up):
+    """value on a grid of step, rounded up for a least bound and down for a most bound."""
+    units = value / step
+    units = math.ceil(units - 1e-9) if up else math.floor(units + 1e-9)
+    return round(units * step, 6)
 
 
 def _square_side(capacitance, per_area, per_perimeter):

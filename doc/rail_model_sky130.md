@@ -236,6 +236,37 @@ Active pulls against a 1 ns aim at each corner's slowest case:
 
 Bound of the sleep-to-standby row: twice the worst gate slew, rounded up to 10 us: 180 us.
 
+## Bounds of the cells' own rows
+
+The header OTA, the footer OTA and the bias cell are signed off alone, each on a bench that holds it with its bias from kit devices. Each bound below is set so that a figure at the bound, at every corner and temperature, still meets the rail row that it rests on in this model. Bounds are rounded inwards to the grid that the rows use.
+
+- gm, most: the OTA's transconductance is scaled with its own poles, the pass device and the bleeder held, until the phase margin at the bleeder alone falls to 45 deg. The least of these over the corners is the bound. More current would raise the OTA's poles as well, so this errs low.
+- gm, least: the model's systematic offset is the output mirrors' imbalance current over the gm. The bound is the gm at which that current, at its worst corner, takes the whole offset room below.
+- Offset without mismatch: the standby rows hold each line in 120 to 180 mV with mean +/- 3 sigma. The room is that window about the ladder's tap, less 3 sigma of the line at tt and 27 C ("Offset" above). The offset is SNS less REF at zero output current, so it lowers VDDL's drop and raises VSSL.
+- Offset with mismatch: the same window less the ladder's own 3 sigma, since the OTA's samples hold the rest of the line's mismatch.
+- Swing: the header's output must reach Q1's lowest gate voltage at 100 uA, and the footer's Q2's highest ("Pass gates at 100 uA" above).
+- Bias currents: every controller current but the ladder's scales with the bias unit, so the bound is the unit current at which the standby controller current reaches 5 uA at its worst corner.
+
+| Row | Least | Most | Unit | From |
+|---|---|---|---|---|
+| ota_header_gm | 54.5 | 609.1 | nS | most: phase margin at the bleeder alone falls to 45 deg (ss 85 C, 2.695 times its gm); least: the output imbalance takes the standby window (ff 85 C) |
+| ota_footer_gm | 35 | 533.3 | nS | most: phase margin at the bleeder alone falls to 45 deg (ss 85 C, 2.717 times its gm); least: the output imbalance takes the standby window (ff 85 C) |
+| ota_header_offset | -24.1 | 24.1 | mV | standby window less the line's 3 sigma at tt and 27 C, about the ladder's tap |
+| ota_footer_offset | -22.7 | 22.7 | mV | standby window less the line's 3 sigma at tt and 27 C, about the ladder's tap |
+| ota_header_swing |  | 0.653 | V | Q1 gate at 100 uA, lowest (ss -40 C) |
+| ota_footer_swing | 0.853 |  | V | Q2 gate at 100 uA, highest (ss -40 C) |
+| ota_offset_mismatch_header | -28.4 | 28.4 | mV | standby window less the ladder's 3 sigma, about the ladder's tap |
+| ota_offset_mismatch_footer | -28.4 | 28.4 | mV | standby window less the ladder's 3 sigma, about the ladder's tap |
+| bias_currents |  | 58.8 | nA | controller current in standby reaches 5 uA (ff 85 C, 4.040 times the bias) |
+
+At tt and 27 C the model's own figures are:
+
+| Figure | Header | Footer |
+|---|---|---|
+| gm (nS) | 296.8 | 217.5 |
+| offset, SNS less REF (mV) | 3.11 | -2.17 |
+| bias unit current (nA) | 11.76 | |
+
 ## Supply rejection at 1 MHz in standby
 
 Q1 carries the bleeder and the domain's standby current. The domain's figures are those of its 75 off PMOS on VDDL, whose gate and body follow VDD. Each path alone leaves the other out.
