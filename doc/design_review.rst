@@ -204,8 +204,8 @@ Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken fr
    * - OR-3
      - The gm row's bound comes from the phase margin at the lightest load, which bounds gm from above only, so a planted half-width tail would pass.
      - high
-     - The planted patch triples the tail, and a half-width run checks the bench's sense.
-     - Not built yet. It comes with the OTA cells and their rows (``cell:rail_header_ota`` in ``signoff/pending``).
+     - The planted patch triples the tail, and a half-width run checks the bench's sense. The tripled tail does not raise the gm, though: the header's folded sources give twice the input current a side, so three times the tail starves the cascodes and the gm falls to 0. The row therefore also takes a least value from the standby window (the hand model's output imbalance through the gm), and the fault is judged on it.
+     - ``faults/header_tail_triple.patch`` is the ``[[fault]]`` ``header_tail_triple`` of ``signoff/rail_sky130.toml`` (gm 0 nS at tt in its run on the schematic, 2026-12-21). ``tests/test_ota_benches.py`` runs ``faults/header_tail_half.patch`` on a copy: the gm at tt and 27 C falls to 0.46 of its clean figure.
    * - OR-4
      - ``benches/sky130/gate_leakage.sp`` read device currents by flat paths, which the hierarchy and the split fingers break.
      - medium

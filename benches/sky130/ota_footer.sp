@@ -26,18 +26,39 @@ foreach celsius -40 27 85
   let gm = (iout[2] - iout[0]) / 2e-3 * 1e9
   echo "gm_ns = $&gm"
 
+  * Each crossing below is found by a search over the sweep rather than by meas, whose failure
+  * would void the run and take the gm with it. A figure with no crossing is not printed.
+
   * input offset: SNS less REF where the output current crosses zero
   dc vin -40m 40m 1m
-  meas dc vos when i(vout)=0
-  let offset = vos * 1000
-  echo "offset_mv = $&offset"
+  let current = i(vout)
+  let input = v(sns) - v(ref)
+  let k = 0
+  let last = length(current) - 1
+  while k < last
+    if current[k] * current[k + 1] <= 0
+      let offset = (input[k] - current[k] * (input[k + 1] - input[k]) / (current[k + 1] - current[k])) * 1000
+      echo "offset_mv = $&offset"
+      break
+    end
+    let k = k + 1
+  end
 
-  * output high with SNS 30 mV over REF: the held voltage at which the output current turns.
-  * The sweep runs upwards, because ngspice's measure misses a crossing in a sweep's first step.
+  * output high with SNS 30 mV over REF: the held voltage at which the output current turns
   alter vin dc = 0.03
   dc vout 0 1.8 10m
-  meas dc high when i(vout)=0
-  echo "out_high_v = $&high"
+  let current = i(vout)
+  let output = v(out)
+  let k = 0
+  let last = length(current) - 1
+  while k < last
+    if current[k] * current[k + 1] <= 0
+      let level = output[k] - current[k] * (output[k + 1] - output[k]) / (current[k + 1] - current[k])
+      echo "out_high_v = $&level"
+      break
+    end
+    let k = k + 1
+  end
   alter vin dc = 0
 end
 .endc

@@ -15,9 +15,9 @@ TEMPS = (-40, 27, 85)
 LOADS = (0.0, 100e-9, 1e-6, 10e-6, 100e-6)
 K_OVER_Q = 8.617333e-5          # V/K
 
-# Rail rows that the cells' own bounds rest on, as signoff/rail_sky130.limits.toml states them
 ROW_STEPS = {"nS": 0.1, "mV": 0.1, "nA": 0.1, "V": 0.001}  # grid of the cells' own bounds
 
+# Rail rows that the cells' own bounds rest on, as signoff/rail_sky130.limits.toml states them
 RAIL_LIMITS = {
     "pm_min": 45.0,                 # pm_header, pm_footer and their bleeder rows, deg
     "line_window": (0.120, 0.180),  # every standby row, V

@@ -314,15 +314,25 @@ The schematic that `pherail rail` writes is a hierarchy. `rail_pair` holds Q1 an
 | `rail_bias` | VDD VSS RR NB PB CP SB SBN | the same names | reference diode, NMOS sinks, PMOS diode, cascode bias diode, four enables |
 | `rail_control` | VDD VSS VDDL VSSL STBY SLEEP TRIM[2] TRIM[1] TRIM[0] PB OA1 OA2 G1 G2 SB SBN LB T2 T1 T0 B0 B1 B2 | the same names | bleeder, transmission gates, gate pulls, ladder switch and tie, trim switches, mode logic |
 
-Each device is written as one instance a finger (`XHM1_1`, `XHM1_2`), never with `m`, because the combined SKY130 models draw one mismatch value an instance and would give an `m=2` device sqrt(2) too much mismatch (design review OR-1). The hand model sizes every device as a finger width and a finger count. The NMOS mirror of the header and the three mirrors of the footer are two fingers of 2 um a side, so that each can be drawn in a common-centroid order, and a switch, pull or logic device wider than 8 um is split into equal fingers (the footer's active pull is four fingers of 8 um). The four cells exist as subcircuits only. Their layout and their own rows are open in `signoff/pending`.
+Each device is written as one instance a finger (`XHM1_1`, `XHM1_2`), never with `m`, because the combined SKY130 models draw one mismatch value an instance and would give an `m=2` device sqrt(2) too much mismatch (design review OR-1). The hand model sizes every device as a finger width and a finger count. The NMOS mirror of the header and the three mirrors of the footer are two fingers of 2 um a side, so that each can be drawn in a common-centroid order, and a switch, pull or logic device wider than 8 um is split into equal fingers (the footer's active pull is four fingers of 8 um). The four cells exist as subcircuits only, and their layouts are open in `signoff/pending`.
 
 TRIM[2:0] moves both offsets by 10 mV a code, and code 3 gives the offset asked for. The design, the hand model against simulation and the worst figure of each row are in `doc/rail_study_sky130.md`, and the hand model's own tables in `doc/rail_model_sky130.md`, which `make model-doc` rewrites.
 
 `signoff/rail_sky130.toml` holds `rail_pair` with no layout, so `signoff` judges each row on the schematic as the item `ROW/schematic`. Every binding and own row passes there and gates CI. The rows themselves stay open in `signoff/pending` until the layout exists. `pherail rail` also writes the hand model's recovery and controller figures for each corner (`rail_pair.model.json`), which the recovery and controller benches print beside their own.
 
+The two OTAs and the bias cell are also listed as cells of their own, with their own rows and benches. Each bench holds one cell alone, fed from the rail's reference branch and bias mirrors drawn in kit devices (`benches/sky130/ota_bias.sp`), and sweeps -40, 27 and 85 C inside one run:
+
+| Bench | Cell | Figures |
+|---|---|---|
+| `ota_header`, `ota_footer` | an OTA, REF at the ladder's tap, OUT held at the pass gate's standby voltage | `gm_ns` (output current over SNS less REF, 1 mV either side), `offset_mv` (SNS less REF at zero output current), `out_low_v` or `out_high_v` (the unloaded output with 30 mV of input) |
+| `ota_mismatch` | both OTAs | each offset at each temperature, 40 mismatch samples at tt |
+| `bias` | `rail_bias` with the reference resistor | the current that it sets in unit copies of each tail, source and the bleeder source, and `unit_na`, each over its unit count |
+
+Their bounds come from the hand model, which prints their derivation under "Bounds of the cells' own rows" in `doc/rail_model_sky130.md`, and `tests/test_cell_bounds.py` holds the configuration to them. The gm row has a least value as well as a most. The header's folded sources give twice the input current a side, so a tail at three times its width starves the cascodes and the gm falls to zero rather than rising past its most value. The fault `header_tail_triple` is judged on that least value.
+
 The stretch row `psrr_1mhz` is missed at ff and 85 C (3.78 dB against 20 dB, 3.72 dB before the schematic was split into fingers). At 1 MHz VDD ripple reaches VDDL through Q1's gm, with the gate held to the line by the Miller capacitor, and through the leakage of the domain's off PMOS, whose gate and body follow VDD. The hand model holds both paths and agrees with the bench within 1.1 dB at every corner (`signoff run signoff/rail_sky130.toml`, 2026-12-21). The supply rejection study in `doc/rail_study_sky130.md` records three attempts at the row, which `pherail rail --attempt gate_mim` (MIMs from Q1's gate to VDD), `--attempt line_decap` (MIM over MOS decap on VDDL) and `--attempt combined` write in place of the design. In their runs of the same day the two with line capacitance meet 20 dB at every corner, but the loop at the lightest load then needs a far smaller OTA current, and the gate takes over 1 ms to leave sleep against the 180 us of `sleep_exit_standby`, so the design keeps none of them. `python3 -m pherail.rail.margins BASE ATTEMPT` compares two `signoff run` folders and says which rows keep less than 90% of their margin.
 
-While designing, `signoff sim signoff/rail_sky130.toml standby --schematic` (or `loop` with `--at iload=0`, `recovery`, `sleep_exit`, `controller`, `leakage`, `psrr`, `trim`, `gate_leakage`) runs one bench. `python3 -m pherail.rail.leakage_sum RUN_DIR` sums the domain's device currents at the standby line voltages of a leakage run, as a second simulation of the domain leakage. The device table behind the hand model is rewritten by `python3 -m pherail.rail.kitdata sky130`, in about 5 minutes.
+While designing, `signoff sim signoff/rail_sky130.toml standby --schematic` (or `loop` with `--at iload=0`, `recovery`, `sleep_exit`, `controller`, `leakage`, `psrr`, `trim`, `gate_leakage`, `ota_header`, `ota_footer`, `ota_mismatch`, `bias`) runs one bench. `python3 -m pherail.rail.leakage_sum RUN_DIR` sums the domain's device currents at the standby line voltages of a leakage run, as a second simulation of the domain leakage. The device table behind the hand model is rewritten by `python3 -m pherail.rail.kitdata sky130`, in about 5 minutes.
 
 The recovery and sleep-exit benches take their time steps, and the loop bench its points a decade, from a convergence table in `doc/rail_model_sky130.md`, section "Time steps of the transient and AC benches". `python3 -m pherail.rail.steps build/signoff/rail_sky130/spec build/steps --jobs 8` makes it after a `signoff run` (about 2 minutes on eight cores): it runs each of those decks again at a quarter of its step and exits 1 where a figure moves by 0.01 ns (recovery, exit into active), 0.1 deg (phase margin) or 0.2% (the rest) or more. `pherail/rail/data/steps_sky130.md` holds its output, which `make model-doc` copies into the document. Every bench deck sets ngspice's `num_threads` to 1, because ngspice otherwise runs two OpenMP threads whatever `OMP_NUM_THREADS` holds. With both, `signoff run signoff/rail_sky130.toml` took 1,101 CPU seconds against 1,916 before, and its nine `sleep_exit` runs 114 s against 784 s (2026-12-21, the same machine idle for both, each ngspice run timed).
 
