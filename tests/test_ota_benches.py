@@ -54,16 +54,28 @@ def at_room(found, name):
     return values[TEMPS.index(27)]
 
 
+def models(corner="tt"):
+    """The lines of the kit's combined library section for a corner, its includes made absolute.
+
+    ngspice reads a .lib section about ten times slower than the same files as plain includes.
+    """
+    library = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    section = re.search(rf"(?ms)^\.lib {corner}\s*$(.*?)^\.endl", library.read_text())
+    if not section:
+        raise BenchError(f"{library} has no section {corner}")
+    lines = [line.strip() for line in section[1].splitlines() if line.startswith((".param", ".include"))]
+    return [f".include {library.parent / line.split()[1]}" if line.startswith(".include") else line for line in lines]
+
+
 def simulate(deck, netlist, folder):
     """A bench or case deck at tt and 27 C on the kit's combined models, with the rail's cells and ota_bias.sp."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(BENCHES / "ota_bias.sp", folder)
-    library = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     body = deck.read_text().split("\n", 1)[1]
     if ".include ota_bias.sp" not in body:
         body = ".include ota_bias.sp\n" + body
     run = folder / "run.sp"
-    run.write_text("\n".join([f"* {deck.name} at tt and 27 C", f".lib {library} tt", ".temp 27", ".param vdd=1.8",
+    run.write_text("\n".join([f"* {deck.name} at tt and 27 C", *models(), ".temp 27", ".param vdd=1.8",
                               f".include {netlist}", body]))
     return figures(run_batch(run))
 
