@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -133,6 +134,13 @@ def test_bad_input_exits_2(capsys, attempt, config):
 # REAL BASE RUN
 # report.json and spec/values.csv of `signoff run signoff/rail_sky130.toml` in a clean clone of a3012a9
 
+def cell_rows():
+    """Rows of the OTAs and the bias cell, which came after the base run."""
+    with open(ROOT / "signoff" / "rail_sky130.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return {row["name"] for row in rows if row.get("cell") in ("rail_header_ota", "rail_footer_ota", "rail_bias")}
+
+
 def test_real_base_run_keeps_every_margin_against_itself(tmp_path):
     shutil.copytree(REAL_BASE, tmp_path / "attempt")
     result = subprocess.run([sys.executable, "-m", "pherail.rail.margins", str(REAL_BASE), str(tmp_path / "attempt")],
@@ -142,6 +150,6 @@ def test_real_base_run_keeps_every_margin_against_itself(tmp_path):
     rows, last = parse(result.stdout)
     assert last == "MARGINS KEPT"
     measured = {row: cells for row, cells in rows.items() if cells["Verdict"] != "not measured in either run"}
-    assert set(rows) - set(measured) == {"area"}
+    assert set(rows) - set(measured) == {"area"} | cell_rows()
     assert all(float(cells["Kept"]) == 1.0 for cells in measured.values())
     assert all(cells["Verdict"].startswith("kept") for cells in measured.values())
