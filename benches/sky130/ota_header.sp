@@ -3,6 +3,7 @@
 .include ota_bias.sp
 
 * SUPPLY AND BIAS
+* The bias is the rail's reference branch and mirrors in kit devices, without the bias cell.
 vdd vdd 0 {vdd}
 xbias vdd 0 nb pb cp ota_bias
 
