@@ -200,12 +200,12 @@ Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken fr
      - ``bias_leakage_ratio`` on the extracted bias cell can't be measured, because each enable shares its node and supply with the device it guards.
      - high
      - The row is dropped, and the bias nodes stay with ``gate_off_current`` on the rail's schematic.
-     - ``gate_off_current`` passes on the schematic in cells (0.0075 at ff and 85 C, 2026-12-21). The bias cell's own rows come with its layout (``cell:rail_pair`` in ``signoff/pending``).
+     - ``gate_off_current`` passes on the schematic in cells (0.0075 at ff and 85 C, 2026-12-21). The bias cell is drawn and signed off, and its row ``bias_currents`` passes on the extracted cell (15.68 nA at ff and 85 C against at most 58.8 nA, ``signoff run signoff/rail_sky130.toml`` at commit ba4af2f).
    * - OR-3
      - The gm row's bound comes from the phase margin at the lightest load, which bounds gm from above only, so a planted half-width tail would pass.
      - high
      - The planted patch triples the tail, and a half-width run checks the bench's sense. The tripled tail does not raise the gm, though: the header's folded sources give twice the input current a side, so three times the tail starves the cascodes and the gm falls to 0. The row therefore also takes a least value from the standby window (the hand model's output imbalance through the gm), and the fault is judged on it.
-     - ``faults/header_tail_triple.patch`` is the ``[[fault]]`` ``header_tail_triple`` of ``signoff/rail_sky130.toml`` (gm 0 nS at tt in its run on the schematic, 2026-12-21). ``tests/test_ota_benches.py`` runs ``faults/header_tail_half.patch`` on a copy: the gm at tt and 27 C falls to 0.46 of its clean figure.
+     - ``faults/header_tail_triple.patch`` is the ``[[fault]]`` ``header_tail_triple`` of ``signoff/rail_sky130.toml``, whose build redraws the cells. It was caught on the schematic (gm 0 nS at tt) and, at commit ba4af2f, on the redrawn and extracted header OTA. ``tests/test_ota_benches.py`` runs ``faults/header_tail_half.patch`` on a copy: the gm at tt and 27 C falls to 0.46 of its clean figure.
    * - OR-4
      - ``benches/sky130/gate_leakage.sp`` read device currents by flat paths, which the hierarchy and the split fingers break.
      - medium

@@ -375,7 +375,7 @@ TRIM[2:0] moves both offsets by 10 mV a code, and code 3 gives the offset asked 
 
 `signoff/rail_sky130.toml` holds `rail_pair` with no layout, so `signoff` judges each row on the schematic as the item `ROW/schematic`. Every binding and own row passes there and gates CI. The rows themselves stay open in `signoff/pending` until the layout exists. `pherail rail` also writes the hand model's recovery and controller figures for each corner (`rail_pair.model.json`), which the recovery and controller benches print beside their own.
 
-The two OTAs and the bias cell are also listed as cells of their own, with their own rows and benches. Each bench holds its cells without the rest of the rail and sweeps -40, 27 and 85 C inside one run. The OTAs are fed from the rail's reference branch and bias mirrors drawn in kit devices (`benches/sky130/ota_bias.sp`), and the bias cell from its reference resistor:
+The two OTAs and the bias cell are signed off as cells of their own, from their layouts, with their own rows and benches, which run on each cell as signoff extracts it with resistance and capacitance. Every one of these rows passes there, and `doc/rail_study_sky130.md`, section "OTA and bias cells", compares each with the schematic. Each bench holds its cells without the rest of the rail and sweeps -40, 27 and 85 C inside one run. The OTAs are fed from the rail's reference branch and bias mirrors drawn in kit devices (`benches/sky130/ota_bias.sp`), and the bias cell from its reference resistor:
 
 | Bench | Cell | Figures |
 |---|---|---|

@@ -174,6 +174,52 @@ The mismatch rows change their draw with any change of instances, so they are co
 
 `benches/sky130/gate_leakage.sp` reads each device by its path in the rail pair's cells and sums the fingers. Its reference branch reads 145.53 nA against 145.70 nA flat (0.1%), where no split changes the branch's current. The other branches moved with their splits, as above.
 
+## OTA and bias cells
+
+The header OTA, the footer OTA and the bias are drawn by `pherail rail --parts` from the same description that writes their subcircuits (README, section "Layout of the cells"), each in a ptap ring. They pass drc, lvs and pex (`parasitics = "rc"`) in `signoff run signoff/rail_sky130.toml` (2026-12-21, commit ba4af2f).
+
+| Cell | Area, ring included | Budget |
+|---|---|---|
+| rail_header_ota | 1,795 um2 | 2,000 um2 |
+| rail_footer_ota | 1,991 um2 | 2,400 um2 |
+| rail_bias | 1,782 um2 | 2,000 um2 |
+
+Each cell has rows of its own, on benches that hold it alone (README, section "The rail pair"), with bounds from the hand model (`doc/rail_model_sky130.md`, section "Bounds of the cells' own rows"). The schematic column is from the same configuration with the cells not yet drawn (commit 20b50b9), and the extracted column from the run above. Both are worst figures over tt, ss and ff at -40, 27 and 85 C, except the mismatch rows, which are mean +/- 3 sigma of 40 samples at tt.
+
+| Row | Schematic | Extracted | Where | Bound |
+|---|---|---|---|---|
+| ota_header_gm | 502.62 nS | 502.61 nS | ff, -40 C | 54.5 to 609.1 nS |
+| ota_footer_gm | 202.22 nS | 202.22 nS | ss, 27 C | 35 to 533.3 nS |
+| ota_header_swing | 0.0190 V | 0.0190 V | ff, 85 C | at most 0.653 V |
+| ota_footer_swing | 1.769 V | 1.769 V | ff, 85 C | at least 0.853 V |
+| ota_header_offset | 2.509 mV | 2.509 mV | ff, 85 C | -24.1 to 24.1 mV |
+| ota_footer_offset | -2.218 mV | -2.218 mV | tt, 85 C | -22.7 to 22.7 mV |
+| ota_offset_mismatch_header_cold | 6.31 mV | 6.43 mV | tt, mean + 3 sigma | -28.4 to 28.4 mV |
+| ota_offset_mismatch_header_room | 6.64 mV | 6.79 mV | tt, mean + 3 sigma | -28.4 to 28.4 mV |
+| ota_offset_mismatch_header_hot | 7.02 mV | 7.25 mV | tt, mean + 3 sigma | -28.4 to 28.4 mV |
+| ota_offset_mismatch_footer_cold | -8.59 mV | -7.82 mV | tt, mean - 3 sigma | -28.4 to 28.4 mV |
+| ota_offset_mismatch_footer_room | -8.81 mV | -8.04 mV | tt, mean - 3 sigma | -28.4 to 28.4 mV |
+| ota_offset_mismatch_footer_hot | -8.50 mV | -7.71 mV | tt, mean - 3 sigma | -28.4 to 28.4 mV |
+| bias_currents | 15.676 nA | 15.677 nA | ff, 85 C | at most 58.8 nA |
+
+The benches are DC operating points, where the wiring's capacitance does not count and its resistance carries nanoamperes, so every plain figure agrees to four digits. The extracted netlist renames and reorders the devices, so the mismatch rows draw other samples. Their figures moved by 2 to 9%. At 27 C the header's offset sigma is 1.60 mV extracted against 1.38 mV on the schematic, and the footer's 2.11 mV against 2.15 mV, while sigma from 40 samples has a standard error of about 11%. The hand model's sigma for the amplifiers alone, without the ladder, is 1.87 mV (header) and 2.38 mV (footer).
+
+Hand comparisons at tt and 27 C, from `tests/test_ota_benches.py` on the schematic:
+
+| Figure | Bench | Hand | Difference | Tolerance |
+|---|---|---|---|---|
+| header gm against I_D / (n Vt) of its input device at the bench's bias | 359.6 nS | 12.70 nA / 36.04 mV = 352.4 nS | +2.0% | 20% |
+| footer gm, the same | 232.7 nS | 12.42 nA / 54.23 mV = 229.0 nS | +1.6% | 20% |
+| reference current | 117.66 nA | 117.65 nA | 0.0% | 10% |
+| header tail | 25.41 nA | 23.53 nA | +8.0% | 10% |
+| header source | 24.63 nA | 23.53 nA | +4.7% | 10% |
+| footer tail | 24.81 nA | 23.53 nA | +5.4% | 10% |
+| bleeder source | 112.0 nA | 105.9 nA | +5.8% | 10% |
+
+Against the hand model's own gm (296.8 and 217.5 nS) the bench reads 21% and 7% higher. For the header, 8% of that is the tail's current and the rest the slope factor, 1.39 in the kit's model at this bias against 1.53 in our device table.
+
+The planted fault `header_tail_triple` (a tail three times as wide) was caught by `ota_header_gm` on the redrawn, extracted cell: the tail asks for more than the folded sources give, the cascodes starve and the gm falls to 0 nS at tt. The half-width tail of `tests/test_ota_benches.py` brings the gm to 0.459 of its clean figure on the schematic (165.0 against 359.6 nS), inside 0.5 +/- 25%.
+
 ## Supply rejection at 1 MHz
 
 At 1 MHz the loop has no gain left, and VDD ripple reaches VDDL by two paths in the same sense:
