@@ -215,4 +215,4 @@ Findings DR-1 to DR-11, IR-1 to IR-6, PR-1 to PR-5 and FR-1 to FR-5 are taken fr
      - Mismatch rows of the OTAs at every corner would cost 720 runs, and the repairs' saving had to be set against ``sleep_exit`` alone.
      - medium
      - One deck holds both OTAs with temperature swept inside each run and mismatch at tt only (41 runs). The repairs gate on ``sleep_exit`` at least 60% and the rail configuration at least 25% lower.
-     - The repairs: ``sleep_exit`` 85% and the rail configuration 43% lower (RR-4). The OTAs' and the bias cell's rows take 49 runs in ``signoff run signoff/rail_sky130.toml`` (``ota_mismatch`` 40 at tt, and ``ota_header``, ``ota_footer`` and ``bias`` 3 each) and 33 CPU seconds of ngspice, each run timed alone on the schematic (2026-12-21). The six mismatch rows share the 40 runs, because signoff judges a statistic on one value a sample and a name.
+     - The repairs: ``sleep_exit`` 85% and the rail configuration 43% lower (RR-4). The OTAs' and the bias cell's rows take 49 runs in ``signoff run signoff/rail_sky130.toml`` (``ota_mismatch`` 40 at tt, and ``ota_header``, ``ota_footer`` and ``bias`` 3 each) and 33 CPU seconds of ngspice, each run timed alone on the schematic (2026-12-21). The six mismatch rows share the 40 runs, because signoff judges a statistic on one value a sample and a name. On the extracted cells the mismatch deck's sweep took 3,700 CPU seconds, so it now finds each offset with one servoed operating point (269 CPU seconds for 40 samples, equal to the sweep within 0.011 mV, ``doc/rail_study_sky130.md``, section "OTA and bias cells").

@@ -9,14 +9,16 @@ xbias vdd 0 nb pb cp ota_bias
 
 * OTAS
 * As in ota_header.sp and ota_footer.sp: REF at the ladder's taps, OUT held at the pass gates with the
-* bleeder alone (hand model, tt and 27 C).
+* bleeder alone (hand model, tt and 27 C). A servo moves SNS until the held output takes no current, so
+* one operating point gives the offset. Its gain of 1e10 V/A makes a loop gain near 3,000 with the OTAs'
+* gm, and the tanh keeps SNS within 100 mV of REF while the operating point is sought.
 vrefp refp 0 {vdd - 0.15}
-vinp snsp refp 0
+bservop snsp refp v = -0.1 * tanh(1e11 * i(voutp))
 voutp outp 0 1.179
 xhdr vdd 0 snsp refp nb pb cp outp rail_header_ota
 
 vrefn refn 0 0.15
-vinn snsn refn 0
+bservon snsn refn v = -0.1 * tanh(1e11 * i(voutn))
 voutn outn 0 0.523
 xftr vdd 0 snsn refn pb outn rail_footer_ota
 
@@ -32,15 +34,11 @@ foreach celsius -40 27 85
     set tag = $celsius
   end
 
-  * offset: SNS less REF where the output current crosses zero
-  dc vinp -60m 60m 1m
-  meas dc vos when i(voutp)=0
-  let offset = vos * 1000
+  * offset: SNS less REF at zero output current
+  op
+  let offset = (v(snsp) - v(refp)) * 1000
   echo "header_offset_{$tag}_mv = $&offset"
-
-  dc vinn -60m 60m 1m
-  meas dc vos when i(voutn)=0
-  let offset = vos * 1000
+  let offset = (v(snsn) - v(refn)) * 1000
   echo "footer_offset_{$tag}_mv = $&offset"
 end
 .endc

@@ -204,6 +204,8 @@ Each cell has rows of its own, on benches that hold it alone (README, section "T
 
 The benches are DC operating points, where the wiring's capacitance does not count and its resistance carries nanoamperes, so every plain figure agrees to four digits. The extracted netlist renames and reorders the devices, so the mismatch rows draw other samples. Their figures moved by 2 to 9%. At 27 C the header's offset sigma is 1.60 mV extracted against 1.38 mV on the schematic, and the footer's 2.11 mV against 2.15 mV, while sigma from 40 samples has a standard error of about 11%. The hand model's sigma for the amplifiers alone, without the ladder, is 1.87 mV (header) and 2.38 mV (footer).
 
+The mismatch deck finds each offset with one operating point, in which a servo moves SNS until the held output takes no current. Its first version swept SNS over 121 points at each temperature and read the zero crossing, and on the extracted cells that took 92 s a sample (3,700 s for the row's 40 runs in the CI run at commit ba4af2f, from the run folders' times). On the same 40 samples at tt, extracted, the servo's figures equal the sweep's within 0.011 mV for every row (`signoff sim signoff/rail_sky130.toml ota_mismatch --corner tt --samples 40`, 40 s on eight cores and 269 CPU seconds, signoff's own work included). The single-OTA decks keep their sweeps, because the same servo there failed to find an operating point after the gm sweep at -40 C. Their runs took 88 s (header) and 30 s (footer) for three corners on the extracted cells, and the bias deck 1 s.
+
 Hand comparisons at tt and 27 C, from `tests/test_ota_benches.py` on the schematic:
 
 | Figure | Bench | Hand | Difference | Tolerance |
