@@ -1,5 +1,8 @@
 import os
+import re
 import subprocess
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=(.*)$")
 
 
 def subcircuit(name, maker, ports, devices):
@@ -25,3 +28,19 @@ def run_batch(deck, ngspice="ngspice", timeout=600, environment=None):
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {deck}")
     return result.stdout
+
+
+def printed(text):
+    """Every 'name = value' line that a deck prints, as the floats printed under each name in order; a line of that
+    shape whose value is not one number fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise SpiceError(f"figure line {line.strip()!r} holds no number") from None
+        found.setdefault(match[1], []).append(value)
+    return found

@@ -9,11 +9,10 @@ import pytest
 from conftest import ROOT, designing_once
 import pherail
 from pherail.rail.model import K_OVER_Q, Condition
-from pherail.spice import run_batch
+from pherail.spice import SpiceError, printed, run_batch
 
 BENCHES = ROOT / "benches" / "sky130"
 CASES = Path(__file__).parent / "cases"
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=(.*)$")
 TEMPS = (-40, 27, 85)
 ROOM = Condition("tt", 27)
 
@@ -29,21 +28,6 @@ BIAS = {
 
 class BenchError(Exception):
     """A bench whose printed figures can't be read."""
-
-
-def figures(text):
-    """Every 'name = value' line as a list of floats per name; a value that is no number fails."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise BenchError(f"figure line {line.strip()!r} holds no number") from None
-        found.setdefault(match[1], []).append(value)
-    return found
 
 
 def at_room(found, name):
@@ -77,7 +61,7 @@ def simulate(deck, netlist, folder):
     run = folder / "run.sp"
     run.write_text("\n".join([f"* {deck.name} at tt and 27 C", *models(), ".temp 27", ".param vdd=1.8",
                               f".include {netlist}", body]))
-    return figures(run_batch(run))
+    return printed(run_batch(run))
 
 
 def clean_netlist(rail_model, folder):
@@ -191,12 +175,12 @@ def test_bench_bias_follows_model(rail_model):
 # FIGURES THAT CAN'T BE READ
 
 def test_garbled_figure_fails():
-    with pytest.raises(BenchError, match="holds no number"):
-        figures((CASES / "ota_bench_garbled.txt").read_text())
+    with pytest.raises(SpiceError, match="holds no number"):
+        printed((CASES / "ota_bench_garbled.txt").read_text())
 
 
 def test_missing_figure_fails():
-    found = figures("gm_ns = 359.6\ngm_ns = 318.3\n")
+    found = printed("gm_ns = 359.6\ngm_ns = 318.3\n")
     with pytest.raises(BenchError, match="printed 2 times"):
         at_room(found, "gm_ns")
     with pytest.raises(BenchError, match="printed 0 times"):

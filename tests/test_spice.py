@@ -1,6 +1,6 @@
 import pytest
 
-from pherail.spice import SpiceError, run_batch
+from pherail.spice import SpiceError, printed, run_batch
 
 
 def fake_ngspice(tmp_path, body):
@@ -39,3 +39,16 @@ def test_failing_run_fails_and_keeps_log(tmp_path, deck):
 def test_run_past_timeout_fails(tmp_path, deck):
     with pytest.raises(SpiceError, match="ran past"):
         run_batch(deck, fake_ngspice(tmp_path, "sleep 5"), timeout=0.5)
+
+
+# PRINTED FIGURES
+
+def test_printed_keeps_every_value_in_order():
+    text = "gm_ns = 425.5\nNo. of Data Rows : 3\n  gm_ns =  3.6e+02\ncrossover_hz=12\n"
+    assert printed(text) == {"gm_ns": [425.5, 360.0]}
+
+
+@pytest.mark.parametrize("line", ["gm_ns = 3.6x", "gm_ns = 3.6 targ= 1e-9", "gm_ns = "])
+def test_printed_value_that_is_no_number_fails(line):
+    with pytest.raises(SpiceError, match="holds no number"):
+        printed(line + "\n")

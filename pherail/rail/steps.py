@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from itertools import repeat
 from pathlib import Path
 
-from ..spice import SpiceError, run_batch
+from ..spice import SpiceError, printed, run_batch
 
 # Figures judged by how far they move in their own unit; every other figure by its share of the quarter-step value.
 ABSOLUTE = {"vddl_ns": 0.01, "vssl_ns": 0.01, "active_ns": 0.01, "pm_header_deg": 0.1, "pm_footer_deg": 0.1}
@@ -19,7 +19,6 @@ TEMPS = ("-40", "85")
 
 STEPS = re.compile(r"^(\s*set\s+steps\s*=\s*\()([^)]*)(\).*)$", re.M)
 POINTS = re.compile(r"^(\s*set\s+points\s*=\s*)(\d+)(\s*)$", re.M)
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -60,18 +59,11 @@ def quarter(deck):
 
 
 def read_figures(text):
-    """Every 'name = value' line that the deck prints, as floats; a line of that shape that is no number fails."""
-    result = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise StepError(f"figure line {line.strip()!r} holds no number") from None
-        result[match[1]] = value
-    return result
+    """The last value printed under each name, as a float; a figure line that is no number fails."""
+    try:
+        return {name: values[-1] for name, values in printed(text).items()}
+    except SpiceError as error:
+        raise StepError(str(error)) from None
 
 
 def tolerance(name, value):
